@@ -1,0 +1,41 @@
+# ONARD: divide-by-16 injection-locked prescaler, IHP SG13G2.
+# make demo   the chain at tt dividing 60.5 GHz: ratio, output swing, power, and build/demo/demo.png
+# make test   measurement tests, then signoff run on every configuration in signoff/, then the
+#             pending list
+# make runs   the recorded sweeps under runs/ (outside CI; minutes to an hour)
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: demo test pytest signoff pending runs runs-band runs-lock vce clean
+
+demo:
+	signoff sim signoff/onard.toml chain --corner tt --at fin=60.5e9 --at vpad=0.25 --out build/demo
+	$(PYTHON) benches/plot_demo.py build/demo build/demo/demo.png
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+runs: runs-band runs-lock
+
+runs-band:
+	$(PYTHON) runs/band_sweep.py --out runs/band
+
+runs-lock:
+	$(PYTHON) runs/lock_edges.py --out runs/lock
+
+# The chain bench's vce probe list is generated from the cells (committed with its generator).
+vce:
+	$(PYTHON) benches/gen_vce.py --cells cells --top onard --inst xdut --deck benches/chain.sp -o benches/vce_chain.inc
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+* ONARD chain: the whole divide-by-16 at one input frequency and pad amplitude
+* Reads {vdd}, {fin} (Hz), {vpad} (V, differential peak-to-peak at the pad) and {band}.
+* The source is first run for 0.3 ns and rescaled so the pad sees 0.985 x vpad (never more than
+* vpad: benches/measure.py fails the run when it does), then the full record is simulated:
+* 4 ns of start-up and settling plus 34 output periods. benches/measure.py (post) counts edges.
+.param fin=60.5e9 vpad=0.25 band=4 test=0 vsrc=0.5 rsrc=50
+.include cells/onard.spice
+.include benches/input.inc
+.include benches/supply.inc
+.include benches/vce_chain.inc
+xdut vcc 0 inp inn outp outn test fb2 fb1 fb0 det onard
+xin inp inn padp padn input_net
+* parameter probes for the control section
+vpr_fin pr_fin 0 {fin}
+vpr_vpad pr_vpad 0 {vpad}
+* seed every ring with a 20 mV differential start (a noiseless transient stays balanced)
+.ic v(xdut.x1.a1)={vdd-0.19} v(xdut.x1.a2)={vdd-0.21} v(xdut.x2.a1)={vdd-0.19} v(xdut.x2.a2)={vdd-0.21}
++ v(xdut.x3.a1)={vdd-0.19} v(xdut.x3.a2)={vdd-0.21} v(xdut.x4.a1)={vdd-0.19} v(xdut.x4.a2)={vdd-0.21}
+.option warn=1 maxwarns=20
+.save v(padp) v(padn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
++ v(xdut.o4p) v(xdut.o4n) v(outp) v(outn) i(vsup) v(vce_all) v(pr_fin) v(pr_vpad)
+.control
+set wr_singlescale
+set wr_vecnames
+* pass 1: the pad amplitude that the starting source gives
+tran 0.25p 0.3n
+let fin = v(pr_fin)[0]
+let vpad = v(pr_vpad)[0]
+meas tran vpp_try pp v(padp,padn) from=0.15n to=0.3n
+let vsrc_new = 0.5*0.985*vpad/vpp_try
+alterparam vsrc = $&vsrc_new
+reset
+* pass 2: the record
+let tstop = 4n + 34*16/fin
+tran 0.25p $&tstop
+let vpad = v(padp)-v(padn)
+let s1 = v(xdut.o1p)-v(xdut.o1n)
+let s2 = v(xdut.o2p)-v(xdut.o2n)
+let s3 = v(xdut.o3p)-v(xdut.o3n)
+let s4 = v(xdut.o4p)-v(xdut.o4n)
+let vout = v(outp)-v(outn)
+let ivcc = -i(vsup)
+wrdata chain.dat vpad s1 s2 s3 s4 vout ivcc
+meas tran vce_max_v max v(vce_all) from=1n
+.endc
+.end

@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Write the bench-only include that follows the largest collector-emitter voltage of all HBTs.
+
+    gen_vce.py --cells cells --top onard --inst xdut -o benches/vce_chain.inc
+               [--deck benches/chain.sp] [--port NAME=NET ...]
+
+Reads every cells/*.spice (.subckt/.ends, x instances, '+' continuations, '*' comment lines,
+';' and ' $ ' trailing comments, case-insensitive names), walks the hierarchy from subcircuit
+--top placed as instance --inst (a dotted path such as xtb.xdut works too), and for every
+instance of the kit's npn13G2 (also npn13G2l, npn13G2v and their 5-terminal forms; ports
+c b e bn ...) writes v(c)-v(e) with the node names that ngspice gives them at the top level:
+an inner net is INST.INST.net, a port is the parent's net, 0 and gnd are ground at every level
+(ngspice treats a net called gnd as ground even where it is a subcircuit's port), and nets of
+a .global line keep their names.
+
+The top subcircuit's ports connect to the nets that the bench gives them: those of the
+--inst line in --deck, else nets named as the ports; --port NAME=NET sets one by hand. ngspice
+reads an unknown node in a B-source as a new, floating node at 0 V without a word, so a wrong
+port name would silently read 0 V: the generated file lists the map it assumed.
+
+Output: one B-source a group of at most 20 HBTs,
+    Bvce1 vce_g1 0 V=max(max(v(a)-v(b), v(c)-v(d)), ...)
+and Bvcemax vce_all 0 V=max(v(vce_g1), max(v(vce_g2), ...)), so that a deck can
+    .meas tran vce_max_v max v(vce_all) from=...
+Exits non-zero on an unknown subcircuit, a port-count mismatch, a loop in the hierarchy or no
+HBT found.
+"""
+
+import argparse
+import pathlib
+import re
+import shlex
+import sys
+
+GROUP = 20
+
+# The kit's HBTs (node order c b e bn [t]).
+HBTS = {"npn13g2": 4, "npn13g2l": 4, "npn13g2v": 4,
+        "npn13g2_5t": 5, "npn13g2l_5t": 5, "npn13g2v_5t": 5}
+# The kit's other subcircuits, with their port counts: leaves that hold no HBT.
+KIT_LEAVES = {"rppd": 3, "rsil": 3, "rhigh": 3, "rparasitic": 2, "cap_cmim": 2, "cap_rfcmim": 3,
+              "cparasitic": 2, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4,
+              "sg13_hv_pmos": 4, "sg13_hv_svaricap": 4, "pnpmpa": 3, "ntap1": 2, "ptap1": 2,
+              "dantenna": 2, "dpantenna": 2, "schottky_nbl1": 3, "bondpad": 1, "ddnwpsub": 2,
+              "dpwdnw": 2, "isolbox": 3, "nmoscl_2": 2, "nmoscl_4": 2, "diodevdd_2kv": 3,
+              "diodevdd_4kv": 3, "diodevss_2kv": 3, "diodevss_4kv": 3}
+GROUND = {"0", "gnd"}
+
+
+class GenError(Exception):
+    """The include cannot be written; the message says why."""
+
+
+class Subckt:
+    def __init__(self, name, ports, where):
+        self.name, self.ports, self.where = name, ports, where
+        self.instances = []             # (instance name, [nodes], subcircuit name, where)
+
+
+# ----------------------------------------------------------------------------- parsing
+
+def logical_lines(path, title=False):
+    """(line number, text) of a SPICE file, comments removed and '+' lines joined.
+
+    With title, the first line is a deck's title and is skipped.
+    """
+    lines = []
+    for number, raw in enumerate(pathlib.Path(path).read_text(errors="replace").splitlines(), 1):
+        text = raw.strip()
+        if title and number == 1:
+            continue
+        if not text or text.startswith("*"):
+            continue
+        text = re.split(r";|\s\$\s|\s\$$|//", text, maxsplit=1)[0].rstrip()
+        if text.startswith("+"):
+            if not lines:
+                raise GenError(f"{path}:{number}: a '+' line continues nothing")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:].strip())
+        elif text:
+            lines.append((number, text))
+    return lines
+
+
+def split_nodes(text):
+    """Tokens of an element line with its parameters (a=b, {..}, '..') taken out."""
+    text = re.sub(r"\{[^}]*\}|'[^']*'|\"[^\"]*\"", "expr", text)
+    text = re.sub(r"\s*=\s*", "=", text)
+    tokens = []
+    for token in text.split():
+        if token.lower() == "params:":
+            break
+        if "=" not in token:
+            tokens.append(token)
+    return tokens
+
+
+def parse_cells(folder):
+    """({name: Subckt}, {global nodes}) from every *.spice file in folder."""
+    files = sorted(pathlib.Path(folder).glob("*.spice"))
+    if not files:
+        raise GenError(f"{folder}: no *.spice files")
+    subckts, globals_, texts = {}, set(), {}
+    for path in files:
+        stack, skipping = [], False
+        for number, text in logical_lines(path):
+            where = f"{path}:{number}"
+            word = text.split()[0].lower()
+            if skipping:
+                skipping = word != ".endc"
+                continue
+            if word == ".control":
+                skipping = True
+            elif word == ".subckt":
+                tokens = split_nodes(text)
+                if len(tokens) < 2:
+                    raise GenError(f"{where}: .subckt without a name")
+                stack.append(Subckt(tokens[1].lower(), [t.lower() for t in tokens[2:]], where))
+            elif word == ".ends":
+                if not stack:
+                    raise GenError(f"{where}: .ends without .subckt")
+                done = stack.pop()
+                body = repr((done.ports, done.instances))
+                if done.name in subckts and texts[done.name] != body:
+                    raise GenError(f"{where}: subcircuit {done.name} is defined twice, differently "
+                                   f"(first at {subckts[done.name].where})")
+                subckts[done.name], texts[done.name] = done, body
+            elif word == ".global":
+                globals_.update(node.lower() for node in text.split()[1:])
+            elif word.startswith("x") and stack:
+                tokens = split_nodes(text)
+                if len(tokens) < 2:
+                    raise GenError(f"{where}: instance without a subcircuit")
+                stack[-1].instances.append((tokens[0].lower(), [t.lower() for t in tokens[1:-1]],
+                                            tokens[-1].lower(), where))
+        if stack:
+            raise GenError(f"{path}: .subckt {stack[-1].name} has no .ends")
+    return subckts, globals_
+
+
+def deck_ports(deck, inst, top, count):
+    """The nets of instance `inst` of `top` at the deck's top level."""
+    depth, found = 0, []
+    for number, text in logical_lines(deck, title=True):
+        word = text.split()[0].lower()
+        depth += (word == ".subckt") - (word == ".ends")
+        if depth == 0 and word == inst:
+            tokens = split_nodes(text)
+            if tokens[-1].lower() != top:
+                raise GenError(f"{deck}:{number}: {inst} is an instance of {tokens[-1]}, not {top}")
+            found.append([t.lower() for t in tokens[1:-1]])
+    if len(found) != 1:
+        raise GenError(f"{deck}: {len(found)} top-level lines for instance {inst}, not one")
+    if len(found[0]) != count:
+        raise GenError(f"{deck}: {inst} connects {len(found[0])} nets, {top} has {count} ports")
+    return found[0]
+
+
+# ----------------------------------------------------------------------------- walking
+
+def walk(subckts, globals_, name, path, nets, seen=()):
+    """[(instance path, c net, e net)] of every HBT below subcircuit `name` at `path`."""
+    if name in seen:
+        raise GenError(f"subcircuit {name} contains itself ({' > '.join(seen + (name,))})")
+    cell = subckts[name]
+    bound = dict(zip(cell.ports, nets))
+
+    def net(node):
+        if node in GROUND:
+            return "0"
+        if node in globals_:
+            return node
+        return bound.get(node, f"{path}.{node}")
+
+    found = []
+    for inst, nodes, kind, where in cell.instances:
+        wanted = HBTS.get(kind) or KIT_LEAVES.get(kind)
+        if kind in subckts and kind not in HBTS:
+            wanted = len(subckts[kind].ports)
+        if wanted is None:
+            raise GenError(f"{where}: {inst} is an instance of unknown subcircuit {kind}")
+        if len(nodes) != wanted:
+            raise GenError(f"{where}: {inst} connects {len(nodes)} nodes, {kind} has {wanted} ports")
+        if kind in HBTS:
+            found.append((f"{path}.{inst}", net(nodes[0]), net(nodes[2])))
+        elif kind in subckts:
+            found += walk(subckts, globals_, kind, f"{path}.{inst}", [net(n) for n in nodes],
+                          seen + (name,))
+    return found
+
+
+def vce(c, e):
+    """v(c)-v(e) as a B-source term."""
+    if e == "0":
+        return f"v({c})"
+    return f"-v({e})" if c == "0" else f"v({c})-v({e})"
+
+
+def nested_max(terms):
+    """max(max(a, b), c) ... over the terms, one a line after the first."""
+    if len(terms) == 1:
+        return terms[0]
+    head = "max(" * (len(terms) - 1) + terms[0]
+    return head + "".join(f"\n+ , {term})" for term in terms[1:])
+
+
+def render(hbts, command, port_map):
+    groups = [hbts[at:at + GROUP] for at in range(0, len(hbts), GROUP)]
+    lines = ["* GENERATED by benches/gen_vce.py: do not edit; to remake it, run from the project root",
+             f"*   {command}",
+             "* Bench-only: the largest collector-emitter voltage of any HBT at each time point, as",
+             "* v(vce_all); the deck measures its maximum over the transient:",
+             "*   .meas tran vce_max_v max v(vce_all) from=...",
+             f"* {len(hbts)} HBTs in {len(groups)} groups of at most {GROUP}.",
+             "* Top ports taken as: " + ", ".join(f"{port}={net}" for port, net in port_map),
+             ""]
+    for index, group in enumerate(groups, 1):
+        lines += [f"* group {index}: " + " ".join(inst for inst, _, _ in group)]
+        lines += [f"Bvce{index} vce_g{index} 0 V=" + nested_max([vce(c, e) for _, c, e in group])]
+    names = [f"v(vce_g{index})" for index in range(1, len(groups) + 1)]
+    total = names[-1]
+    for name in reversed(names[:-1]):
+        total = f"max({name}, {total})"
+    lines += ["", f"Bvcemax vce_all 0 V={total}", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--cells", required=True, help="folder of the cells' .spice files")
+    parser.add_argument("--top", required=True, help="top subcircuit, e.g. onard")
+    parser.add_argument("--inst", required=True, help="its instance path in the bench, e.g. xdut")
+    parser.add_argument("--deck", help="bench deck whose --inst line gives the top ports' nets")
+    parser.add_argument("--port", action="append", default=[], metavar="NAME=NET",
+                        help="net of one top port at the bench's top level")
+    parser.add_argument("-o", "--output", required=True, help="include file to write")
+    args = parser.parse_args(argv)
+    command = "python3 benches/gen_vce.py " + " ".join(
+        shlex.quote(arg) for arg in (sys.argv[1:] if argv is None else argv))
+    try:
+        subckts, globals_ = parse_cells(args.cells)
+        top, inst = args.top.lower(), args.inst.lower()
+        if top not in subckts:
+            raise GenError(f"{args.cells}: no subcircuit {args.top}")
+        ports = subckts[top].ports
+        nets = deck_ports(args.deck, inst, top, len(ports)) if args.deck else list(ports)
+        for given in args.port:
+            port, _, net = given.lower().partition("=")
+            if port not in ports or not net:
+                raise GenError(f"--port {given}: {args.top} has no port {port} (ports: {' '.join(ports)})")
+            nets[ports.index(port)] = net
+        nets = ["0" if net in GROUND else net for net in nets]
+        hbts = walk(subckts, globals_, top, inst, nets)
+        if not hbts:
+            raise GenError(f"no npn13G2 below {args.top}")
+        text = render(hbts, command, list(zip(ports, nets)))
+    except (GenError, OSError) as error:
+        print(f"gen_vce.py: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+* ONARD first stage: does ilfd1 divide {fin} by 2 at {vpad}? The whole chip runs (the later
+* stages are ilfd1's real load), but only 2 ns of start-up plus 36 first-stage periods are
+* simulated. The source is calibrated as in chain.sp. benches/measure.py stage1 (post) prints
+* ratio1. Used for the lock-range edges (runs/lock_edges.py) and the model's agreement.
+.param fin=60.5e9 vpad=0.25 band=4 test=0 vsrc=0.5 rsrc=50
+.include cells/onard.spice
+.include benches/input.inc
+.include benches/supply.inc
+xdut vcc 0 inp inn outp outn test fb2 fb1 fb0 det onard
+xin inp inn padp padn input_net
+vpr_fin pr_fin 0 {fin}
+vpr_vpad pr_vpad 0 {vpad}
+.ic v(xdut.x1.a1)={vdd-0.19} v(xdut.x1.a2)={vdd-0.21} v(xdut.x2.a1)={vdd-0.19} v(xdut.x2.a2)={vdd-0.21}
++ v(xdut.x3.a1)={vdd-0.19} v(xdut.x3.a2)={vdd-0.21} v(xdut.x4.a1)={vdd-0.19} v(xdut.x4.a2)={vdd-0.21}
+.option warn=1 maxwarns=20
+.save v(padp) v(padn) v(xdut.o1p) v(xdut.o1n) v(pr_fin) v(pr_vpad)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.25p 0.3n
+let fin = v(pr_fin)[0]
+let vpad = v(pr_vpad)[0]
+meas tran vpp_try pp v(padp,padn) from=0.15n to=0.3n
+let vsrc_new = 0.5*0.985*vpad/vpp_try
+alterparam vsrc = $&vsrc_new
+reset
+let tstop = 2n + 36*2/fin
+tran 0.25p $&tstop
+let vpad = v(padp)-v(padn)
+let s1 = v(xdut.o1p)-v(xdut.o1n)
+wrdata stage1.dat vpad s1
+.endc
+.end

@@ -1,0 +1,136 @@
+* startup -- bias start-up of ONARD: ptat + inbias with the chain's bias loads
+*
+* The supply rises 0 -> {vdd} in 10 us (PWL) through 0.5 ohm + 1 nH.  VCS carries the
+* stage-1 tail (8 units, under a stand-in of the injection pair on INP/INN) and 29 x 10
+* replica units (~300 unit bases in all); VCSO carries 9 x 10 units (~90).  Replica
+* collectors go to VCC through 13 kohm / Nx, so they sit where the chain's tails sit.
+* Prints:
+*   tail_ua   settled stage-1 tail current (8 units), uA, at 16 us
+*   settle_us time from the ramp's end (10 us) until the stage-1 tail current, a VCSO
+*             unit group's current and VBI all stay within 5 % of their values at 16 us
+*   vcso_ua   settled current of one VCSO unit (a 10-unit group / 10), uA
+*   vbi_v     settled VBI, V
+*   ptat_ua   settled supply current of ptat alone, uA
+* A measure that cannot be taken stops the deck with an error and prints no figure.
+
+.param vdd=2.5
+.param band=4
+.param fb2={floor(band/4)}
+.param fb1={floor(band/2)-2*floor(band/4)}
+.param fb0={band-2*floor(band/2)}
+
+.include ../cells/ptat.spice
+.include ../cells/inbias.spice
+
+.option method=gear reltol=1e-4 warn=1 maxwarns=20 noinit
+
+*---------------------------------------------------------------- supply
+VSUP sup 0 PWL(0 0 10u {vdd} 16u {vdd})
+RSUP sup sl 0.5
+LSUP sl vcc 1n
+VIPT vcc vccp 0
+
+*---------------------------------------------------------------- inputs (static pins follow the supply)
+VFB2 fb2s 0 PWL(0 0 10u {fb2*vdd} 16u {fb2*vdd})
+VFB1 fb1s 0 PWL(0 0 10u {fb1*vdd} 16u {fb1*vdd})
+VFB0 fb0s 0 PWL(0 0 10u {fb0*vdd} 16u {fb0*vdd})
+RFB2 fb2s fb2 1k
+RFB1 fb1s fb1 1k
+RFB0 fb0s fb0 1k
+VTST tsts 0 0
+RTST tsts test 1k
+
+*---------------------------------------------------------------- devices under test
+XPT vccp 0 vcs vcso vbi ptat
+XIB vcc 0 vbi inp inn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
+
+*---------------------------------------------------------------- stage-1 stand-in
+* injection pair (Nx=2 bases on INP/INN) over the 800 uA tail; 1.5 kohm loads put the
+* collectors near the ring emitters (VCC - 0.2 - VBE)
+XQIP cip inp tc 0 npn13G2 Nx=2
+XQIN cin inn tc 0 npn13G2 Nx=2
+RLIP vcc cip 1.5k
+RLIN vcc cin 1.5k
+VTAIL tc tcm 0
+XQT1 tcm vcs et1 0 npn13G2 Nx=8
+XRT1 et1 0 0 rppd w=8u l=3.6u
+* band-switch gate load on BN2..BN0 (40, 20, 10 um of HV PMOS gate)
+XMBL2 vcc bn2 vcc vcc sg13_hv_pmos w=40u l=0.4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+XMBL1 vcc bn1 vcc vcc sg13_hv_pmos w=20u l=0.4u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
+XMBL0 vcc bn0 vcc vcc sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+*---------------------------------------------------------------- replica loads
+.subckt unit10 vcc b
+* ten unit sources in one device, collector to VCC through 1.3 kohm (13 kohm / Nx)
+VAM c cm 0
+XQ cm b e 0 npn13G2 Nx=10
+XR e 0 0 rppd w=10u l=3.6u
+RL vcc c 1.3k
+.ends unit10
+.subckt grp5 vcc b
+XU1 vcc b unit10
+XU2 vcc b unit10
+XU3 vcc b unit10
+XU4 vcc b unit10
+XU5 vcc b unit10
+.ends grp5
+* VCS: 29 x 10 units (with the 8-unit tail: 298 units)
+XG1 vcc vcs grp5
+XG2 vcc vcs grp5
+XG3 vcc vcs grp5
+XG4 vcc vcs grp5
+XG5 vcc vcs grp5
+XV26 vcc vcs unit10
+XV27 vcc vcs unit10
+XV28 vcc vcs unit10
+XV29 vcc vcs unit10
+* VCSO: 9 x 10 units (predrv ~10, outdrv ~75); XO1's current is measured
+XO1 vcc vcso unit10
+XO2 vcc vcso unit10
+XO3 vcc vcso unit10
+XO4 vcc vcso unit10
+XO5 vcc vcso unit10
+XO6 vcc vcso unit10
+XO7 vcc vcso unit10
+XO8 vcc vcso unit10
+XO9 vcc vcso unit10
+* distribution wires across the chain
+XCWS vcs 0 cparasitic c=1p
+XCWO vcso 0 cparasitic c=0.5p
+XCWB vbi 0 cparasitic c=0.1p
+
+.save i(vtail) i(v.xo1.vam) v(vbi) i(vipt)
+
+.control
+set num_threads=1
+tran 5n 16u uic
+meas tran tail_fin find i(vtail) at=16u
+meas tran vcso_fin find i(v.xo1.vam) at=16u
+meas tran vbi_fin find v(vbi) at=16u
+meas tran ipt_fin find i(vipt) at=16u
+if tail_fin < 1e-4 or vcso_fin < 1e-4 or vbi_fin < 0.5
+  echo "ERROR: startup: the bias did not start (tail $&tail_fin A, vcso $&vcso_fin A, vbi $&vbi_fin V)"
+  quit 1
+end
+let dtail = abs(i(vtail)/tail_fin - 1)
+let dvcso = abs(i(v.xo1.vam)/vcso_fin - 1)
+let dvbi = abs(v(vbi)/vbi_fin - 1)
+meas tran t_tail when dtail=0.05 fall=last
+meas tran t_vcso when dvcso=0.05 fall=last
+meas tran t_vbi when dvbi=0.05 fall=last
+let tlast = max(max(t_tail, t_vcso), t_vbi)
+let settle = (tlast - 10e-6) * 1e6
+if settle < 0
+  let settle = 0
+end
+let tail_ua = tail_fin * 1e6
+let vcso_ua = vcso_fin * 1e5
+let vbi_v = vbi_fin
+let ptat_ua = ipt_fin * 1e6
+echo "tail_ua = $&tail_ua"
+echo "settle_us = $&settle"
+echo "vcso_ua = $&vcso_ua"
+echo "vbi_v = $&vbi_v"
+echo "ptat_ua = $&ptat_ua"
+.endc
+.end

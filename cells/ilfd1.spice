@@ -1,0 +1,65 @@
+* ilfd1: first divide-by-2, 57-64 GHz in, 28.5-32 GHz out. Two-pair npn13G2 ring with
+* tail injection, excess phase in each cross-coupling, band-switched node capacitance.
+* Design: f0 is set by the phase condition atan(w*R*C) + w*tau = 90 deg per pair, so the tail
+* current sets gm*R (swing, lock range) but hardly f0; the band code switches MOS capacitance
+* onto the ring collectors to move f0 (about 1.25x from code 0 to code 7 at tt).
+* One ring pair with its loads, band capacitors and the excess-phase resistors on its outputs:
+* the unit that benches/loopgain.sp breaks the loop around. ilfd1 uses two of them.
+.subckt ilfd1_half VCC GND BP BM CP CM NP NM E BN2 BN1 BN0
+* --- loads: 870 ohm x 600 uA per pair: I*R = 0.52 V full steering, gm*R = 10 at balance; with
+*     400 uA and 1 kohm the loop gain at 360 deg was 1.33 (benches/loopgain.sp, tt)
+xrl1 VCC CP GND rppd w=1u l=3.1u    ; 870 ohm, w=1u keeps its body capacitance ~1 fF
+xrl2 VCC CM GND rppd w=1u l=3.1u    ; matched to xrl1
+* --- pair: Nx=1, 600 uA is about half the peak-fT current; smallest Cbc and Ccs
+xq1 CP BP E GND npn13G2 Nx=1        ; pair device
+xq2 CM BM E GND npn13G2 Nx=1        ; matched to xq1
+* --- excess phase: ~270 ohm into the next pair's ~10 fF base input adds the phase that a pure
+*     two-pole ring lacks (loop gain at 360 deg >= 1.5, benches/loopgain.sp)
+xrb1 CP NP GND rppd w=1u l=0.77u    ; 270 ohm (70 ohm of it the two contacts)
+xrb2 CM NM GND rppd w=1u l=0.77u    ; 270 ohm, matched to xrb1
+* --- band: HV PMOS capacitors, source and drain on the collector, gate on a band line. BNx low
+*     inverts the channel (~0.5 fF per 0.5 um of width at L = 0.45 um); BNx high leaves overlap
+*     and junction only. Binary 1:2:4 for FB0:FB1:FB2. CP and CM swing in antiphase, so a band
+*     line is a virtual ground for the ring.
+xp11 CP BN0 CP VCC sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit
+xp12 CP BN1 CP VCC sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
+xp14 CP BN2 CP VCC sg13_hv_pmos w=2.0u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 units
+xp21 CM BN0 CM VCC sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit
+xp22 CM BN1 CM VCC sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
+xp24 CM BN2 CM VCC sg13_hv_pmos w=2.0u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 units
+* --- estimated wire loads (core ~58 x 40 um): ~15 um of Metal2 a collector
+xw1 CP GND cparasitic c=2f          ; collector wire
+xw2 CM GND cparasitic c=2f          ; collector wire
+.ends ilfd1_half
+
+.subckt ilfd1 VCC GND INP INN VCS BN2 BN1 BN0 OP ON DP DN
+* --- the ring: pair A drives pair B straight; pair B drives pair A crossed (the ring's inversion)
+xa VCC GND ba1 ba2 a1 a2 bb1 bb2 ea BN2 BN1 BN0 ilfd1_half   ; pair A
+xb VCC GND bb1 bb2 b1 b2 ba2 ba1 eb BN2 BN1 BN0 ilfd1_half   ; pair B, outputs crossed
+* --- injection pair on the two ring tails; 1.2 mA tail = 12 units of VCS (two 6-unit halves)
+xqi1 ea INP et GND npn13G2 Nx=2     ; Nx=2: 600 uA average, up to 1.2 mA when steered
+xqi2 eb INN et GND npn13G2 Nx=2     ; matched to xqi1
+xqt1 et VCS rt1 GND npn13G2 Nx=6    ; 6 units: 600 uA at 27 C, PTAT
+xrt1 rt1 GND GND rppd w=6u l=3.6u   ; 6-unit emitter resistor (0.1 V)
+xqt2 et VCS rt2 GND npn13G2 Nx=6    ; the other 6 units
+xrt2 rt2 GND GND rppd w=6u l=3.6u   ; 6-unit emitter resistor (0.1 V)
+* --- followers: pair B drives ilfd2 (OP/ON), pair A the detector (DP/DN); both phases loaded
+*     alike keeps the ring symmetric
+xqf1 VCC b1 OP GND npn13G2 Nx=1     ; follower, 400 uA
+xqf2 VCC b2 ON GND npn13G2 Nx=1     ; follower, 400 uA
+xqs1 OP VCS rs1 GND npn13G2 Nx=4    ; 4 units: 400 uA, pole gm/C ~ 100 GHz into ~20 fF
+xrs1 rs1 GND GND rppd w=4u l=3.6u   ; 4-unit emitter resistor
+xqs2 ON VCS rs2 GND npn13G2 Nx=4    ; 4 units
+xrs2 rs2 GND GND rppd w=4u l=3.6u   ; 4-unit emitter resistor
+xqg1 VCC a1 DP GND npn13G2 Nx=1     ; detector follower, 200 uA
+xqg2 VCC a2 DN GND npn13G2 Nx=1     ; detector follower, 200 uA
+xqh1 DP VCS rh1 GND npn13G2 Nx=2    ; 2 units: the detector input is a few fF
+xrh1 rh1 GND GND rppd w=2u l=3.6u   ; 2-unit emitter resistor
+xqh2 DN VCS rh2 GND npn13G2 Nx=2    ; 2 units
+xrh2 rh2 GND GND rppd w=2u l=3.6u   ; 2-unit emitter resistor
+* --- estimated wire loads: outputs ~80 um (to ilfd2) and ~40 um (to the detector)
+xw5 OP GND cparasitic c=10f         ; route to ilfd2
+xw6 ON GND cparasitic c=10f         ; route to ilfd2
+xw7 DP GND cparasitic c=5f          ; route to the detector
+xw8 DN GND cparasitic c=5f          ; route to the detector
+.ends ilfd1

@@ -25,7 +25,7 @@ inside or between the blocks. No m= on an own subcircuit: repeat the instance.
 |---|---|
 | ptat | VCC GND VCS VCSO VBI |
 | inbias | VCC GND VBI INP INN TEST FB2 FB1 FB0 BN2 BN1 BN0 |
-| ilfd1 | VCC GND INP INN VCS BN2 BN1 BN0 OP ON |
+| ilfd1 | VCC GND INP INN VCS BN2 BN1 BN0 OP ON DP DN |
 | ilfd2, ilfd3, ilfd4 | VCC GND IP IN VCS OP ON |
 | predrv | VCC GND IP IN VCSO OP ON |
 | outdrv | VCC GND IP IN VCSO OUTP OUTN |
@@ -35,6 +35,6 @@ inside or between the blocks. No m= on an own subcircuit: repeat the instance.
 - BN2..BN0 are the band lines, active low (0 V switches a band step in), made from FB2..FB0 in
   inbias by HV CMOS inverters; FB2..FB0 are CMOS 0 / VCC inputs, static.
 - TEST high ties INP and INN together at VBI through an HV NMOS inside inbias.
-- OP/ON of each ring are its emitter-follower outputs; ilfd1's drive both ilfd2 and the
-  detector.
+- OP/ON of each ring are its emitter-follower outputs to the next stage; ilfd1 has a second
+  follower pair DP/DN on its other ring phase for the detector.
 - DET drives 1 Mohm in parallel with 10 pF.
