@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: demo test pytest signoff pending runs runs-band runs-lock vce clean
 
 demo:
-	signoff sim signoff/onard.toml chain --corner tt --at fin=60.5e9 --at vpad=0.25 --out build/demo
+	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
 	$(PYTHON) benches/plot_demo.py build/demo build/demo/demo.png
 
 test: pytest signoff pending

@@ -1,6 +1,7 @@
 * ONARD chain: the whole divide-by-16 at one input frequency and pad amplitude
 * Reads {vdd}, {fin} (Hz), {vpad} (V, differential peak-to-peak at the pad) and {band}.
-* The source is first run for 0.3 ns and rescaled so the pad sees 0.985 x vpad (never more than
+* The source is first run for 1 ns and rescaled, from the pad amplitude over 0.6-1 ns (once the
+* first ring has pulled in), so the pad sees 0.985 x vpad (never more than
 * vpad: benches/measure.py fails the run when it does), then the full record is simulated:
 * 4 ns of start-up and settling plus 34 output periods. benches/measure.py (post) counts edges.
 .param fin=60.5e9 vpad=0.25 band=4 test=0 vsrc=0.5 rsrc=50
@@ -23,16 +24,17 @@ vpr_vpad pr_vpad 0 {vpad}
 set wr_singlescale
 set wr_vecnames
 * pass 1: the pad amplitude that the starting source gives
-tran 0.25p 0.3n
+tran 0.4p 1n
 let fin = v(pr_fin)[0]
 let vpad = v(pr_vpad)[0]
-meas tran vpp_try pp v(padp,padn) from=0.15n to=0.3n
+let vpd_try = v(padp)-v(padn)
+meas tran vpp_try pp vpd_try from=0.6n to=1n
 let vsrc_new = 0.5*0.985*vpad/vpp_try
 alterparam vsrc = $&vsrc_new
 reset
 * pass 2: the record
 let tstop = 4n + 34*16/fin
-tran 0.25p $&tstop
+tran 0.4p $&tstop
 let vpad = v(padp)-v(padn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 let s2 = v(xdut.o2p)-v(xdut.o2n)

@@ -19,25 +19,25 @@ xdet vcc 0 d1p d1n vcs det detector
 xl1 vcc o2p el 0 npn13G2 Nx=1
 xl2 vcc o2n el 0 npn13G2 Nx=1
 xlt el vcs rl 0 npn13G2 Nx=2
-xrl rl 0 0 rppd w=2u l=3.6u
+xrll rl 0 0 rppd w=2u l=3.6u
 .ic v(x1.a1)={vdd-0.19} v(x1.a2)={vdd-0.21} v(x2.a1)={vdd-0.19} v(x2.a2)={vdd-0.21}
 .option warn=1 maxwarns=20
 .save v(det) v(d1p) v(d1n)
 .control
-tran 0.25p 10n
+tran 0.5p 10n
 meas tran det_run avg v(det) from=9n to=10n
-meas tran swing_run pp v(d1p,d1n) from=9n to=10n
+let vd1 = v(d1p)-v(d1n)
+meas tran swing_run pp vd1 from=9n to=10n
+* keep the first run's figures as strings: the next run starts a new plot
+set det_run_s = "$&det_run"
+set ring_pp_s = "$&swing_run"
 alterparam rlink = 1e12
 alterparam rtoff = 1
 reset
-tran 0.25p 10n
+tran 0.5p 10n
 meas tran det_off avg v(det) from=9n to=10n
-let delta_mv = 1000*(det_run - det_off)
-let det_run_v = det_run
-let det_off_v = det_off
-let ring_pp_mv = 1000*swing_run
-echo "det_run_v = $&det_run_v"
-echo "det_off_v = $&det_off_v"
+let delta_mv = 1000*($det_run_s - det_off)
+let ring_pp_mv = 1000*$ring_pp_s
 echo "ring_pp_mv = $&ring_pp_mv"
 echo "delta_mv = $&delta_mv"
 .endc

@@ -35,8 +35,9 @@ Definitions (all times are the record's own, interpolated where a crossing falls
   edge spacing in the last 25 %), the window centred on the time it is given for.
 - Settling time of a stage: the first time from which its envelope stays at or above 80 % of
   its final swing to the end of the record; the chain's settle_ns is the latest over s1..s4.
-- ratio: rising edges of vpad between the first rising edge of vout after settling and the 33rd,
-  divided by 32. The count is interpolated: whole pad periods between the two output edges plus
+- ratio: rising edges of vpad over the last 32 full vout periods of the record, divided by 32; at
+  least 33 vout edges must follow the settling time. (The last periods, not the first after
+  settling: an injection-locked stage reaches its swing well before its phase has pulled in.) The count is interpolated: whole pad periods between the two output edges plus
   the fractions at both ends (from the pad edges on either side). A locked /16 reads 16 to about
   1e-4, whatever the output's delay; a plain integer count would read 15.97 or 16.03 at random
   when an output edge falls on a pad edge. Fewer than 33 vout edges after settling fails the run.
@@ -243,7 +244,7 @@ def chain(path, vdd, vpad):
         raise MeasureError(f"{path}: {counted.size} rising vout edges after the stages settled at "
                            f"{settle * 1e9:.4g} ns, fewer than the {COUNT_PERIODS + 1} needed "
                            "(not locked, not settled or too short a record)")
-    start, stop = counted[0], counted[COUNT_PERIODS]
+    start, stop = counted[-COUNT_PERIODS - 1], counted[-1]
     count, vpad_pp = pad_count(path, time, record["vpad"], start, stop, vpad)
     inside = (time >= start) & (time <= stop)
     vout_pp = float(np.ptp(record["vout"][inside]))
@@ -288,7 +289,7 @@ def stage1(path, vpad):
     if counted.size < COUNT_PERIODS + 1:
         raise MeasureError(f"{path}: {counted.size} rising s1 edges after it settled at "
                            f"{settle * 1e9:.4g} ns, fewer than the {COUNT_PERIODS + 1} needed")
-    start, stop = counted[0], counted[COUNT_PERIODS]
+    start, stop = counted[-COUNT_PERIODS - 1], counted[-1]
     count, vpad_pp = pad_count(path, time, record["vpad"], start, stop, vpad)
     return [("ratio1", count / COUNT_PERIODS), ("vpad_pp_mv", vpad_pp * 1e3)]
 

@@ -1,6 +1,6 @@
 * ONARD first stage: does ilfd1 divide {fin} by 2 at {vpad}? The whole chip runs (the later
 * stages are ilfd1's real load), but only 2 ns of start-up plus 36 first-stage periods are
-* simulated. The source is calibrated as in chain.sp. benches/measure.py stage1 (post) prints
+* simulated. The source is calibrated as in chain.sp (1 ns pre-run). benches/measure.py stage1 (post) prints
 * ratio1. Used for the lock-range edges (runs/lock_edges.py) and the model's agreement.
 .param fin=60.5e9 vpad=0.25 band=4 test=0 vsrc=0.5 rsrc=50
 .include cells/onard.spice
@@ -17,15 +17,16 @@ vpr_vpad pr_vpad 0 {vpad}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.25p 0.3n
+tran 0.4p 1n
 let fin = v(pr_fin)[0]
 let vpad = v(pr_vpad)[0]
-meas tran vpp_try pp v(padp,padn) from=0.15n to=0.3n
+let vpd_try = v(padp)-v(padn)
+meas tran vpp_try pp vpd_try from=0.6n to=1n
 let vsrc_new = 0.5*0.985*vpad/vpp_try
 alterparam vsrc = $&vsrc_new
 reset
 let tstop = 2n + 36*2/fin
-tran 0.25p $&tstop
+tran 0.4p $&tstop
 let vpad = v(padp)-v(padn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata stage1.dat vpad s1

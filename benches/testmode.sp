@@ -16,14 +16,14 @@ xin inp inn padp padn input_net
 set wr_singlescale
 set wr_vecnames
 * input open
-tran 0.25p 8n
+tran 0.5p 8n
 let vout = v(outp)-v(outn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata testmode_open.dat vout s1
 * input terminated: 100 ohm differential source at rest
 alterparam rsrc = 50
 reset
-tran 0.25p 8n
+tran 0.5p 8n
 let vout = v(outp)-v(outn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata testmode_term.dat vout s1

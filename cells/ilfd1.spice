@@ -47,15 +47,19 @@ xrt2 rt2 GND GND rppd w=6u l=3.6u   ; 6-unit emitter resistor (0.1 V)
 *     alike keeps the ring symmetric
 xqf1 VCC b1 OP GND npn13G2 Nx=1     ; follower, 400 uA
 xqf2 VCC b2 ON GND npn13G2 Nx=1     ; follower, 400 uA
-xqs1 OP VCS rs1 GND npn13G2 Nx=4    ; 4 units: 400 uA, pole gm/C ~ 100 GHz into ~20 fF
+xrc1 OP cs1 GND rppd w=1u l=2.6u    ; 750 ohm: 0.3 V of the sink's VCE (1.5 V at 2.7 V otherwise)
+xqs1 cs1 VCS rs1 GND npn13G2 Nx=4   ; 4 units: 400 uA, pole gm/C ~ 100 GHz into ~20 fF
 xrs1 rs1 GND GND rppd w=4u l=3.6u   ; 4-unit emitter resistor
-xqs2 ON VCS rs2 GND npn13G2 Nx=4    ; 4 units
+xrc2 ON cs2 GND rppd w=1u l=2.6u    ; 750 ohm split, as xrc1
+xqs2 cs2 VCS rs2 GND npn13G2 Nx=4   ; 4 units
 xrs2 rs2 GND GND rppd w=4u l=3.6u   ; 4-unit emitter resistor
 xqg1 VCC a1 DP GND npn13G2 Nx=1     ; detector follower, 200 uA
 xqg2 VCC a2 DN GND npn13G2 Nx=1     ; detector follower, 200 uA
-xqh1 DP VCS rh1 GND npn13G2 Nx=2    ; 2 units: the detector input is a few fF
+xrd1 DP ch1 GND rppd w=1u l=5.5u    ; 1.5 kohm: 0.3 V of the sink's VCE
+xqh1 ch1 VCS rh1 GND npn13G2 Nx=2   ; 2 units: the detector input is a few fF
 xrh1 rh1 GND GND rppd w=2u l=3.6u   ; 2-unit emitter resistor
-xqh2 DN VCS rh2 GND npn13G2 Nx=2    ; 2 units
+xrd2 DN ch2 GND rppd w=1u l=5.5u    ; 1.5 kohm split, as xrd1
+xqh2 ch2 VCS rh2 GND npn13G2 Nx=2   ; 2 units
 xrh2 rh2 GND GND rppd w=2u l=3.6u   ; 2-unit emitter resistor
 * --- estimated wire loads: outputs ~80 um (to ilfd2) and ~40 um (to the detector)
 xw5 OP GND cparasitic c=10f         ; route to ilfd2

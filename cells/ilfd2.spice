@@ -31,9 +31,11 @@ xrt rt GND GND rppd w=4u l=3.6u     ; 4-unit emitter resistor (0.1 V)
 * --- followers on pair B drive the next stage
 xqf1 VCC b1 OP GND npn13G2 Nx=1     ; follower
 xqf2 VCC b2 ON GND npn13G2 Nx=1     ; follower
-xqs1 OP VCS rs1 GND npn13G2 Nx=2    ; 2 units: 200 uA
+xrc1 OP cs1 GND rppd w=1u l=5.5u   ; 1.5 kohm: 0.3 V of the sink's VCE (1.5 V at 2.5 V otherwise)
+xqs1 cs1 VCS rs1 GND npn13G2 Nx=2   ; 2 units: 200 uA
 xrs1 rs1 GND GND rppd w=2u l=3.6u   ; 2-unit emitter resistor
-xqs2 ON VCS rs2 GND npn13G2 Nx=2    ; 2 units: 200 uA
+xrc2 ON cs2 GND rppd w=1u l=5.5u   ; 1.5 kohm split, as xrc1
+xqs2 cs2 VCS rs2 GND npn13G2 Nx=2   ; 2 units: 200 uA
 xrs2 rs2 GND GND rppd w=2u l=3.6u   ; 2-unit emitter resistor
 * --- estimated wire loads
 xw1 a1 GND cparasitic c=2f          ; ring wire

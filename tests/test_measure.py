@@ -368,3 +368,53 @@ def test_relative_names_read_from_run_folder(tmp_path, monkeypatch):
     status, figures = run(["testmode", "testmode_open.dat", "testmode_term.dat"])
     assert status == 0
     assert figures["f16_ghz"] == pytest.approx([56.0, 64.0], rel=1e-4)
+
+
+# ----------------------------------------------------------------------------- stage1
+
+def stage1_file(tmp_path, div=2.0, vpad=0.25, start=0.4e-9, never=False, periods=40):
+    """A pad sine and a first-stage output at fin/div that ramps up from `start`."""
+    f1 = FIN / div
+    end = start + RAMP + periods / f1
+    time = np.arange(0.0, end, 1 / FIN / 12)
+    amp = STAGE_AMP * (time / time[-1] if never else ramp(time, start))
+    cols = {"time": time,
+            "vpad": vpad / 2 * np.sin(2 * np.pi * FIN * time),
+            "s1": amp * square(2 * np.pi * f1 * time + 0.4, 3.0)}
+    return write_record(tmp_path / "stage1.dat", cols)
+
+
+def test_stage1_ratio_is_2(tmp_path):
+    status, figures = run(["stage1", stage1_file(tmp_path), "--vpad", 0.25])
+    assert status == 0
+    assert figures["ratio1"][0] == pytest.approx(2.0, abs=1e-3)
+    assert figures["vpad_pp_mv"][0] == pytest.approx(250.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("div", [1.0, 4.0])
+def test_stage1_wrong_division_shows(tmp_path, div):
+    status, figures = run(["stage1", stage1_file(tmp_path, div=div), "--vpad", 0.25])
+    assert status == 0
+    assert figures["ratio1"][0] == pytest.approx(div, abs=1e-3)
+
+
+def test_stage1_never_settling_fails(tmp_path):
+    status, figures = run(["stage1", stage1_file(tmp_path, never=True), "--vpad", 0.25])
+    assert status == 1 and not figures
+
+
+def test_stage1_overdriven_pad_fails(tmp_path):
+    status, figures = run(["stage1", stage1_file(tmp_path, vpad=0.26), "--vpad", 0.25])
+    assert status == 1 and not figures
+
+
+def test_stage1_missing_column_fails(tmp_path):
+    cols = {"time": np.linspace(0, 1e-9, 100), "vpad": np.zeros(100)}
+    path = write_record(tmp_path / "stage1.dat", cols)
+    status, figures = run(["stage1", path, "--vpad", 0.25])
+    assert status == 1 and not figures
+
+
+def test_stage1_short_record_fails(tmp_path):
+    status, figures = run(["stage1", stage1_file(tmp_path, periods=12), "--vpad", 0.25])
+    assert status == 1 and not figures

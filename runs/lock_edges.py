@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Recorded run: lock-range edges at tt, of the first stage (benches/stage1.sp, ratio1 = 2) and of
+the whole chain (benches/chain.sp, ratio = 16), at 250 and 150 mVpp at the pad, each edge found
+to 0.25 GHz. A point is locked when the ratio is within 0.0625 % of its target (the
+specification's 15.99..16.01 for the chain); a run whose measurement fails (the stage never
+settles, too few edges) counts as not locked, with its reason kept in the log.
+
+Search: a coarse grid from 30 to 100 GHz for the first stage, then brackets shrunk by four each
+round (three runs in parallel); the chain starts from the first stage's brackets widened by
+2 GHz on each side (verified by a run at each end).
+
+Usage: python3 runs/lock_edges.py --out runs/lock [--jobs 6]
+Writes OUT/edges.csv, OUT/points.csv, OUT/summary.md and OUT/log.txt. Schematic figures.
+"""
+import argparse
+import csv
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from sweep_lib import parallel, sim  # noqa: E402
+
+TARGET = {"stage1": ("ratio1", 2.0), "chain": ("ratio", 16.0)}
+RESOLUTION = 0.25e9
+
+
+class Search:
+    def __init__(self, out, jobs):
+        self.out, self.jobs, self.points = out, jobs, []
+        self.log = open(os.path.join(out, "log.txt"), "w")
+
+    def locked_many(self, bench, vpad, freqs):
+        def one(f):
+            tag = f"{bench}_{int(vpad * 1e3)}mv_{f / 1e9:.3f}"
+            figs, cmd, log = sim("signoff/onard.toml", bench, "tt",
+                                 {"fin": f"{f:.6g}", "vpad": vpad, "band": 4},
+                                 f"build/runs/lock/{tag}")
+            name, want = TARGET[bench]
+            vals = figs.get(name, [])
+            try:
+                r = float(vals[0])
+                ok = abs(r - want) <= want * 6.25e-4
+            except (IndexError, ValueError):
+                r, ok = float("nan"), False
+            return f, r, ok, cmd, log
+        res = parallel(freqs, one, self.jobs)
+        for f, r, ok, cmd, log in res:
+            self.log.write(f"$ {cmd}\n{log}\n")
+            self.log.flush()
+            self.points.append((bench, vpad, f / 1e9, r, ok))
+        return {f: ok for f, r, ok, cmd, log in res}
+
+    def refine(self, bench, vpad, bad, good):
+        """Shrink [bad, good] (either order) to RESOLUTION; returns (bad, good)."""
+        while abs(good - bad) > RESOLUTION:
+            step = (good - bad) / 4
+            probes = [bad + step * k for k in (1, 2, 3)]
+            ok = self.locked_many(bench, vpad, probes)
+            last_bad = bad
+            for f in probes:
+                if ok[f]:
+                    good = f
+                    break
+                last_bad = f
+            bad = last_bad
+        return bad, good
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--jobs", type=int, default=6)
+    args = ap.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    s = Search(args.out, args.jobs)
+    edges = []
+    grid = [f * 1e9 for f in range(30, 101, 5)]
+    for vpad in (0.25, 0.15):
+        ok = s.locked_many("stage1", vpad, grid)
+        good = [f for f in grid if ok[f]]
+        if not good:
+            edges.append(("stage1", vpad, "none locked", "", ""))
+            continue
+        lo_good, hi_good = min(good), max(good)
+        lo_bad = max([f for f in grid if f < lo_good and not ok[f]], default=None)
+        hi_bad = min([f for f in grid if f > hi_good and not ok[f]], default=None)
+        lo = s.refine("stage1", vpad, lo_bad, lo_good) if lo_bad else (None, lo_good)
+        hi = s.refine("stage1", vpad, hi_bad, hi_good) if hi_bad else (None, hi_good)
+        edges.append(("stage1", vpad, lo, hi))
+        # the chain, from the first stage's edges widened by 2 GHz
+        c_lo_bad, c_hi_bad = lo[1] - 2e9, hi[1] + 2e9
+        c_lo_good, c_hi_good = lo[1] + 2e9, hi[1] - 2e9
+        ok2 = s.locked_many("chain", vpad, [c_lo_bad, c_lo_good, c_hi_good, c_hi_bad])
+        if ok2[c_lo_good] and not ok2[c_lo_bad]:
+            clo = s.refine("chain", vpad, c_lo_bad, c_lo_good)
+        else:
+            clo = ("bracket failed", "")
+        if ok2[c_hi_good] and not ok2[c_hi_bad]:
+            chi = s.refine("chain", vpad, c_hi_bad, c_hi_good)
+        else:
+            chi = ("bracket failed", "")
+        edges.append(("chain", vpad, clo, chi))
+    with open(os.path.join(args.out, "points.csv"), "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["bench", "vpad_v", "fin_ghz", "ratio", "locked"])
+        w.writerows(sorted(s.points))
+    lines = ["# Lock-range edges at tt, band code 4 (schematic)", "",
+             "Made by `make runs-lock` (runs/lock_edges.py). Each edge lies between the last "
+             "unlocked and the first locked input frequency shown (0.25 GHz apart).", "",
+             "| bench | pad amplitude | lower edge (unlocked / locked) | upper edge (locked / unlocked) |",
+             "|---|---|---|---|"]
+    with open(os.path.join(args.out, "edges.csv"), "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["bench", "vpad_v", "lower_unlocked_ghz", "lower_locked_ghz",
+                    "upper_locked_ghz", "upper_unlocked_ghz"])
+        for e in edges:
+            if len(e) == 5:
+                w.writerow(e)
+                lines.append(f"| {e[0]} | {e[1] * 1e3:.0f} mVpp | {e[2]} | |")
+                continue
+            b, v, lo, hi = e
+            fmt = lambda x: f"{x / 1e9:.2f}" if isinstance(x, float) else str(x)  # noqa: E731
+            w.writerow([b, v, fmt(lo[0]) if lo[0] is not None else "below grid", fmt(lo[1]),
+                        fmt(hi[1]), fmt(hi[0]) if hi[0] is not None else "above grid"])
+            lines.append(f"| {b} | {v * 1e3:.0f} mVpp | {fmt(lo[0]) if lo[0] is not None else '<30'} / "
+                         f"{fmt(lo[1])} GHz | {fmt(hi[1])} / {fmt(hi[0]) if hi[0] is not None else '>100'} GHz |")
+    open(os.path.join(args.out, "summary.md"), "w").write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

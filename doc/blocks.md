@@ -14,7 +14,8 @@ inside or between the blocks. No m= on an own subcircuit: repeat the instance.
   `npn13G2 Nx=k` with `rppd w=k*1u l=3.6u` (k up to 10), or repeated instances.
 - **VCSO** (temperature-flat, from ptat): the same unit definition, 100 uA flat over
   temperature. Feeds predrv and outdrv only.
-- **VBI** (from ptat): DC level of the injection bases, about 1.5 V at 2.5 V, low impedance.
+- **VBI** (from ptat): DC level of the injection bases, about 1.48 V, flat over supply and
+  temperature, from a shunt regulator (a follower cannot make 1.5 V at 2.3 V and -40 C).
   The injection bases need [1.28, 1.82] V at 2.3 V and -40 C.
 - Both bias lines are driven by beta-helper followers inside ptat; a block only hangs bases on
   them.
@@ -32,9 +33,12 @@ inside or between the blocks. No m= on an own subcircuit: repeat the instance.
 | detector | VCC GND IP IN VCS DET |
 | onard (top) | VCC GND INP INN OUTP OUTN TEST FB2 FB1 FB0 DET |
 
-- BN2..BN0 are the band lines, active low (0 V switches a band step in), made from FB2..FB0 in
-  inbias by HV CMOS inverters; FB2..FB0 are CMOS 0 / VCC inputs, static.
-- TEST high ties INP and INN together at VBI through an HV NMOS inside inbias.
+- BN2..BN0 are the band lines, active low, made from FB2..FB0 in inbias by HV CMOS inverters;
+  FB2..FB0 are CMOS 0 / VCC inputs, static, pulled down inside. A low BN line turns on the HV
+  PMOS capacitors (1:2:4) on the first ring's collectors: code 0 (all off) is the fastest,
+  code 7 the slowest; the bias lines are not banded (the ring's f0 does not follow its current).
+- TEST high ties INP and INN together at VBI through an HV transmission gate inside inbias
+  (the NMOS alone has too little gate drive at 2.3 V); TEST is pulled down inside.
 - OP/ON of each ring are its emitter-follower outputs to the next stage; ilfd1 has a second
   follower pair DP/DN on its other ring phase for the detector.
 - DET drives 1 Mohm in parallel with 10 pF.
