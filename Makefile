@@ -31,7 +31,7 @@ runs-band:
 	$(PYTHON) runs/band_sweep.py --out runs/band
 
 runs-lock:
-	$(PYTHON) runs/lock_edges.py --out runs/lock
+	$(PYTHON) runs/lock_edges.py --out runs/lock --jobs 3
 
 # The chain bench's vce probe list is generated from the cells (committed with its generator).
 vce:

@@ -43,7 +43,7 @@ Definitions (all times are the record's own, interpolated where a crossing falls
   when an output edge falls on a pad edge. Fewer than 33 vout edges after settling fails the run.
 - vout_pp_mv, vpad_pp_mv: peak-to-peak of the record's rows inside that counting window.
 - p_mw: vdd times the time-weighted mean of ivcc over the counting window.
-- The pad check fails the run when vpad_pp_mv > 1000 vpad + 0.5 or < 970 vpad.
+- The pad check fails the run when vpad_pp_mv > 1000 vpad (over-driven) or < 970 vpad.
 - f16_ghz: 16 times the mean output frequency over all full vout periods after settling (of vout,
   and of s1 when recorded); fewer than 8 such periods fails.
 
@@ -67,7 +67,7 @@ MIN_TESTMODE_PERIODS = 8
 GRID_PER_PERIOD = 32    # envelope grid points per period of the stage
 ENVELOPE_PERIODS = 2    # envelope window, in periods of the stage
 MIN_ROWS = 16
-PAD_OVER_V = 0.5e-3     # pad amplitude may exceed vpad by this much (V)
+PAD_OVER_V = 0.0        # the pad amplitude may not exceed vpad at all (V)
 PAD_UNDER = 0.97        # and be as low as this fraction of vpad
 
 CHAIN_COLUMNS = ("time", "vpad", "s1", "s2", "s3", "s4", "vout", "ivcc")
@@ -239,7 +239,7 @@ def chain(path, vdd, vpad):
     time = record["time"]
     settle = max(settling(time, record[stage], stage)[0] for stage in STAGES)
     out_edges = edges_of(time, record["vout"], "vout")
-    counted = out_edges[out_edges >= settle]
+    counted = within_pad(time, record["vpad"], out_edges[out_edges >= settle])
     if counted.size < COUNT_PERIODS + 1:
         raise MeasureError(f"{path}: {counted.size} rising vout edges after the stages settled at "
                            f"{settle * 1e9:.4g} ns, fewer than the {COUNT_PERIODS + 1} needed "
@@ -257,6 +257,14 @@ def chain(path, vdd, vpad):
             ("p_mw", vdd * current * 1e3),
             ("vpad_pp_mv", vpad_pp * 1e3),
             ("settle_ns", settle * 1e9)]
+
+
+def within_pad(time, vpad_rec, edges):
+    """The edges that have a pad edge before and after them (so the count can be interpolated)."""
+    pad_edges = edges_of(time, vpad_rec, "vpad")
+    if pad_edges.size < 2:
+        return edges[:0]
+    return edges[(edges >= pad_edges[0]) & (edges <= pad_edges[-1])]
 
 
 def pad_count(path, time, vpad_rec, start, stop, vpad):
@@ -285,7 +293,7 @@ def stage1(path, vpad):
     time = record["time"]
     settle = settling(time, record["s1"], "s1")[0]
     s1_edges = edges_of(time, record["s1"], "s1")
-    counted = s1_edges[s1_edges >= settle]
+    counted = within_pad(time, record["vpad"], s1_edges[s1_edges >= settle])
     if counted.size < COUNT_PERIODS + 1:
         raise MeasureError(f"{path}: {counted.size} rising s1 edges after it settled at "
                            f"{settle * 1e9:.4g} ns, fewer than the {COUNT_PERIODS + 1} needed")

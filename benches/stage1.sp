@@ -26,7 +26,23 @@ let vsrc_new = 0.5*0.985*vpad/vpp_try
 alterparam vsrc = $&vsrc_new
 reset
 let tstop = 2n + 36*2/fin
-tran 0.4p $&tstop
+set vsrc_s = "$&vsrc_new"
+set tstop_s = "$&tstop"
+tran 0.4p $tstop_s
+* pass 3, only when the record's pad amplitude over its last 32 first-stage periods is outside
+* 97.5-99.5 % of vpad: rescale from the record itself and simulate it again
+let vpad = v(pr_vpad)[0]
+let fin = v(pr_fin)[0]
+let t0 = $tstop_s - 32*2/fin
+let vpd_rec = v(padp)-v(padn)
+meas tran vpp_rec pp vpd_rec from=$&t0 to=$tstop_s
+let pad_ratio = vpp_rec/vpad
+if pad_ratio > 0.995 or pad_ratio < 0.975
+  let vsrc_new = $vsrc_s*0.985/pad_ratio
+  alterparam vsrc = $&vsrc_new
+  reset
+  tran 0.4p $tstop_s
+end
 let vpad = v(padp)-v(padn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata stage1.dat vpad s1

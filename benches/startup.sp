@@ -1,11 +1,12 @@
 * startup -- bias start-up of ONARD: ptat + inbias with the chain's bias loads
 *
 * The supply rises 0 -> {vdd} in 10 us (PWL) through 0.5 ohm + 1 nH.  VCS carries the
-* stage-1 tail (8 units, under a stand-in of the injection pair on INP/INN) and 29 x 10
-* replica units (~300 unit bases in all); VCSO carries 9 x 10 units (~90).  Replica
-* collectors go to VCC through 13 kohm / Nx, so they sit where the chain's tails sit.
+* stage-1 tail (12 units, under a stand-in of the injection pair on INP/INN) and 31 replica
+* units: 43 units, as the chain's cells hang on it (ilfd1 24, ilfd2 8, ilfd3 4, ilfd4 4,
+* detector 3). VCSO carries 11 x 10 + 1 units (predrv 31, outdrv 80). Replica collectors go
+* to VCC through 13 kohm / Nx, so they sit where the chain's tails sit.
 * Prints:
-*   tail_ua   settled stage-1 tail current (8 units), uA, at 16 us
+*   tail_ua   settled stage-1 tail current (12 units), uA, at 16 us
 *   settle_us time from the ramp's end (10 us) until the stage-1 tail current, a VCSO
 *             unit group's current and VBI all stay within 5 % of their values at 16 us
 *   vcso_ua   settled current of one VCSO unit (a 10-unit group / 10), uA
@@ -45,16 +46,19 @@ XPT vccp 0 vcs vcso vbi ptat
 XIB vcc 0 vbi inp inn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
 
 *---------------------------------------------------------------- stage-1 stand-in
-* injection pair (Nx=2 bases on INP/INN) over the 800 uA tail; 1.5 kohm loads put the
-* collectors near the ring emitters (VCC - 0.2 - VBE)
+* injection pair (Nx=2 bases on INP/INN) over the 1.2 mA tail; 1.0 kohm loads put the
+* collectors near the ring emitters (VCC - 0.26 - VBE)
 XQIP cip inp tc 0 npn13G2 Nx=2
 XQIN cin inn tc 0 npn13G2 Nx=2
-RLIP vcc cip 1.5k
-RLIN vcc cin 1.5k
+RLIP vcc cip 1.0k
+RLIN vcc cin 1.0k
 VTAIL tc tcm 0
-XQT1 tcm vcs et1 0 npn13G2 Nx=8
-XRT1 et1 0 0 rppd w=8u l=3.6u
-* band-switch gate load on BN2..BN0 (40, 20, 10 um of HV PMOS gate)
+XQT1 tcm vcs et1 0 npn13G2 Nx=6
+XRT1 et1 0 0 rppd w=6u l=3.6u
+XQT2 tcm vcs et2 0 npn13G2 Nx=6
+XRT2 et2 0 0 rppd w=6u l=3.6u
+* band-line gate load on BN2..BN0 (40, 20, 10 um of HV PMOS gate: more than the first
+* ring's 8, 4 and 2 um)
 XMBL2 vcc bn2 vcc vcc sg13_hv_pmos w=40u l=0.4u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
 XMBL1 vcc bn1 vcc vcc sg13_hv_pmos w=20u l=0.4u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u
 XMBL0 vcc bn0 vcc vcc sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -67,24 +71,19 @@ XQ cm b e 0 npn13G2 Nx=10
 XR e 0 0 rppd w=10u l=3.6u
 RL vcc c 1.3k
 .ends unit10
-.subckt grp5 vcc b
-XU1 vcc b unit10
-XU2 vcc b unit10
-XU3 vcc b unit10
-XU4 vcc b unit10
-XU5 vcc b unit10
-.ends grp5
-* VCS: 29 x 10 units (with the 8-unit tail: 298 units)
-XG1 vcc vcs grp5
-XG2 vcc vcs grp5
-XG3 vcc vcs grp5
-XG4 vcc vcs grp5
-XG5 vcc vcs grp5
-XV26 vcc vcs unit10
-XV27 vcc vcs unit10
-XV28 vcc vcs unit10
-XV29 vcc vcs unit10
-* VCSO: 9 x 10 units (predrv ~10, outdrv ~75); XO1's current is measured
+.subckt unit1 vcc b
+* one unit source, collector to VCC through 13 kohm
+VAM c cm 0
+XQ cm b e 0 npn13G2 Nx=1
+XR e 0 0 rppd w=1u l=3.6u
+RL vcc c 13k
+.ends unit1
+* VCS: 31 units besides the 12-unit tail (43 in all)
+XV1 vcc vcs unit10
+XV2 vcc vcs unit10
+XV3 vcc vcs unit10
+XV4 vcc vcs unit1
+* VCSO: 11 x 10 + 1 units (predrv 31, outdrv 80); XO1's current is measured
 XO1 vcc vcso unit10
 XO2 vcc vcso unit10
 XO3 vcc vcso unit10
@@ -94,6 +93,9 @@ XO6 vcc vcso unit10
 XO7 vcc vcso unit10
 XO8 vcc vcso unit10
 XO9 vcc vcso unit10
+XO10 vcc vcso unit10
+XO11 vcc vcso unit10
+XO12 vcc vcso unit1
 * distribution wires across the chain
 XCWS vcs 0 cparasitic c=1p
 XCWO vcso 0 cparasitic c=0.5p

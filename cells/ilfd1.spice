@@ -2,7 +2,8 @@
 * tail injection, excess phase in each cross-coupling, band-switched node capacitance.
 * Design: f0 is set by the phase condition atan(w*R*C) + w*tau = 90 deg per pair, so the tail
 * current sets gm*R (swing, lock range) but hardly f0; the band code switches MOS capacitance
-* onto the ring collectors to move f0 (about 1.25x from code 0 to code 7 at tt).
+* onto the ring collectors to move f0 (f16 from 67.8 GHz at code 0 to 57.2 GHz at code 7 at tt,
+* runs/band, schematic).
 * One ring pair with its loads, band capacitors and the excess-phase resistors on its outputs:
 * the unit that benches/loopgain.sp breaks the loop around. ilfd1 uses two of them.
 .subckt ilfd1_half VCC GND BP BM CP CM NP NM E BN2 BN1 BN0

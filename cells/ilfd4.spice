@@ -1,9 +1,9 @@
 * ilfd4: divide-by-2 stage 4, 7.1-8 GHz in, 3.56-4 GHz out. Same ring as ilfd1 without the
-* band switches: its lock range (tens of percent) covers the spread of its own f0, which follows
-* the first stage's through the same process; the previous stage's followers drive the
-* injection bases directly (DC ~ VCC - 0.2 V - VBE).
+* band switches: it relies on its lock range (tens of percent in trial rings) to cover the
+* spread of its own f0, which moves with the first stage's through the same process; the
+* previous stage's followers drive the injection bases directly (DC ~ VCC - 0.2 V - VBE).
 .subckt ilfd4 VCC GND IP IN VCS OP ON
-* --- ring loads: 4.0 k x 100 uA per pair keeps I*R = 400 mV as in ilfd1
+* --- ring loads: 4.0 k x 100 uA per pair: I*R = 400 mV
 xra1 VCC a1 GND rppd w=1u l=15u   ; 4.0 k load
 xra2 VCC a2 GND rppd w=1u l=15u   ; matched to xra1
 xrb1 VCC b1 GND rppd w=1u l=15u   ; 4.0 k load, pair B

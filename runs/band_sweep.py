@@ -27,6 +27,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--out", required=True)
     ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--collect-only", action="store_true",
+                    help="read the figures of an earlier run of the same commands from build/runs/band")
     args = ap.parse_args()
     os.makedirs(args.out, exist_ok=True)
     jobs = [(c, k) for c in CORNERS for k in range(8)]
@@ -34,7 +36,7 @@ def main():
     def one(job):
         corner, code = job
         figs, cmd, log = sim("runs/band.toml", "testmode", corner, {"band": code},
-                             f"build/runs/band/{corner}_{code}")
+                             f"build/runs/band/{corner}_{code}", args.collect_only)
         vals = figs.get("f16_ghz", [])
         return corner, code, vals, cmd, log
 

@@ -6,8 +6,11 @@ specification's 15.99..16.01 for the chain); a run whose measurement fails (the 
 settles, too few edges) counts as not locked, with its reason kept in the log.
 
 Search: a coarse grid from 30 to 100 GHz for the first stage, then brackets shrunk by four each
-round (three runs in parallel); the chain starts from the first stage's brackets widened by
-2 GHz on each side (verified by a run at each end).
+round (three runs in parallel). The chain's upper edge starts from the first stage's bracket
+widened by 2 GHz on each side (checked by a run at each end); its lower edge, which the later
+stages set, from a grid of 36 to 56 GHz in 4 GHz steps.
+--reuse takes a point's figures from an earlier run of the same command when its output folder
+holds them (a restarted sweep), and says so in the log.
 
 Usage: python3 runs/lock_edges.py --out runs/lock [--jobs 6]
 Writes OUT/edges.csv, OUT/points.csv, OUT/summary.md and OUT/log.txt. Schematic figures.
@@ -16,6 +19,7 @@ import argparse
 import csv
 import os
 import sys
+from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(__file__))
 from sweep_lib import parallel, sim  # noqa: E402
@@ -25,16 +29,17 @@ RESOLUTION = 0.25e9
 
 
 class Search:
-    def __init__(self, out, jobs):
-        self.out, self.jobs, self.points = out, jobs, []
+    def __init__(self, out, jobs, reuse=False):
+        self.out, self.jobs, self.points, self.reuse = out, jobs, [], reuse
         self.log = open(os.path.join(out, "log.txt"), "w")
 
     def locked_many(self, bench, vpad, freqs):
         def one(f):
             tag = f"{bench}_{int(vpad * 1e3)}mv_{f / 1e9:.3f}"
+            out = f"build/runs/lock/{tag}"
+            done = self.reuse and any(Path(out, "spec", bench).glob("*/post.log"))
             figs, cmd, log = sim("signoff/onard.toml", bench, "tt",
-                                 {"fin": f"{f:.6g}", "vpad": vpad, "band": 4},
-                                 f"build/runs/lock/{tag}")
+                                 {"fin": f"{f:.6g}", "vpad": vpad, "band": 4}, out, done)
             name, want = TARGET[bench]
             vals = figs.get(name, [])
             try:
@@ -70,9 +75,10 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--out", required=True)
     ap.add_argument("--jobs", type=int, default=6)
+    ap.add_argument("--reuse", action="store_true")
     args = ap.parse_args()
     os.makedirs(args.out, exist_ok=True)
-    s = Search(args.out, args.jobs)
+    s = Search(args.out, args.jobs, args.reuse)
     edges = []
     grid = [f * 1e9 for f in range(30, 101, 5)]
     for vpad in (0.25, 0.15):
@@ -87,14 +93,17 @@ def main():
         lo = s.refine("stage1", vpad, lo_bad, lo_good) if lo_bad else (None, lo_good)
         hi = s.refine("stage1", vpad, hi_bad, hi_good) if hi_bad else (None, hi_good)
         edges.append(("stage1", vpad, lo, hi))
-        # the chain, from the first stage's edges widened by 2 GHz
-        c_lo_bad, c_hi_bad = lo[1] - 2e9, hi[1] + 2e9
-        c_lo_good, c_hi_good = lo[1] + 2e9, hi[1] - 2e9
-        ok2 = s.locked_many("chain", vpad, [c_lo_bad, c_lo_good, c_hi_good, c_hi_bad])
-        if ok2[c_lo_good] and not ok2[c_lo_bad]:
-            clo = s.refine("chain", vpad, c_lo_bad, c_lo_good)
+        # the chain: upper edge from the first stage's bracket, lower edge from a grid
+        c_hi_good, c_hi_bad = hi[1] - 2e9, hi[1] + 2e9
+        c_grid = [f * 1e9 for f in range(36, 57, 4)]
+        ok2 = s.locked_many("chain", vpad, c_grid + [c_hi_good, c_hi_bad])
+        c_good = [f for f in c_grid if ok2[f]]
+        if c_good:
+            c_lo_good = min(c_good)
+            c_lo_bad = max([f for f in c_grid if f < c_lo_good], default=None)
+            clo = s.refine("chain", vpad, c_lo_bad, c_lo_good) if c_lo_bad else (None, c_lo_good)
         else:
-            clo = ("bracket failed", "")
+            clo = ("no grid point locked", "")
         if ok2[c_hi_good] and not ok2[c_hi_bad]:
             chi = s.refine("chain", vpad, c_hi_bad, c_hi_good)
         else:
@@ -120,9 +129,10 @@ def main():
                 continue
             b, v, lo, hi = e
             fmt = lambda x: f"{x / 1e9:.2f}" if isinstance(x, float) else str(x)  # noqa: E731
-            w.writerow([b, v, fmt(lo[0]) if lo[0] is not None else "below grid", fmt(lo[1]),
+            w.writerow([b, v, fmt(lo[0]) if lo[0] is not None else "below the grid", fmt(lo[1]),
                         fmt(hi[1]), fmt(hi[0]) if hi[0] is not None else "above grid"])
-            lines.append(f"| {b} | {v * 1e3:.0f} mVpp | {fmt(lo[0]) if lo[0] is not None else '<30'} / "
+            low_edge = "<36" if b == "chain" else "<30"
+            lines.append(f"| {b} | {v * 1e3:.0f} mVpp | {fmt(lo[0]) if lo[0] is not None else low_edge} / "
                          f"{fmt(lo[1])} GHz | {fmt(hi[1])} / {fmt(hi[0]) if hi[0] is not None else '>100'} GHz |")
     open(os.path.join(args.out, "summary.md"), "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))

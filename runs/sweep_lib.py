@@ -2,25 +2,43 @@
 figures. Each run gets its own output folder; runs go in parallel, one ngspice thread each."""
 import re
 import subprocess
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def sim(config, bench, corner, at, out):
-    """Run one bench at one corner with parameters `at` (dict); return (figures, log text).
-    figures maps each printed name to the list of values printed under it, in order."""
-    cmd = ["signoff", "sim", config, bench, "--corner", corner, "--out", out]
+def figures_in(out, bench):
+    """{name: [values]} printed by the nominal run(s) of a bench in a `signoff sim` output
+    folder: the post-script's output (post.log) and the deck's own "name = value" lines."""
+    figs = {}
+    base = Path(out) / "spec" / bench
+    for run in sorted(base.glob("*")):
+        if "_sample_" in run.name:
+            continue
+        for name in ("run.log", "post.log"):
+            path = run / name
+            if not path.exists():
+                continue
+            for line in path.read_text(errors="replace").splitlines():
+                m = FIG.match(line)
+                if m:
+                    figs.setdefault(m[1], []).append(m[2])
+    return figs
+
+
+def sim(config, bench, corner, at, out, collect_only=False):
+    """Run one bench at one corner with parameters `at` (dict), unless collect_only; return
+    (figures, command, log text). figures maps each printed name to its values, in order."""
+    cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", out]
     for k, v in at.items():
         cmd += ["--at", f"{k}={v}"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    figs = {}
-    for line in p.stdout.splitlines():
-        # signoff prints "BENCH CORNER: a=1 b=2" lines
-        if line.startswith(f"{bench} {corner}:"):
-            for k, v in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|failed|nan)", line.split(":", 1)[1]):
-                figs.setdefault(k, []).append(v)
-    return figs, " ".join(cmd), p.stdout + p.stderr
+    if collect_only:
+        log = "(collected from the existing output folder)"
+    else:
+        p = subprocess.run(cmd, capture_output=True, text=True)
+        log = p.stdout + p.stderr
+    return figures_in(out, bench), " ".join(cmd), log
 
 
 def parallel(jobs, fn, workers=4):

@@ -193,15 +193,16 @@ def test_environment_defaults(tmp_path):
     assert float(lines[0].split(" = ")[1]) == pytest.approx(16.0, abs=1e-3)
 
 
-def test_pad_within_bounds_passes(tmp_path):
-    path, _ = chain_file(tmp_path, vpad=0.2504)
+@pytest.mark.parametrize("amplitude", [0.2499, 0.2426])
+def test_pad_within_bounds_passes(tmp_path, amplitude):
+    path, _ = chain_file(tmp_path, vpad=amplitude)
     status, figures = run(["chain", path, "--vdd", VDD, "--vpad", 0.25])
     assert status == 0
 
 
 # ----------------------------------------------------------------------------- chain, failing
 
-@pytest.mark.parametrize("amplitude", [0.2506, 0.26, 0.2420])
+@pytest.mark.parametrize("amplitude", [0.2502, 0.26, 0.2420])
 def test_pad_out_of_bounds_fails(tmp_path, amplitude, capsys):
     path, _ = chain_file(tmp_path, vpad=amplitude)
     status, figures = run(["chain", path, "--vdd", VDD, "--vpad", 0.25])

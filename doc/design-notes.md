@@ -66,3 +66,17 @@ Each entry names the bench or run that showed it. All figures are from ngspice o
 20. **ngspice reads an unknown node in a B-source as 0 V**, so a wrong port name would hide an
     HBT from vce_max_v. Fix: gen_vce.py takes the nets from the deck's xdut line and lists the
     port-to-net map it used.
+21. **A mismatch sample read 16.011 at 60.5 GHz** (tt, 250 mVpp) although every stage's last periods
+    were exactly 2, 4, 8 and 16 input periods: the count started as soon as the stages had their
+    swing, while the first ring's phase was still pulling in and the HBTs' self-heating (a few
+    ns) still moved the chain's delay. Fix: the ratio counts the last 32 output periods of the
+    record (which starts after 4 ns of settling).
+22. **Pad amplitude 3 % low** at 70 GHz (241.4 mVpp for 250) after calibrating the source on the
+    first 0.3 ns: the core's input impedance changes once the first ring pulls in. Fix: the
+    calibration pre-run lasts 1 ns and reads the pad over 0.6-1 ns. Runs where the chain is not
+    locked can still fall below 97 %; measure.py fails them, and the lock sweep counts them as
+    not locked (their reason is in runs/lock/log.txt).
+23. **"No pad edge around the counting window"** when the record's last first-stage edge came
+    after the pad's last edge. Fix: only output edges with pad edges on both sides are counted.
+24. **HBT VCE 1.51 V at tt** in ilfd4's follower sinks (collector at the follower output, about
+    VCC - 0.9 V). Fix: a series rppd of 0.3 V in every follower sink of the rings.
