@@ -1,7 +1,6 @@
 * ONARD bench fixtures shared by the whole-chip decks (bench only, not part of the IP).
 * Supply: {vdd} through 0.5 ohm and 1 nH (bond wire and package). TEST and FB2..FB0 are CMOS
 * levels through 1 kohm; the band bits come from {band}, TEST from {test} (0 or 1).
-* Output load: 100 ohm differential (one kit rppd, w=3u l=0.89u) with 100 fF per side.
 * DET load: 1 Mohm in parallel with 10 pF.
 vsup vsup 0 {vdd}
 rsup vsup vl 0.5
@@ -14,8 +13,5 @@ vfb1 f1src 0 {(floor(band/2)-2*floor(band/4))*vdd}
 rfb1 f1src fb1 1k
 vfb0 f0src 0 {(band-2*floor(band/2))*vdd}
 rfb0 f0src fb0 1k
-xrl outp outn 0 rppd w=3u l=0.89u
-clp outp 0 100f
-cln outn 0 100f
 rdet det 0 1meg
 cdet det 0 10p

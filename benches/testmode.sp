@@ -5,6 +5,7 @@
 .include cells/onard.spice
 .include benches/input.inc
 .include benches/supply.inc
+.include benches/outload.inc
 xdut vcc 0 inp inn outp outn test fb2 fb1 fb0 det onard
 xin inp inn padp padn input_net
 * seed every ring with a 20 mV differential start (a noiseless transient stays balanced)

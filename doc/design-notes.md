@@ -80,3 +80,6 @@ Each entry names the bench or run that showed it. All figures are from ngspice o
     after the pad's last edge. Fix: only output edges with pad edges on both sides are counted.
 24. **HBT VCE 1.51 V at tt** in ilfd4's follower sinks (collector at the follower output, about
     VCC - 0.9 V). Fix: a series rppd of 0.3 V in every follower sink of the rings.
+25. **HBT VCE 1.56-1.58 V at ss_hot** (chain, all three input frequencies): the detector's DET
+    follower, collector on VCC and emitter at DET's low no-swing level (0.70 V at 125 C). Found by
+    probing every HBT's VCE over 2 ns of the ss_hot chain. Fix: 1.1 kohm in its collector.
