@@ -31,7 +31,8 @@ runs-band:
 	$(PYTHON) runs/band_sweep.py --out runs/band
 
 runs-lock:
-	$(PYTHON) runs/lock_edges.py --out runs/lock --jobs 3
+	$(PYTHON) runs/lock_edges.py --out runs/lock/250mv --jobs 2 --vpad 0.25 --chain-resolution 1.0
+	$(PYTHON) runs/lock_edges.py --out runs/lock/150mv --jobs 2 --vpad 0.15 --chain-resolution 1.0
 
 # The chain bench's vce probe list is generated from the cells (committed with its generator).
 vce:

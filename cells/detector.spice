@@ -53,8 +53,7 @@ XRL3 VCC C3 GND rppd w=1u l=45.9u   ; 12 kohm: 0.6 V range, gain ~11
 XCL3 C3 GND cparasitic c=5f         ; wire to the follower
 * output follower into 1 Mohm || 10 pF, resistive pull-down: a PTAT sink with a VCE split
 * could not hold 0.3 V < VCE < 1.5 V both at 125 C (low DET) and at 2.7 V, -40 C (high DET)
-XRC7 VCC C7 GND rppd w=1u l=4u      ; 1.1 kohm: takes 0.2-0.45 V of the follower's VCE (1.55 V at 125 C, DET 0.7 V, without it)
-XQ7 C7 C3 DET GND npn13G2 Nx=1      ; follower, 1/gm ~ 90 ohm at ~0.3 mA
+XQ7 VCC C3 DET GND npn13G2 Nx=1     ; follower, 1/gm ~ 90 ohm at ~0.3 mA
 XRPD DET GND GND rppd w=1u l=15.2u  ; 4 kohm pull-down: 0.2-0.45 mA over DET's range
 XCDET DET GND cparasitic c=20f      ; wire to the pad
 .ends detector

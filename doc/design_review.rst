@@ -30,10 +30,11 @@ says otherwise.
      - At the slow corner the 57-64 GHz input lies 21-36 % above 2 f0, where a ring divider
        locks weakly.
      - fatal
-     - Banding, and a ring with loop gain >= 1.5 (R3): a trial ring with that gain locked from
-       40 to 100 GHz around 2 f0 = 75 GHz, far beyond the plan's assumption.
+     - Banding, and a ring with loop gain >= 1.5 (R3): the first stage locks from below 30 to
+       83.9 GHz at 250 mVpp around 2 f0 = 60.7 GHz at tt (runs/lock).
      - Rows div16 and lock_60g_150mv at every corner; recorded run runs/lock (lock edges at tt,
-       first stage and chain, 250 and 150 mVpp).
+       first stage at 250 and 150 mVpp, the chain at 250 mVpp; the chain at 150 mVpp is not yet
+       searched).
    * - R3
      - A pure two-pole ring is stable; with the model's excess-phase delay off the loop gain at
        360 degrees may stay below 1 and the ring never starts.
@@ -84,8 +85,8 @@ says otherwise.
      - (no test: a figure in the plan)
    * - C1
      - Scaling every ring tail with the band code cannot move f0: the phase condition
-       atan(wRC) + w tau = 90 degrees per pair has no current in it. Held: a trial ring ran at
-       31.9 GHz with 600 uA and 33.7 GHz with 1300 uA per pair.
+       atan(wRC) + w tau = 90 degrees per pair has no current in it. Held: a trial ring (scratch
+       deck, ideal tails, not kept) ran at 31.9 GHz with 600 uA and 33.7 GHz with 1300 uA per pair.
      - fatal
      - The band code switches HV PMOS capacitors (1:2:4, gate on the band line) onto the first
        ring's collectors; the bias lines carry no band scaling.

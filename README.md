@@ -55,11 +55,15 @@ and leaves in build/signoff/onard/), **B** = `make runs-band` (runs/band/), **L*
 output load floating; with that load moved to the whole-chip decks, `signoff sim
 signoff/onard.toml detector --corner ff_cold` gave 261 mV.
 
-Bold marks a miss; each stands in signoff/pending with its reason. The S column figures are from
-the run of this commit's benches and cells before one change: the detector's DET follower got a
-1.1 kohm collector resistor after the run, because its VCE at ss_hot set the 1.568 V above (a
-probe of every HBT's VCE over 2 ns of that corner's chain); the chain at ss_hot was rerun with it,
-see signoff/pending. Lock-range edges at tt (L): LOCK_EDGES
+Bold marks a miss; each stands in signoff/pending with its reason. The S column is the run of
+this commit's cells. (A 1.1 kohm collector resistor on the detector's DET follower, the device
+behind the 1.568 V at ss_hot, was tried in between and taken out: doc/design-notes.md, entry 25.)
+Lock-range edges at tt, band code 4 (L): the first stage divides by 2 from below 30 GHz (the
+lowest tried) to 83.9 GHz at 250 mVpp, and to 80.2 GHz at 150 mVpp, around its test-mode
+2 f0 of 60.7 GHz. The whole chain at 250 mVpp divides by 16 from below 36 GHz (the lowest tried)
+to at least 75.4 GHz and not at 81.9 GHz (a later stage gives up first; the search was stopped
+at that bracket). At 150 mVpp the chain's edges were not searched yet (runs/lock/150mv says so);
+the chain locks at 60 GHz, 150 mVpp at every corner (S).
 
 ![ONARD chain at tt dividing 60.5 GHz: pad input and output (D, schematic)](doc/img/chain_tt_60g5.png)
 

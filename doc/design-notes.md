@@ -1,6 +1,8 @@
 # ONARD design notes: failures met, their causes and fixes
 
 Each entry names the bench or run that showed it. All figures are from ngspice on the schematic.
+Entries 1 to 3 come from scratch decks of a trial ring (kit devices, ideal tail currents and
+ideal wire capacitors) run while sizing the first stage; those decks were not kept.
 
 ## Rings
 
@@ -81,5 +83,10 @@ Each entry names the bench or run that showed it. All figures are from ngspice o
 24. **HBT VCE 1.51 V at tt** in ilfd4's follower sinks (collector at the follower output, about
     VCC - 0.9 V). Fix: a series rppd of 0.3 V in every follower sink of the rings.
 25. **HBT VCE 1.56-1.58 V at ss_hot** (chain, all three input frequencies): the detector's DET
-    follower, collector on VCC and emitter at DET's low no-swing level (0.70 V at 125 C). Found by
-    probing every HBT's VCE over 2 ns of the ss_hot chain. Fix: 1.1 kohm in its collector.
+    follower, collector on VCC and emitter at DET, which starts low (about 0.55 V at 125 C) and
+    rises slowly into its 10 pF. Found by probing every HBT's VCE over the ss_hot chain. Tried:
+    1.1 kohm in its collector. The chain still read 1.570 V there (the follower 1.566 V: the drop
+    is small while DET is low), and with the ring running the follower saturated, so DET's
+    difference at ss_hot fell from 158 to 59 mV (`signoff run`, in the CI run of that commit).
+    Taken out again. DET's range (about 0.55 V hot to 1.8 V cold) leaves no single collector
+    drop: the detector's output stage is to be redesigned (signoff/pending).

@@ -1,0 +1,9 @@
+# Lock-range edges at tt, band code 4 (schematic)
+
+Made by `make runs-lock` (runs/lock_edges.py). Each edge lies between the last unlocked and the first locked input frequency shown (the first stage's at most 0.25 GHz apart, the chain's at most --chain-resolution). 'Unlocked' includes runs whose measurement failed (never settled, pad amplitude out of bounds): their reasons are in log.txt. '<30' and '<36': locked at the lowest frequency tried.
+
+| bench | pad amplitude | lower edge (unlocked / locked) | upper edge (locked / unlocked) |
+|---|---|---|---|
+| stage1 | 250 mVpp | <30 / 30.00 GHz | 83.91 / 83.98 GHz |
+| chain | 250 mVpp | <36 / 36.00 GHz | 75.43 / 81.91 GHz |
+- chain at 250 mVpp: the search stopped (runs not made) with the edge between 75.43 GHz (locked) and 81.91 GHz (not locked), wider than the resolution.
