@@ -43,17 +43,13 @@ and leaves in build/signoff/onard/), **B** = `make runs-band` (runs/band/), **L*
 | f16 in test mode, input open / terminated, code 4, GHz | 60.7 / 62.4 | 50.0 / 49.4 | 54.6 / 54.4 | **76.8 / 78.5** | 48-72 | S |
 | f16 in test mode at the production rule's code (tt 3, ss 0, ff 7), GHz | 61.8 | 53.9 | 57.8 | 70.4 | 48-72 | B |
 | f16 from code 0 to code 7, GHz | 67.8 to 57.2 | 53.9 to 46.8 | 57.8 to 51.5 | 87.0 to 70.4 | | B |
-| DET running less DET with the first ring's tail off, mV | 172 | 158 | **82** | 226 (*) | >= 100 | S |
-| same, 6 mismatch samples at tt, mV | 120, **4.9**, 207, 230, 152, 181 | | | | >= 100 | S |
+| DET running less DET with the first ring's tail off, mV | 172 | 158 | **82** | 226 | >= 100 | S |
+| same, 6 mismatch samples at tt, mV | 206, 126, 182, **6.7**, 168, 184 | | | | >= 100 | S |
 | first ring's loop gain where its phase crosses 360 degrees | 1.73 (31.0 GHz) | 1.69 (24.7 GHz) | 1.63 (27.2 GHz) | 1.72 (39.0 GHz) | >= 1.5 (own row) | S |
 | largest HBT VCE while dividing 60.5 GHz, V | 1.475 | **1.568** | 1.475 | 1.494 | <= 1.5 (own row) | S |
 | bias settling after a 10 us supply ramp, us | 0 | 0 | 0 | 0 | <= 2 | S |
 | settled stage-1 tail current, uA | 1188 | 1431 | 838 | 1017 | (R8) | S |
 | lock at 54 and 66 GHz, 250 mVpp (stretch) | 15.999, 15.999 | | | | 15.99-16.01 | S |
-
-(*) In S this run had no operating point with the tail off, because the bench left the chip's
-output load floating; with that load moved to the whole-chip decks, `signoff sim
-signoff/onard.toml detector --corner ff_cold` gave 226 mV.
 
 Bold marks a miss; each stands in signoff/pending with its reason. The S column is the run of
 this commit's cells. (A 1.1 kohm collector resistor on the detector's DET follower, the device
