@@ -40,7 +40,7 @@ says otherwise.
        360 degrees may stay below 1 and the ring never starts.
      - fatal
      - Each pair drives the next through a 270 ohm base resistor (ilfd1_half); 600 uA per
-       pair and 870 ohm loads give loop gain 1.64 to 1.75 at the four corners (1.33 with the
+       pair and 870 ohm loads give loop gain 1.63 to 1.73 at the four corners (1.33 with the
        first 400 uA / 1 kohm sizes, see doc/design-notes.md).
      - benches/loopgain.sp, project row ring_loop_gain (>= 1.5, every corner); testmode_f16.
    * - R4
@@ -76,7 +76,7 @@ says otherwise.
    * - R9
      - The plan's current sum was wrong.
      - minor
-     - Re-added; the chain now draws 17 mA (42 mW at tt), see README.
+     - Re-added; the chain now draws 16.2 mA (40.6 mW at tt, `signoff run`, schematic), see README.
      - Row power.
    * - R10
      - VBE at 125 C was taken as 0.66 V; the model gives 0.70 V.

@@ -26,7 +26,7 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
    collector, smallest width 0.5 um, binary 1:2:4; code 0 is the fastest.
 4. **Loop gain 1.33 at tt** (benches/loopgain.sp) with 400 uA per pair and 1 kohm loads, below
    the project's 1.5. Fix: 600 uA per pair (a 12-unit injection tail), loads cut to 870 ohm to
-   hold the DC drop: 1.64 to 1.75 at the four corners.
+   hold the DC drop: 1.63 to 1.73 at the four corners (`signoff run`, loopgain bench).
 
 ## Bias (ptat, inbias)
 
