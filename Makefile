@@ -8,7 +8,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: demo test pytest signoff pending runs runs-band runs-lock vce clean
+.PHONY: demo test pytest signoff pending runs runs-band runs-lock runs-crossings runs-mismatch vce clean
 
 demo:
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -25,7 +25,7 @@ signoff:
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-runs: runs-band runs-lock
+runs: runs-band runs-lock runs-crossings runs-mismatch
 
 runs-band:
 	$(PYTHON) runs/band_sweep.py --out runs/band
@@ -34,9 +34,16 @@ runs-lock:
 	$(PYTHON) runs/lock_edges.py --out runs/lock/250mv --jobs 2 --vpad 0.25 --chain-resolution 1.0
 	$(PYTHON) runs/lock_edges.py --out runs/lock/150mv --jobs 2 --vpad 0.15 --chain-resolution 1.0
 
-# The chain bench's vce probe list is generated from the cells (committed with its generator).
+runs-crossings:
+	$(PYTHON) runs/crossings.py --out runs/crossings --jobs 3
+
+runs-mismatch:
+	$(PYTHON) runs/lock_mismatch.py --out runs/lock_mismatch --seed 11 --jobs 3
+
+# The chain bench's VCE probes are generated from the cells (committed with their generator).
 vce:
-	$(PYTHON) benches/gen_vce.py --cells cells --top onard --inst xdut --deck benches/chain.sp -o benches/vce_chain.inc
+	$(PYTHON) benches/gen_vce.py --cells cells --top onard --inst xdut --deck benches/chain.sp \
+	  --source-base xdut.vcs --source-base xdut.vcso --source-cell ptat -o benches/vce_chain.inc
 
 clean:
 	rm -rf build

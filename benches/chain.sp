@@ -4,7 +4,8 @@
 * first ring has pulled in), so the pad sees 0.985 x vpad (never more than
 * vpad: benches/measure.py fails the run when it does), then the full record is simulated:
 * 4 ns of start-up and settling plus 34 output periods. benches/measure.py (post) counts edges.
-.param fin=60.5e9 vpad=0.25 band=4 test=0 vsrc=0.5 rsrc=50
+.param fin=60.5e9 vpad=0.25 test=0 vsrc=0.5 rsrc=50
+.include benches/band.inc
 .include cells/onard.spice
 .include benches/input.inc
 .include benches/supply.inc
@@ -20,7 +21,7 @@ vpr_vpad pr_vpad 0 {vpad}
 + v(xdut.x3.a1)={vdd-0.19} v(xdut.x3.a2)={vdd-0.21} v(xdut.x4.a1)={vdd-0.19} v(xdut.x4.a2)={vdd-0.21}
 .option warn=1 maxwarns=20
 .save v(padp) v(padn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-+ v(xdut.o4p) v(xdut.o4n) v(outp) v(outn) i(vsup) v(vce_all) v(pr_fin) v(pr_vpad)
++ v(xdut.o4p) v(xdut.o4n) v(outp) v(outn) i(vsup) v(vce_all) v(vce_src) v(pr_fin) v(pr_vpad)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,5 +62,8 @@ let vout = v(outp)-v(outn)
 let ivcc = -i(vsup)
 wrdata chain.dat vpad s1 s2 s3 s4 vout ivcc
 meas tran vce_max_v max v(vce_all) from=1n
+* sources over the counting window, once every stage swings fully
+let t_src = $tstop_s - 32*16/fin
+meas tran vce_min_v min v(vce_src) from=$&t_src to=$tstop_s
 .endc
 .end

@@ -2,19 +2,20 @@
 * Blocks: ptat, inbias (TEST high), ilfd1, its real loads (ilfd2 on OP/ON, the detector on
 * DP/DN) and the detector itself. "Tail off" ties ilfd1's VCS to GND (ptat and the other blocks
 * keep theirs). DET drives 1 Mohm || 10 pF. DET is averaged over the last 1 ns of 10 ns.
-.param band=4 test=1 vsrc=0 fin=60e9 rsrc=50 rlink=1 rtoff=1e12
+.param test=1 vsrc=0 fin=60e9 rsrc=50 rlink=1 rtoff=1e12
+.include benches/band.inc
 .include cells/onard.spice
 .include benches/input.inc
 .include benches/supply.inc
 xbias vcc 0 vcs vcso vbi ptat
-xin vcc 0 vbi inp inn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
+xin vcc 0 vbi inp inn ijp ijn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
 xinp inp inn padp padn input_net
 * ilfd1's own VCS: linked to the bias line (running) or tied to GND (tail off)
 rlink vcs vcs1 {rlink}
 rtoff vcs1 0 {rtoff}
-x1 vcc 0 inp inn vcs1 bn2 bn1 bn0 o1p o1n d1p d1n ilfd1
-x2 vcc 0 o1p o1n vcs o2p o2n ilfd2
-xdet vcc 0 d1p d1n vcs det detector
+x1 vcc 0 ijp ijn vcs1 bn2 bn1 bn0 o1p o1n d1p d1n ilfd1
+x2 vcc 0 o1p o1n vcs vbi bn2 bn1 o2p o2n ilfd2
+xdet vcc 0 d1p d1n vcs vcso det detector
 * ilfd2's followers drive a stand-in of ilfd3's injection pair (its load in the chain)
 xl1 vcc o2p el 0 npn13G2 Nx=1
 xl2 vcc o2n el 0 npn13G2 Nx=1

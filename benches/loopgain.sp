@@ -6,11 +6,12 @@
 * Tails: 600 uA per pair from PTAT unit sources on ptat's VCS, as in test mode. Followers as in
 * ilfd1 load both collector pairs. Prints gain (|T| where the loop phase crosses 360 degrees,
 * project row >= 1.5) and f360_ghz.
-.param band=4 vsrc=0 fin=60e9 rsrc=50 test=1
+.param vsrc=0 fin=60e9 rsrc=50 test=1
+.include benches/band.inc
 .include cells/onard.spice
 .include benches/supply.inc
 xbias vcc 0 vcs vcso vbi ptat
-xin vcc 0 vbi inp inn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
+xin vcc 0 vbi inp inn ijp ijn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
 * the three halves
 xa vcc 0 ba1 ba2 a1 a2 bb1 bb2 ea bn2 bn1 bn0 ilfd1_half
 xb vcc 0 bb1 bb2 b1 b2 x1 x2 eb bn2 bn1 bn0 ilfd1_half

@@ -19,8 +19,8 @@ expression such as `v(a) - v(b)` with its spaces, and such a header is refused h
         FILE (default $SIGNOFF_DIR/stage1.dat) has the columns time vpad s1 and prints
         ratio1 (pad edges over 32 periods of the first stage, divided by 32) and vpad_pp_mv.
     measure.py testmode [FILE ...]
-        each FILE (default $SIGNOFF_DIR/testmode.dat) has time, vout and optionally s1,
-        and prints one f16_ghz line per file, in the order given.
+        each FILE (default $SIGNOFF_DIR/testmode.dat) has the columns time vout s1 and
+        prints f16_ghz and chain_ratio for each file, in the order given.
 
 --vdd and --vpad default to $SIGNOFF_VDD and $SIGNOFF_VPAD. A relative FILE is read from
 $SIGNOFF_DIR when that is set (signoff starts post-scripts in the project's root), else from the
@@ -44,8 +44,12 @@ Definitions (all times are the record's own, interpolated where a crossing falls
 - vout_pp_mv, vpad_pp_mv: peak-to-peak of the record's rows inside that counting window.
 - p_mw: vdd times the time-weighted mean of ivcc over the counting window.
 - The pad check fails the run when vpad_pp_mv > 1000 vpad (over-driven) or < 970 vpad.
-- f16_ghz: 16 times the mean output frequency over all full vout periods after settling (of vout,
-  and of s1 when recorded); fewer than 8 such periods fails.
+- f16_ghz: 16 times the mean output frequency over the full vout periods in the last half of the
+  record, after both vout and s1 settled (the later rings pull in to the first one for a few
+  periods after their swing is up); fewer than 8 such periods fails.
+- chain_ratio: the first stage's rising edges over those vout periods (interpolated as the pad
+  count is), divided by their number: 8 when rings 2 to 4 follow the first ring, whatever their
+  own free-running frequencies; a ring that runs free reads as a ratio off 8.
 
 Any missing file or column, unparsable line, NaN, too-short record or figure that cannot be
 computed ends the run with a message on stderr and exit status 1, and no figure on stdout.
@@ -64,6 +68,7 @@ SETTLED = 0.80          # envelope fraction of the final swing that counts as se
 TAIL = 0.25             # last fraction of the record that defines the final swing
 COUNT_PERIODS = 32      # output periods in the counting window of the ratio
 MIN_TESTMODE_PERIODS = 8
+TESTMODE_WINDOW = 0.5   # last fraction of a test-mode record that is measured
 GRID_PER_PERIOD = 32    # envelope grid points per period of the stage
 ENVELOPE_PERIODS = 2    # envelope window, in periods of the stage
 MIN_ROWS = 16
@@ -273,7 +278,7 @@ def pad_count(path, time, vpad_rec, start, stop, vpad):
     if pad_edges.size < 2 or pad_edges[0] > start or pad_edges[-1] < stop:
         raise MeasureError(f"{path}: the pad has no rising edges around the counting window "
                            f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns")
-    count = float(np.diff(np.interp([start, stop], pad_edges, np.arange(pad_edges.size)))[0])
+    count = count_between(pad_edges, start, stop)
     inside = (time >= start) & (time <= stop)
     vpad_pp = float(np.ptp(vpad_rec[inside]))
     if vpad_pp > vpad + PAD_OVER_V:
@@ -283,6 +288,11 @@ def pad_count(path, time, vpad_rec, start, stop, vpad):
         raise MeasureError(f"{path}: pad amplitude {vpad_pp * 1e3:.4f} mVpp is below "
                            f"{PAD_UNDER:.0%} of the stated {vpad * 1e3:.4g} mVpp: under-driven")
     return count, vpad_pp
+
+
+def count_between(reference, start, stop):
+    """Interpolated number of reference edges between two times inside the reference's edges."""
+    return float(np.diff(np.interp([start, stop], reference, np.arange(reference.size)))[0])
 
 
 def stage1(path, vpad):
@@ -303,18 +313,23 @@ def stage1(path, vpad):
 
 
 def testmode(path):
-    """[("f16_ghz", value)] of one test-mode record; raises MeasureError."""
-    record = read_record(path, ("time", "vout"), optional=("s1",))
+    """[("f16_ghz", value), ("chain_ratio", value)] of one test-mode record; raises MeasureError."""
+    record = read_record(path, ("time", "vout", "s1"))
     time = record["time"]
-    settle = max(settling(time, record[name], name)[0] for name in ("vout", "s1") if name in record)
+    settle = max(settling(time, record[name], name)[0] for name in ("vout", "s1"))
+    s1_edges = edges_of(time, record["s1"], "s1")
     edges = edges_of(time, record["vout"], "vout")
-    edges = edges[edges >= settle]
+    start = max(settle, time[-1] - TESTMODE_WINDOW * (time[-1] - time[0]))
+    edges = edges[edges >= start]
+    if s1_edges.size >= 2:
+        edges = edges[(edges >= s1_edges[0]) & (edges <= s1_edges[-1])]
     periods = edges.size - 1
     if periods < MIN_TESTMODE_PERIODS:
-        raise MeasureError(f"{path}: {max(periods, 0)} full vout periods after settling at "
-                           f"{settle * 1e9:.4g} ns, fewer than {MIN_TESTMODE_PERIODS}")
+        raise MeasureError(f"{path}: {max(periods, 0)} full vout periods after "
+                           f"{start * 1e9:.4g} ns, fewer than {MIN_TESTMODE_PERIODS}")
     frequency = periods / (edges[-1] - edges[0])
-    return [("f16_ghz", 16 * frequency / 1e9)]
+    ratio = count_between(s1_edges, edges[0], edges[-1]) / periods
+    return [("f16_ghz", 16 * frequency / 1e9), ("chain_ratio", ratio)]
 
 
 # ----------------------------------------------------------------------------- command line
@@ -356,7 +371,7 @@ def main(argv=None):
     st1 = modes.add_parser("stage1", help="division ratio of the first stage alone")
     st1.add_argument("file", nargs="?", help="wrdata record (default $SIGNOFF_DIR/stage1.dat)")
     st1.add_argument("--vpad", help="stated pad amplitude in V (default $SIGNOFF_VPAD)")
-    two = modes.add_parser("testmode", help="16 x the free-running output frequency")
+    two = modes.add_parser("testmode", help="16 x the free-running output frequency and the chain's own ratio")
     two.add_argument("files", nargs="*", help="wrdata records (default $SIGNOFF_DIR/testmode.dat)")
     args = parser.parse_args(argv)
     try:

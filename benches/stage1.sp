@@ -2,7 +2,8 @@
 * stages are ilfd1's real load), but only 2 ns of start-up plus 36 first-stage periods are
 * simulated. The source is calibrated as in chain.sp (1 ns pre-run). benches/measure.py stage1 (post) prints
 * ratio1. Used for the lock-range edges (runs/lock_edges.py) and the model's agreement.
-.param fin=60.5e9 vpad=0.25 band=4 test=0 vsrc=0.5 rsrc=50
+.param fin=60.5e9 vpad=0.25 test=0 vsrc=0.5 rsrc=50
+.include benches/band.inc
 .include cells/onard.spice
 .include benches/input.inc
 .include benches/supply.inc

@@ -15,7 +15,7 @@
 * A measure that cannot be taken stops the deck with an error and prints no figure.
 
 .param vdd=2.5
-.param band=4
+.include ../benches/band.inc
 .param fb2={floor(band/4)}
 .param fb1={floor(band/2)-2*floor(band/4)}
 .param fb0={band-2*floor(band/2)}
@@ -43,7 +43,7 @@ RTST tsts test 1k
 
 *---------------------------------------------------------------- devices under test
 XPT vccp 0 vcs vcso vbi ptat
-XIB vcc 0 vbi inp inn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
+XIB vcc 0 vbi pinp pinn inp inn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
 
 *---------------------------------------------------------------- stage-1 stand-in
 * injection pair (Nx=2 bases on INP/INN) over the 1.2 mA tail; 1.0 kohm loads put the

@@ -8,7 +8,7 @@
 * emitters; the swing raises the rectifier's mean current by I*x^2/8 (x = peak per side
 * over VT), read at the collectors (gain ~20), then one gain pair (~11) and a follower.
 * DET rises with swing. Raw rectified step at 60 mVpp, 27 C: ~1.7 uA per side.
-.subckt detector VCC GND IP IN VCS DET
+.subckt detector VCC GND IP IN VCS VCSO DET
 * weak DC paths: keep IP/IN defined when ilfd1's followers are off
 XRWP IP GND GND rppd w=0.5u l=96u   ; ~50 kohm: ~28 uA from the follower when on
 XRWN IN GND GND rppd w=0.5u l=96u   ; matched to XRWP

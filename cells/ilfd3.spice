@@ -2,7 +2,7 @@
 * band switches: it relies on its lock range (tens of percent in trial rings) to cover the
 * spread of its own f0, which moves with the first stage's through the same process; the
 * previous stage's followers drive the injection bases directly (DC ~ VCC - 0.2 V - VBE).
-.subckt ilfd3 VCC GND IP IN VCS OP ON
+.subckt ilfd3 VCC GND IP IN VCS VBI BN2 BN1 OP ON
 * --- ring loads: 4.0 k x 100 uA per pair: I*R = 400 mV
 xra1 VCC a1 GND rppd w=1u l=15u   ; 4.0 k load
 xra2 VCC a2 GND rppd w=1u l=15u   ; matched to xra1

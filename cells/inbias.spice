@@ -18,17 +18,25 @@
 * 2 fF of local wire: 7.2 fF at tt, 7.6 fF at ss/-40 C and ss/125 C, 6.9 fF at ff/-40 C.
 * Every input pin has a weak HV-NMOS pull-down (2 uA at 2.5 V, tt), so an open pin reads 0.
 
-.subckt inbias VCC GND VBI INP INN TEST FB2 FB1 FB0 BN2 BN1 BN0
+.subckt inbias VCC GND VBI INP INN IJP IJN TEST FB2 FB1 FB0 BN2 BN1 BN0
+
+*---------------------------------------------------------------- input coupling
+XCIP INP IJP cap_cmim w=12u l=12u ; ~220 fF: pads may be DC-terminated to ground, the bases stay at VBI
+XCIN INN IJN cap_cmim w=12u l=12u ; matched to XCIP
+XCBP INP GND cparasitic c=4f ; XCIP bottom plate
+XCBN INN GND cparasitic c=4f ; XCIN bottom plate
+XRDP INP GND GND rppd w=0.5u l=9u ; ~5 kohm: DC level of the pad side
+XRDN INN GND GND rppd w=0.5u l=9u ; matched to XRDP
 
 *---------------------------------------------------------------- base resistors
-XRBP VBI INP GND rppd w=0.5u l=3.6u ; ~2.0 kohm, narrow for < 1 fF on the 60 GHz node; drops < 10 mV at 4 uA
-XRBN VBI INN GND rppd w=0.5u l=3.6u ; ~2.0 kohm, matched to XRBP (separate instance)
-XCWP INP GND cparasitic c=2f ; local wire from the switch to the injection base
-XCWN INN GND cparasitic c=2f ; local wire, mirror of XCWP
+XRBP VBI IJP GND rppd w=0.5u l=3.6u ; ~2.0 kohm, narrow for < 1 fF on the 60 GHz node; drops < 10 mV at 4 uA
+XRBN VBI IJN GND rppd w=0.5u l=3.6u ; ~2.0 kohm, matched to XRBP (separate instance)
+XCWP IJP GND cparasitic c=2f ; local wire from the switch to the injection base
+XCWN IJN GND cparasitic c=2f ; local wire, mirror of XCWP
 
 *---------------------------------------------------------------- TEST switch
-XMTN INP TESTI INN GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small: ~1.1 fF a side, ~10 kohm on at tt
-XMTP INP TESTB INN VCC sg13_hv_pmos w=12u l=0.4u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u ; ~1.5 kohm on (VSG = VBI), ~5 fF a side off
+XMTN IJP TESTI IJN GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small: ~1.1 fF a side, ~10 kohm on at tt
+XMTP IJP TESTB IJN VCC sg13_hv_pmos w=12u l=0.4u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u ; ~1.5 kohm on (VSG = VBI), ~5 fF a side off
 XMPDT TEST VCC GND GND sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-down (2 uA), open TEST = normal mode
 XMI1N TESTB TEST GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter 1: TESTB drives the PMOS gate
 XMI1P TESTB TEST VCC VCC sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS 2x NMOS width for a mid-rail trip point

@@ -4,7 +4,7 @@
 * OUTP follows IP. Full switching gives 50 ohm * I_tail = 0.40 Vpp differential into the
 * 100 ohm external load (plus 100 fF per side).
 * The shared common-mode resistor XRCM holds the off device's VCE <= 1.45 V at 2.7 V, -40 C.
-.subckt outdrv VCC GND IP IN VCSO OUTP OUTN
+.subckt outdrv VCC GND IP IN VCSO VBI OUTP OUTN
 * common-mode drop: 65 ohm * 8 mA = 0.52 V keeps the off device at <= 1.45 V (45 ohm gave 1.60 V at ff_cold)
 XRCM VCC CM GND rppd w=20u l=4.7u  ; 65 ohm, 20 um wide for 8 mA
 * back-terminations, matched pair

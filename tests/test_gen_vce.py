@@ -54,7 +54,7 @@ def evaluate(text, voltages):
 
     for node, expression in bsources(text).items():
         python = re.sub(r"v\(([^)]*)\)", r'v("\1")', expression)
-        values[node] = eval(python, {"v": v, "max": max})
+        values[node] = eval(python, {"v": v, "max": max, "min": min})
     return values
 
 
@@ -101,6 +101,42 @@ def test_groups_and_header(tmp_path):
     assert sources["vce_all"] == "max(v(vce_g1), v(vce_g2))"
     assert "v(xdut.xn1.x1.n2)-v(xdut.xn1.mid)" in sources["vce_g2"]
     assert "v(xdut.xa1.n2)-v(lo)" in sources["vce_g1"]
+
+
+@pytest.mark.parametrize("p1, p2, lo, smallest", [
+    (2.5, 1.2, 0.9, 0.1),      # the nested quad's (P2 - mid) / 2 is the least
+    (1.2, 2.5, 0.9, 0.15),     # xa1's (P1 - LO) / 2 is the least
+])
+def test_sources_by_base_and_cell(tmp_path, p1, p2, lo, smallest):
+    status, out = generate(tmp_path, "--source-base", "xdut.xa1.b", "--source-cell", "nest")
+    assert status == 0
+    text = out.read_text()
+    sources = bsources(text)
+    assert list(sources) == ["vce_g1", "vce_g2", "vce_all", "vcs_g1", "vce_src"]
+    assert sources["vcs_g1"].count("min(") == 7            # xa1's four HBTs and nest's four
+    assert "xdut.xa2." not in sources["vcs_g1"] and "xdut.xb1." not in sources["vcs_g1"]
+    values = evaluate(text, tcase_voltages(p1, p2, lo))
+    assert values["vce_src"] == pytest.approx(smallest)
+
+
+def test_sources_across_groups(tmp_path):
+    # every HBT sits below a quad: 28 sources in two groups; the least is LO in either
+    status, out = generate(tmp_path, "--source-cell", "quad")
+    sources = bsources(out.read_text())
+    assert sources["vce_src"] == "min(v(vcs_g1), v(vcs_g2))"
+    values = evaluate(out.read_text(), tcase_voltages(1.7, 1.3, 0.2))
+    assert values["vce_src"] == pytest.approx(0.2)
+    assert values["vcs_g2"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--source-base", "xdut.nowhere", "no HBT has its base on that net"),
+    ("--source-cell", "rppd", "no HBT lies below an instance of it"),
+])
+def test_sources_that_select_nothing(tmp_path, capsys, option, value, message):
+    status, out = generate(tmp_path, option, value)
+    assert status != 0 and not out.exists()
+    assert message in capsys.readouterr().err
 
 
 def test_ports_from_deck_and_by_hand(tmp_path):
@@ -152,7 +188,7 @@ def test_exit_status_from_command_line(tmp_path):
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("p1, p2", [(1.7, 1.3), (1.3, 1.7)])
 def test_ngspice_reads_the_same(tmp_path, p1, p2):
-    status, out = generate(tmp_path)
+    status, out = generate(tmp_path, "--source-cell", "nest")
     assert status == 0
     deck = tmp_path / "deck.sp"
     deck.write_text(f"""gen_vce check
@@ -165,6 +201,7 @@ V2 p2 0 pwl(0 0 1n {p2})
 V3 lo 0 dc 0.2
 xdut p1 p2 lo 0 tcase
 .meas tran vce_max_v max v(vce_all)
+.meas tran vce_min_v find v(vce_src) at=1n
 .meas tran g1_max max v(vce_g1)
 .meas tran g2_max max v(vce_g2)
 .control
@@ -177,6 +214,8 @@ tran 10p 1n
                           cwd=tmp_path, timeout=60)
     found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
     assert float(found["vce_max_v"]) == pytest.approx(max(p1, p2), rel=1e-6)
+    # nest's least: (P2 - mid) / 2 = (P2 - LO) / 3 at the end of the ramp
+    assert float(found["vce_min_v"]) == pytest.approx((p2 - 0.2) / 3, rel=1e-6)
     assert float(found["g1_max"]) == pytest.approx(p1, rel=1e-6)
     assert float(found["g2_max"]) == pytest.approx(p2, rel=1e-6)
 

@@ -289,36 +289,70 @@ def test_exit_status_from_command_line(tmp_path):
 
 # ----------------------------------------------------------------------------- testmode
 
-def make_testmode_record(path, fout, periods, start=0.3e-9, with_s1=True):
+def make_testmode_record(path, fout, periods, start=0.3e-9, with_s1=True, s1_ratio=8.0):
     end = start + RAMP + periods / fout
     time = np.arange(0.0, end, 1 / fout / 64)
     cols = {"time": time,
             "vout": VOUT_AMP * ramp(time, start) * square(2 * np.pi * fout * time, 4.0)}
     if with_s1:
-        cols["s1"] = STAGE_AMP * ramp(time, start) * square(2 * np.pi * 8 * fout * time, 3.0)
+        cols["s1"] = STAGE_AMP * ramp(time, start) * square(2 * np.pi * s1_ratio * fout * time + 0.7,
+                                                           3.0)
     return write_record(path, cols)
 
 
-def test_testmode_frequency(tmp_path):
+def test_testmode_frequency_and_ratio(tmp_path):
     path = make_testmode_record(tmp_path / "testmode.dat", 3.75e9, 20)
     status, figures = run(["testmode", path])
     assert status == 0
     assert figures["f16_ghz"][0] == pytest.approx(60.0, rel=1e-4)
+    assert figures["chain_ratio"][0] == pytest.approx(8.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("s1_ratio", [4.0, 8.5, 16.0])
+def test_testmode_ratio_off_8_shows(tmp_path, s1_ratio):
+    # a later ring running free (or a first ring at another frequency) moves the ratio off 8
+    path = make_testmode_record(tmp_path / "testmode.dat", 3.75e9, 20, s1_ratio=s1_ratio)
+    status, figures = run(["testmode", path])
+    assert status == 0
+    assert figures["chain_ratio"][0] == pytest.approx(s1_ratio, abs=2e-3)
+    assert figures["f16_ghz"][0] == pytest.approx(60.0, rel=1e-4)
 
 
 def test_testmode_two_files_in_order(tmp_path):
-    first = make_testmode_record(tmp_path / "testmode_open.dat", 3.5e9, 12, with_s1=False)
-    second = make_testmode_record(tmp_path / "testmode_term.dat", 4.0e9, 12)
+    first = make_testmode_record(tmp_path / "testmode_open.dat", 3.5e9, 24, s1_ratio=8.0)
+    second = make_testmode_record(tmp_path / "testmode_term.dat", 4.0e9, 24, s1_ratio=7.5)
     status, figures = run(["testmode", first, second])
     assert status == 0
     assert figures["f16_ghz"] == pytest.approx([56.0, 64.0], rel=1e-4)
+    assert figures["chain_ratio"] == pytest.approx([8.0, 7.5], abs=2e-3)
     status, figures = run(["testmode", second, first])
     assert figures["f16_ghz"] == pytest.approx([64.0, 56.0], rel=1e-4)
+    assert figures["chain_ratio"] == pytest.approx([7.5, 8.0], abs=2e-3)
+
+
+def test_testmode_without_first_stage_fails(tmp_path, capsys):
+    path = make_testmode_record(tmp_path / "testmode.dat", 3.75e9, 20, with_s1=False)
+    assert run(["testmode", path]) == (1, {})
+    assert "s1" in capsys.readouterr().err
 
 
 def test_testmode_too_few_periods_fails(tmp_path, capsys):
-    path = make_testmode_record(tmp_path / "testmode.dat", 3.75e9, 6)
+    path = make_testmode_record(tmp_path / "testmode.dat", 3.75e9, 12)     # 7 in the last half
     assert run(["testmode", path]) == (1, {})
+
+
+def test_testmode_pull_in_is_left_out(tmp_path):
+    # the output runs 10 % slow until 3 ns, then follows: only the last half of the record counts
+    fout, end = 3.75e9, 8e-9
+    time = np.arange(0.0, end, 1 / fout / 64)
+    phase = 2 * np.pi * fout * np.where(time < 3e-9, 0.9 * time, time - 0.1 * 3e-9)
+    cols = {"time": time, "vout": VOUT_AMP * ramp(time, 0.3e-9) * square(phase, 4.0),
+            "s1": STAGE_AMP * ramp(time, 0.3e-9) * square(2 * np.pi * 8 * fout * time, 3.0)}
+    path = write_record(tmp_path / "testmode.dat", cols)
+    status, figures = run(["testmode", path])
+    assert status == 0
+    assert figures["f16_ghz"][0] == pytest.approx(60.0, rel=1e-4)
+    assert figures["chain_ratio"][0] == pytest.approx(8.0, abs=2e-3)
 
 
 def test_testmode_one_bad_file_fails_all(tmp_path):
@@ -327,10 +361,12 @@ def test_testmode_one_bad_file_fails_all(tmp_path):
 
 
 def test_testmode_reads_ngspice_output():
-    """A record written by ngspice itself (tests/cases/testmode_ngspice.sp): 3.78 GHz."""
+    """A record written by ngspice itself (tests/cases/testmode_ngspice.sp): 3.78 GHz out, 8 x that
+    on s1."""
     status, figures = run(["testmode", CASES / "testmode_ngspice.txt"])
     assert status == 0
     assert figures["f16_ghz"][0] == pytest.approx(16 * 3.78, rel=1e-4)
+    assert figures["chain_ratio"][0] == pytest.approx(8.0, abs=2e-3)
 
 
 # ----------------------------------------------------------------------------- helpers
@@ -361,9 +397,9 @@ def test_relative_names_read_from_run_folder(tmp_path, monkeypatch):
     run_dir, elsewhere = tmp_path / "run", tmp_path / "root"
     run_dir.mkdir()
     elsewhere.mkdir()
-    make_testmode_record(run_dir / "testmode_open.dat", 3.5e9, 12)
-    make_testmode_record(run_dir / "testmode_term.dat", 4.0e9, 12)
-    make_testmode_record(elsewhere / "testmode_open.dat", 3.0e9, 12)     # a stale copy
+    make_testmode_record(run_dir / "testmode_open.dat", 3.5e9, 24)
+    make_testmode_record(run_dir / "testmode_term.dat", 4.0e9, 24)
+    make_testmode_record(elsewhere / "testmode_open.dat", 3.0e9, 24)     # a stale copy
     monkeypatch.chdir(elsewhere)
     monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
     status, figures = run(["testmode", "testmode_open.dat", "testmode_term.dat"])
