@@ -5,10 +5,22 @@
 # make runs   the recorded sweeps under runs/ (outside CI; minutes to an hour)
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: demo test pytest signoff pending runs runs-band runs-lock runs-crossings runs-mismatch vce clean
+layout: build/layout/ilfd1.gds
+
+build/layout/ilfd1.gds: layout/ilfd1.py
+	$(KLAYOUT) -r layout/ilfd1.py
+
+# The layout picture is committed; remake it after a change of the drawing.
+layout-png: build/layout/ilfd1.gds
+	$(KLAYOUT) -r layout/plot.py
+
+.PHONY: layout layout-png demo test pytest signoff pending runs runs-band runs-lock runs-crossings runs-mismatch vce clean
 
 demo:
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -19,7 +31,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:

@@ -63,7 +63,7 @@ let ivcc = -i(vsup)
 wrdata chain.dat vpad s1 s2 s3 s4 vout ivcc
 meas tran vce_max_v max v(vce_all) from=1n
 * sources over the counting window, once every stage swings fully
-let t_src = $tstop_s - 32*16/fin
+let t_src = $tstop_s - 32*16/v(pr_fin)[0]
 meas tran vce_min_v min v(vce_src) from=$&t_src to=$tstop_s
 .endc
 .end

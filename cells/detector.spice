@@ -1,59 +1,101 @@
-* detector: ONARD first-ring oscillation detector
-* Ports: VCC GND IP IN VCS DET
-* IP/IN: ilfd1's follower outputs, 24-36 GHz, 60-300 mVpp differential. Their DC level does
-* not matter: the rectifier pair (Q1, Q2) takes the swing through coupling capacitors and
-* sits on the same bias line VBD as the no-swing replica (Q3, Q4), each base through its
-* own 10 kohm, so with no swing (ring tail off, IP = IN at any level) both halves carry
-* the same current. Rectifier and replica share one tail and a hold capacitor on the
-* emitters; the swing raises the rectifier's mean current by I*x^2/8 (x = peak per side
-* over VT), read at the collectors (gain ~20), then one gain pair (~11) and a follower.
-* DET rises with swing. Raw rectified step at 60 mVpp, 27 C: ~1.7 uA per side.
 .subckt detector VCC GND IP IN VCS VCSO DET
-* weak DC paths: keep IP/IN defined when ilfd1's followers are off
-XRWP IP GND GND rppd w=0.5u l=96u   ; ~50 kohm: ~28 uA from the follower when on
-XRWN IN GND GND rppd w=0.5u l=96u   ; matched to XRWP
-* coupling: bottom plate toward the driven input, top plate on the base
-XCCP BP IP cap_cmim w=6u l=6u       ; ~54 fF: 0.85 of the swing across Q1's ~10 fF input
-XCCN BN IN cap_cmim w=6u l=6u       ; matched to XCCP
-XCPP IP GND cparasitic c=5f         ; XCCP bottom plate and wire, seen by the follower
-XCPN IN GND cparasitic c=5f         ; XCCN bottom plate and wire
-* bias line VBD = VCC - 0.7 V (PTAT drop), one unit source
-XRBD VCC VBD GND rppd w=1u l=26.7u  ; 7 kohm * 100 uA = 0.7 V: rectifier VCE ~ VBE + 0.2 V
-XRBS VBD BS GND rppd w=1u l=38u     ; 10 kohm: splits the bias source's VCE below 1.5 V
-XQBD BS VCS EBD GND npn13G2 Nx=1    ; unit source, 100 uA PTAT
-XREBD EBD GND GND rppd w=1u l=3.6u  ; unit emitter resistor
-XCBD VBD GND cap_cmim w=8u l=8u     ; ~96 fF, quiet bias line
-* base resistors, four matched: equal base-current drops on rectifier and replica
-XRB1 VBD BP GND rppd w=1u l=38u     ; 10 kohm: high-pass with XCCP at ~0.3 GHz
-XRB2 VBD BN GND rppd w=1u l=38u     ; matched
-XRB3 VBD BR3 GND rppd w=1u l=38u    ; matched, replica
-XRB4 VBD BR4 GND rppd w=1u l=38u    ; matched, replica
-* rectifier and replica, four matched unit devices on one tail
-XQ1 C1 BP E0 GND npn13G2 Nx=1       ; rectifier, 25 uA
-XQ2 C1 BN E0 GND npn13G2 Nx=1       ; rectifier, matched
-XQ3 C2 BR3 E0 GND npn13G2 Nx=1      ; replica, matched
-XQ4 C2 BR4 E0 GND npn13G2 Nx=1      ; replica, matched
-XCE0 E0 GND cap_cmim w=12u l=12u    ; ~216 fF holds the emitters over the RF period (1/gm ~ 260 ohm)
-XCE0P E0 GND cparasitic c=20f       ; bottom plate
-XQT0 E0 VCS ET0 GND npn13G2 Nx=1    ; unit tail, 100 uA PTAT
-XRT0 ET0 GND GND rppd w=1u l=3.6u   ; unit emitter resistor
-XRL1 VCC C1 GND rppd w=1u l=38u     ; 10 kohm: 0.5 V drop, gain ~19 on the raw step
-XRL2 VCC C2 GND rppd w=1u l=38u     ; matched
-XCL1 C1 GND cap_cmim w=5u l=5u      ; ~38 fF: filters the 2nd-harmonic ripple, ~0.5 ns with XRL1
-XCL2 C2 GND cap_cmim w=5u l=5u      ; matched
-XCL1P C1 GND cparasitic c=8f        ; bottom plate
-XCL2P C2 GND cparasitic c=8f        ; bottom plate
-* gain pair: single-ended out on Q5's collector (rises with swing)
-XQ5 C3 C1 E1 GND npn13G2 Nx=1       ; gain pair, 50 uA
-XQ6 VCC C2 E1 GND npn13G2 Nx=1      ; matched; collector to VCC, never saturates
-XRS1 E1 S1 GND rppd w=1u l=10.2u    ; 2.7 kohm: splits the tail's VCE below 1.5 V when C2 rises to VCC (2.7 V, -40 C)
-XQT1 S1 VCS ET1 GND npn13G2 Nx=1    ; unit tail, 100 uA PTAT
-XRT1 ET1 GND GND rppd w=1u l=3.6u   ; unit emitter resistor
-XRL3 VCC C3 GND rppd w=1u l=45.9u   ; 12 kohm: 0.6 V range, gain ~11
-XCL3 C3 GND cparasitic c=5f         ; wire to the follower
-* output follower into 1 Mohm || 10 pF, resistive pull-down: a PTAT sink with a VCE split
-* could not hold 0.3 V < VCE < 1.5 V both at 125 C (low DET) and at 2.7 V, -40 C (high DET)
-XQ7 VCC C3 DET GND npn13G2 Nx=1     ; follower, 1/gm ~ 90 ohm at ~0.3 mA
-XRPD DET GND GND rppd w=1u l=15.2u  ; 4 kohm pull-down: 0.2-0.45 mA over DET's range
-XCDET DET GND cparasitic c=20f      ; wire to the pad
+
+* INPUT COUPLING
+* The limiter takes the ring's swing through MIM capacitors, so the input level does not matter
+* and the ring's tail can be off without moving the detector's bias.
+XRWP IP GND GND rppd w=0.5u l=96u    ; ~50 kohm: keeps IP defined when ilfd1's followers are off
+XRWN IN GND GND rppd w=0.5u l=96u    ; matched to XRWP
+XCCP BP IP cap_cmim w=7u l=7u        ; ~75 fF, several times the limiter's base
+XCCN BN IN cap_cmim w=7u l=7u        ; matched to XCCP
+XCPP IP GND cparasitic c=4f          ; XCCP bottom plate and wire
+XCPN IN GND cparasitic c=4f          ; XCCN bottom plate and wire
+
+* BIAS LINE VBD = VCC - 0.35 V
+* A flat unit through rppd gives a drop that tracks the corner (VCSO follows 1/R of the rppd).
+XRBD VCC VBD GND rppd w=1u l=13.3u   ; 3.5 kohm x 100 uA: limiter's off device at VCE = 0.35 V + VBE
+XRBS VBD BS GND rppd w=1u l=42.3u    ; 11 kohm: 1.1 V of the source's VCE, 0.8-1.2 V left at every corner
+XQBD BS VCSO EBD GND npn13G2 Nx=1    ; unit source, 100 uA flat
+XREBD EBD GND GND rppd w=1u l=3.6u   ; unit emitter resistor
+XCBD VBD GND cap_cmim w=8u l=8u      ; ~96 fF: quiet line
+XRB1 VBD BP GND rppd w=1u l=38u      ; 10 kohm: high-pass with XCCP near 0.2 GHz
+XRB2 VBD BN GND rppd w=1u l=38u      ; matched to XRB1
+
+* LIMITER
+* Two CML stages on PTAT tails, so gm*R holds over temperature; one stage had a gain of only
+* 2.3 at 30 GHz (AC run at tt, schematic). Fully switched, stage 2 swings I*R = 0.4 V a side
+* whatever the ring gives, so the rectified step below is set by a current.
+* Each stage has split tails with a bypassed resistor between the emitters, so its gain at DC
+* is ~0.9 and the stages' VBE offsets reach the rectifier unamplified. With a DC gain of ~20
+* they unbalanced the rectifier with the ring off (one of six samples at tt fell to 46 mV,
+* benches/detector.sp, schematic).
+XQL1 LN1 BP EL1A GND npn13G2 Nx=1   ; stage 1 pair, 0.5 mA a side
+XQL2 LP1 BN EL1B GND npn13G2 Nx=1   ; matched to XQL1
+XRLP1 VCC LP1 GND rppd w=2u l=2.8u  ; 400 ohm load
+XRLN1 VCC LN1 GND rppd w=2u l=2.8u  ; matched to XRLP1
+XRD1 EL1A EL1B GND rppd w=1u l=2.8u  ; 800 ohm: DC gain 400/(400 + 52) ~ 0.9
+XCD1A EL1A EL1B cap_cmim w=12u l=12u ; 2 x 216 fF, opposite plates: 12 ohm at 30 GHz, zero near 0.5 GHz
+XCD1B EL1B EL1A cap_cmim w=12u l=12u ; pair of XCD1A, balances the bottom plates
+XCD1P EL1A GND cparasitic c=4f      ; XCD1A bottom plate
+XCD1N EL1B GND cparasitic c=4f      ; XCD1B bottom plate
+XRS1A EL1A S1A GND rppd w=2u l=2.8u ; 400 ohm: 0.2 V off the tail's VCE, which reached 1.4 V at ff_cold
+XQT1A S1A VCS ET1A GND npn13G2 Nx=5 ; 5-unit tail, 0.5 mA at 27 C
+XRT1A ET1A GND GND rppd w=5u l=3.6u ; 5-unit emitter resistor
+XRS1B EL1B S1B GND rppd w=2u l=2.8u ; matched to XRS1A
+XQT1B S1B VCS ET1B GND npn13G2 Nx=5 ; matched to XQT1A
+XRT1B ET1B GND GND rppd w=5u l=3.6u ; 5-unit emitter resistor
+XCLP1 LP1 GND cparasitic c=3f       ; wire to stage 2
+XCLN1 LN1 GND cparasitic c=3f       ; wire to stage 2
+XQM1 LN LP1 EMA GND npn13G2 Nx=1    ; stage 2 pair, DC-coupled: emitters at VCC - 0.2 V - VBE
+XQM2 LP LN1 EMB GND npn13G2 Nx=1    ; matched to XQM1
+XRLP VCC LP GND rppd w=2u l=2.8u    ; 400 ohm load
+XRLN VCC LN GND rppd w=2u l=2.8u    ; matched to XRLP
+XRD2 EMA EMB GND rppd w=1u l=2.8u    ; 800 ohm, as XRD1
+XCD2A EMA EMB cap_cmim w=12u l=12u  ; as XCD1A
+XCD2B EMB EMA cap_cmim w=12u l=12u  ; as XCD1B
+XCD2P EMA GND cparasitic c=4f       ; XCD2A bottom plate
+XCD2N EMB GND cparasitic c=4f       ; XCD2B bottom plate
+XRSMA EMA SMA GND rppd w=2u l=5.9u  ; 800 ohm: 0.4 V off the tail's VCE (1.42 V at ff_cold with 0.3 V)
+XQTMA SMA VCS ETMA GND npn13G2 Nx=5 ; 5-unit tail, 0.5 mA at 27 C
+XRTMA ETMA GND GND rppd w=5u l=3.6u ; 5-unit emitter resistor
+XRSMB EMB SMB GND rppd w=2u l=5.9u  ; matched to XRSMA
+XQTMB SMB VCS ETMB GND npn13G2 Nx=5 ; matched to XQTMA
+XRTMB ETMB GND GND rppd w=5u l=3.6u ; 5-unit emitter resistor
+XCLP LP GND cparasitic c=4f         ; wire to the rectifier
+XCLN LN GND cparasitic c=4f         ; wire to the rectifier
+
+* RECTIFIER AGAINST A REPLICA
+* Four rectifier and four replica devices share one tail and a hold capacitor. The replica
+* sits on the limiter's output common mode LM, which does not move with the swing.
+* Budget at ss_cold, the detector alone driven with 190 mVpp at 30 GHz (schematic): the
+* limiter gives 380 mVpp and the emitters rise by 44 mV. That exceeds 3 sigma of the offset
+* (3 x 1.4 mV at -40 C, from 10 % area sigma per device and four devices a group) plus the
+* wanted 300 mV over the gain after the rectifier (R_out * I_tail / 4 VT = 9.5, so 32 mV).
+* The limiter's own offset (about 12 mV at LP - LN in the worst of six samples) moves the
+* rectifier only to second order.
+XRMP LP LM GND rppd w=1u l=19u       ; 5 kohm: LM is the mean of LP and LN
+XRMN LN LM GND rppd w=1u l=19u       ; matched to XRMP
+XCM LM GND cap_cmim w=8u l=8u        ; ~96 fF: removes the 2nd-harmonic common mode from LM
+XQ1A VCC LP E GND npn13G2 Nx=1       ; rectifier, LP side
+XQ1B VCC LP E GND npn13G2 Nx=1       ; rectifier, LP side
+XQ2A VCC LN E GND npn13G2 Nx=1       ; rectifier, LN side
+XQ2B VCC LN E GND npn13G2 Nx=1       ; rectifier, LN side
+XQ3A CR LM E GND npn13G2 Nx=1        ; replica
+XQ3B CR LM E GND npn13G2 Nx=1        ; replica
+XQ3C CR LM E GND npn13G2 Nx=1        ; replica
+XQ3D CR LM E GND npn13G2 Nx=1        ; replica
+XCE E GND cap_cmim w=12u l=12u       ; ~216 fF: holds the emitters over the ring period
+XCEP E GND cparasitic c=5f           ; XCE bottom plate
+XRSR E SR GND rppd w=1u l=7.5u       ; 2 kohm: 0.4 V off the tail's VCE, <= 1.3 V at ff_cold
+XQTR SR VCSO ETR GND npn13G2 Nx=2    ; 2-unit tail, 200 uA flat
+XRTR ETR GND GND rppd w=2u l=3.6u    ; 2-unit emitter resistor
+
+* OUTPUT
+* The replica's half of the tail (100 uA) drops 0.4 V with the ring off and nearly nothing
+* with it running. DET = CR - VBE sits at VCC - 1.25 V with the ring off at ss_cold
+* (benches/detector.sp, schematic), so the follower stays under 1.5 V.
+XRO VCC CR GND rppd w=1u l=15.2u     ; 4 kohm: 0.4 V step
+XCR CR GND cap_cmim w=5u l=5u        ; ~38 fF: filters the replica's ripple, 0.15 ns with XRO
+XQF VCC CR DET GND npn13G2 Nx=1      ; follower: pulls DET up fast into the pad's 10 pF
+XRPD DET GND GND rppd w=1u l=38u     ; 10 kohm pull-down, 100-200 uA
+XCDET DET GND cparasitic c=20f       ; wire to the pad
 .ends detector

@@ -27,10 +27,13 @@ def figures_in(out, bench):
     return figs
 
 
-def sim(config, bench, corner, at, out, collect_only=False):
+def sim(config, bench, corner, at, out, collect_only=False, schematic=False):
     """Run one bench at one corner with parameters `at` (dict), unless collect_only; return
-    (figures, command, log text). figures maps each printed name to its values, in order."""
+    (figures, command, log text). figures maps each printed name to its values, in order.
+    With schematic, drawn blocks are simulated as their schematics."""
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", out]
+    if schematic:
+        cmd.append("--schematic")
     for k, v in at.items():
         cmd += ["--at", f"{k}={v}"]
     if collect_only:

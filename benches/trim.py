@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Production trim of ONARD, run for the corner's die: f16 at every band code at the tester's
+conditions, the code the production rule keeps, and the code that benches/band.inc gives."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+# TESTER'S CONDITIONS
+TESTER_TEMP = 27
+TESTER_VDD = 2.5
+
+# TESTER'S WINDOW
+# The acceptance window of testmode_f16, shrunk by the largest drift from the tester's reading to
+# any corner of the same die (testmode records over this bench's f16 at the die's code,
+# schematic), and by 3 % margin for what those runs do not cover.
+ACCEPT_LOW, ACCEPT_HIGH = 48.0, 72.0
+DRIFT_DOWN = 0.920       # ss_hot, lowest record, over the slow die here (54.04 / 58.76 GHz)
+DRIFT_UP = 1.045         # ss_cold, highest record, over the slow die here (61.39 / 58.76); ff_cold 1.015
+MARGIN = 1.03
+WINDOW_LOW = ACCEPT_LOW / DRIFT_DOWN * MARGIN
+WINDOW_HIGH = ACCEPT_HIGH / DRIFT_UP / MARGIN
+WINDOW_CENTRE = (WINDOW_LOW + WINDOW_HIGH) / 2
+
+CODES = range(8)
+WORKERS = 4
+SETTLE = 1.5e-9          # ring and bias settled; periods are counted after this
+MIN_PERIODS = 20
+
+
+def deck(root, header, netlist, code, tester):
+    """The deck for one code: the corner's models, at the tester's temperature and supply when
+    tester is set, else at the corner's own."""
+    lines = []
+    for line in Path(header).read_text().splitlines():
+        if not tester:
+            pass
+        elif line.lower().startswith(".temp"):
+            line = f".temp {TESTER_TEMP}"
+        elif re.match(r"\.param\s+vdd\s*=", line, re.I):
+            line = f".param vdd={TESTER_VDD}"
+        lines.append(line)
+    body = (root / "benches/trim.sp").read_text().split("\n", 1)[1]
+    return "\n".join(["* ONARD trim, band code %d" % code] + lines + [
+        f".include {netlist}",
+        f".include {root / 'benches/input.inc'}",
+        f".param band={code}",
+        body])
+
+
+def frequency(path):
+    """Mean frequency of the first ring's output after SETTLE, from its rising zero crossings."""
+    data = np.loadtxt(path, skiprows=1)
+    time, s1 = data[:, 0], data[:, 1]
+    late = time >= SETTLE
+    time, s1 = time[late], s1[late]
+    swing = np.ptp(s1)
+    if not swing > 0.02:
+        raise ValueError(f"{path}: the first ring does not oscillate ({swing * 1e3:.1f} mVpp)")
+    rising = np.nonzero((s1[:-1] < 0) & (s1[1:] >= 0))[0]
+    edges = time[rising] - s1[rising] * (time[rising + 1] - time[rising]) / (s1[rising + 1] - s1[rising])
+    if edges.size - 1 < MIN_PERIODS:
+        raise ValueError(f"{path}: {edges.size - 1} periods after {SETTLE * 1e9:g} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def run(root, header, netlist, work, code, tester):
+    folder = work / f"code{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "trim.sp").write_text(deck(root, header, netlist, code, tester))
+    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "trim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (folder / "trim.dat").exists():
+        raise RuntimeError(f"ngspice failed at code {code}, see {folder / 'trim.log'}")
+    return 2 * frequency(folder / "trim.dat") / 1e9
+
+
+def bench_code(root, work, die):
+    """The code that benches/band.inc gives this die, as ngspice evaluates it for every deck."""
+    folder = work / "band"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "band.sp").write_text("\n".join([
+        "* band code of the die",
+        f".include {root / 'benches/band.inc'}",
+        f".param die={die}",
+        "vband code 0 {band}",
+        "rband code 0 1",
+        ".control", "op", "print v(code)", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "band.sp"], cwd=folder, capture_output=True, text=True)
+    found = re.search(r"v\(code\)\s*=\s*(\S+)", done.stdout)
+    if done.returncode != 0 or not found:
+        raise RuntimeError(f"band.inc gave no code for die {die}")
+    return int(round(float(found.group(1))))
+
+
+def main():
+    # runs/band reuses this bench with --corner-conditions: f16 at every code, no rule
+    tester = "--corner-conditions" not in sys.argv[1:]
+    root = Path.cwd()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {code: pool.submit(run, root, header, netlist, work, code, tester) for code in CODES}
+    f16 = {}
+    for code, job in jobs.items():
+        try:
+            f16[code] = job.result()
+        except (RuntimeError, ValueError) as error:
+            print(error, file=sys.stderr)
+            return 1
+
+    if not tester:
+        for code in CODES:
+            print(f"f16_code{code}_ghz = {f16[code]:.3f}")
+        return 0
+
+    # PRODUCTION RULE
+    inside = [code for code in CODES if WINDOW_LOW <= f16[code] <= WINDOW_HIGH]
+    if not inside:
+        print(f"no code inside the tester's window [{WINDOW_LOW:.2f}, {WINDOW_HIGH:.2f}] GHz",
+              file=sys.stderr)
+        return 1
+    rule = min(inside, key=lambda code: abs(f16[code] - WINDOW_CENTRE))
+    try:
+        given = bench_code(root, work, float(os.environ["SIGNOFF_DIE"]))
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    print(f"window_low_ghz = {WINDOW_LOW:.3f}")
+    print(f"window_high_ghz = {WINDOW_HIGH:.3f}")
+    for code in CODES:
+        print(f"f16_code{code}_ghz = {f16[code]:.3f}")
+    print(f"rule_code = {rule}")
+    print(f"bench_code = {given}")
+    print(f"code_error = {rule - given}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
