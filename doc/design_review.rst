@@ -2,11 +2,13 @@ ONARD design review
 ===================
 
 The plan was reviewed once before any circuit existed, by reading and hand calculation, and a
-second time by reading the plan against the specification; the table keeps each failing case
-that held, its severity, what the design does about it and the test or run that covers it. C1 to
-C3 are the second reading's cases. "Later part" names the part of the work that brings a
-coverage not yet in place. All figures quoted are from ngspice on the schematic unless a row
-says otherwise.
+second time by reading the plan against the specification. The first cut was then reviewed
+against the specification with its own runs, and the revised plan by hand calculation (R11 to
+R22, second table). Each table keeps the failing case that held, its severity, what the design
+does about it and the test or run that covers it. C1 to C3 are the second reading's cases. All
+figures quoted are from ngspice on the schematic unless a row says otherwise. Run S is
+`signoff run signoff/onard.toml`, whose table build/signoff/onard/spec/table.md lists every
+row at every corner.
 
 .. list-table::
    :header-rows: 1

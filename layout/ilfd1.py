@@ -3,15 +3,18 @@ import pya
 
 # DEVICE SIZES (cells/ilfd1.spice, cells/ilfd1_half.spice)
 RING_NX = 1
-LOAD_R = ("1u", "1.4u")
+LOAD_R = ("1u", "1.5u")
 PHASE_R = ("1u", "0.77u")
-BAND_UNIT = 1.75                      # um; BN0, BN1 and BN2 get 1, 2 and 4 units as fingers
+BAND_MIM = {2: 3.5, 1: 2.47, 0: 1.75}          # um squares, binary by area
+BAND_SWITCH = {2: ("14u", 4), 1: ("7u", 2), 0: ("3.5u", 1)}   # 3.5 um fingers
+BAND_FINGER = 3.5
+BAND_HOLD_W = "0.3u"
 BAND_L = "0.45u"
 INJECTION_NX = 2
 TAIL_NX = 10                          # one each side
 TAIL_R = ("10u", "3.6u")
-AXIS_TAIL_NX = 4                      # on the axis
-AXIS_TAIL_R = ("4u", "3.6u")
+AXIS_TAIL_NX = 10                     # the third on the axis
+AXIS_TAIL_R = TAIL_R
 FOLLOWER_NX = 1
 OUT_SINK_NX = 4
 OUT_SPLIT_R = ("1u", "2.6u")
@@ -23,9 +26,10 @@ DET_SINK_R = ("2u", "3.6u")
 GDS = os.environ.get("ILFD1_GDS", "build/layout/ilfd1.gds")
 
 # LAYERS
-GATPOLY, CONT, NWELL, THICKOX, PSD = (5, 0), (6, 0), (31, 0), (44, 0), (14, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+GATPOLY, CONT, THICKOX = (5, 0), (6, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOP_VIA, TOP_METAL = (125, 0), (126, 0)
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 
@@ -122,9 +126,12 @@ EMITTER_R_Y = -28.1
 LOAD_Y = 4.89
 VCC_RAIL = (8.12, 9.6)
 GND_RAIL = (-31.0, -29.6)
-BANK_Y = 10.6
-NWELL_ROW = (9.95, 13.25)
-BN_LINES = {"BN2": 14.0, "BN1": 14.7, "BN0": 15.4}
+FEED_Y = 11.0
+BAND_GND_Y = 12.2                     # lowest GND line of the bank
+ROW_PITCH = 12.9                      # one A row and one B row
+ROW_REACH = 4.7                       # switch active to its BN line
+HOLD_X = -3.54                        # left pull-down, clear of the widest switch
+COLUMN = {"a": -6.5, "b": -11.0}      # collector feeds, 1.64 um TopMetal1 apart at the widest plate
 CROSS_Y = -2.0
 PHASE_R_Y = -6.05
 SPLIT_R_Y = -15.49
@@ -132,10 +139,6 @@ COLLECTOR_TAP_Y = 2.2
 B_TRACK_Y = -7.6
 A_TRACK_Y = -10.5
 JOG_Y = 9.2
-BANK_A_LEFT = -10.2
-BANK_B_LEFT = -20.3
-BANK_B_RISER = -13.0
-OUTER_NTAP = -23.0
 EMITTER_TAP_Y = -11.2
 
 # RING PAIRS, INJECTION, FOLLOWERS
@@ -168,23 +171,25 @@ rh = rppd(DET_SINK_R, qh["x"], EMITTER_R_Y)
 
 # COLLECTOR WIRING
 # The ring collectors leave their bars on Metal2 at once, through flat pads that clear the
-# emitter's Metal1 and Metal2. Little Metal1 on these nets also keeps down the source area
-# that Magic gives one band PMOS (the whole net's Metal1).
+# emitter's Metal1 and Metal2. Above the VCC rail each climbs to a TopMetal1 column that
+# carries the top plates of its pair's MIMs.
 FLAT = {1: (0.3, 0.105), 2: (0.3, 0.145)}
 
 
-def collector_riser(q, load, bank_x):
+def collector_riser(q, load, column_x):
     x = q["x"]
     load_y = sum(load["bottom_box"][1::2]) / 2
     via(half, x, q["cy"], 1, 2, pads=FLAT)
     box(half, METAL[2], x - 0.3, q["cy"] - 0.145, x + 0.3, load_y)          # load current
     via(half, x, load_y, 1, 2, columns=2)
-    wire(half, 2, [(x, load_y), (x, JOG_Y), (bank_x, JOG_Y), (bank_x, BANK_Y - 0.3)], width=0.3)
+    wire(half, 2, [(x, load_y), (x, JOG_Y), (column_x, JOG_Y), (column_x, FEED_Y)], width=0.3)
+    via(half, column_x, FEED_Y, 2, 5, pads={5: (0.4, 0.4)})
+    box(half, TOP_VIA, column_x - 0.21, FEED_Y - 0.21, column_x + 0.21, FEED_Y + 0.21)
 
 
 # COLLECTOR A: load, band bank, detector follower, phase resistor
 xa = qa["x"]
-collector_riser(qa, rla, qa["x"])
+collector_riser(qa, rla, COLUMN["a"])
 via(half, xa, COLLECTOR_TAP_Y, 2, 3)
 DROP_A = qb["right"]
 wire(half, 3, [(xa, COLLECTOR_TAP_Y), (DROP_A, COLLECTOR_TAP_Y)])
@@ -198,7 +203,7 @@ box(half, METAL[1], rba["bottom_box"][0], rba["bottom_box"][1], DROP_A, rba["bot
 
 # COLLECTOR B: load, band bank, output follower, phase resistor
 xb = qb["x"]
-collector_riser(qb, rlb, BANK_B_RISER)
+collector_riser(qb, rlb, COLUMN["b"])
 box(half, METAL[2], xb, qb["cy"] - 0.13, qf["x"], qb["cy"] + 0.14)
 via(half, qf["x"], qf["by"] + 0.01, 1, 2, pads=FLAT)
 DROP_B = xb - 1.2
@@ -220,47 +225,68 @@ box(half, METAL[1], xa - 0.3, CROSS_Y - 0.2, xa + 0.3, qa["b"][3])
 for r in (rla, rlb):
     box(half, METAL[1], r["top_box"][0], r["top_box"][1], r["top_box"][2], VCC_RAIL[0] + 0.2)
 
-# BAND BANKS
-# One PMOS a band bit, its units drawn as fingers: source and drain strips join on a Metal2 bar
-# below, the gates on a poly bar above with one contact up to the band line.
-FINGER = 0.83
+# BAND BANK
+# Six rows on the axis, from the bottom A2, B2, A1, B1, A0, B0, each with one bit of one pair:
+# the switch centred on the axis, a pull-down either side, then the MIM under its collector's
+# column. Rows A and B of a bit face each other across their BN line, which takes both gates,
+# and row B of one bit shares its GND line with row A of the next. In row coordinates the
+# switch's active starts at 0 and its BN line is at ROW_REACH.
+HOLD_S = HOLD_X + 0.98                # pull-down strip on the plate
+HOLD_GND = HOLD_X + 0.15
+HOLD_GATE = HOLD_X + 0.34
+HOLD_LOW = 3.2
+PLATE_BAR = -0.35                     # left plate's bar and the MIM's drop
+RIGHT_BAR = -1.05                     # right plate's bar, below the left one
+GND_BAR = -1.75
 
 
-def bank(first_left):
-    left = first_left
-    for units, line in ((4, BN_LINES["BN2"]), (2, BN_LINES["BN1"]), (1, BN_LINES["BN0"])):
-        pcell(half, "pmosHV", {"w": "%gu" % (BAND_UNIT * units), "l": BAND_L, "ng": str(units)},
-              left, BANK_Y)
-        for k in range(units + 1):
-            strip = left + 0.15 + FINGER * k
-            box(half, METAL[1], strip - 0.08, BANK_Y - 0.2, strip + 0.08, BANK_Y + 0.1)
-            box(half, METAL[1], strip - 0.15, BANK_Y - 0.45, strip + 0.15, BANK_Y - 0.15)
-            via(half, strip, BANK_Y - 0.3, 1, 2, pads={1: (0.15, 0.15), 2: (0.15, 0.145)})
-        top_y = BANK_Y + BAND_UNIT
-        for k in range(units):
-            finger = left + 0.34 + FINGER * k
-            box(half, GATPOLY, finger, top_y, finger + 0.45, top_y + 0.75)
-        box(half, GATPOLY, left + 0.34, top_y + 0.3, left + 0.79 + FINGER * (units - 1), top_y + 0.75)
-        box(half, CONT, left + 0.485, top_y + 0.42, left + 0.645, top_y + 0.58)
-        box(half, METAL[1], left + 0.385, top_y + 0.37, left + 0.745, top_y + 0.73)
-        gate_x = left + 0.565
-        via(half, gate_x, top_y + 0.55, 1, 2)
-        wire(half, 2, [(gate_x, top_y + 0.55), (gate_x, line)])
-        via(half, gate_x, line, 2, 3)
-        left += 0.3 + FINGER * units + 0.57
-    right = left - 0.57
-    box(half, METAL[2], first_left, BANK_Y - 0.445, right, BANK_Y - 0.155)
-    box(half, PSD, first_left - 0.18, BANK_Y - 0.4, right + 0.18, BANK_Y + BAND_UNIT + 0.4)
-    box(half, THICKOX, first_left - 0.62, NWELL_ROW[0], right + 0.62, NWELL_ROW[1])
+def bn_line(bit):
+    return BAND_GND_Y + ROW_PITCH * (2 - bit) + ROW_PITCH / 2
 
 
-bank(BANK_A_LEFT)
-bank(BANK_B_LEFT)
+def row_y(line, sign, local):
+    return line + sign * (local - ROW_REACH)
 
-# WELL TIE (the axis one is drawn in the top cell)
-NTAP_Y = 10.6
-pcell(half, "ntap1", {"w": "1u", "l": "1u"}, OUTER_NTAP, NTAP_Y)
-box(half, METAL[1], OUTER_NTAP + 0.08, VCC_RAIL[1] - 0.1, OUTER_NTAP + 0.92, NTAP_Y + 0.5)
+
+def row_box(cell, layer, line, sign, x1, local1, x2, local2):
+    box(cell, layer, x1, row_y(line, sign, local1), x2, row_y(line, sign, local2))
+
+
+def row_pcell(cell, name, params, x, line, sign, local):
+    pcell(cell, name, params, x, row_y(line, sign, local), flip=sign < 0)
+
+
+def bank_side(bit, sign, column):
+    line = bn_line(bit)
+    size = BAND_MIM[bit]
+    low = min(row_y(line, sign, 0), row_y(line, sign, size))
+    pcell(half, "cmim", {"w": "%gu" % size, "l": "%gu" % size}, column - size / 2, low)
+    via(half, column, row_y(line, sign, PLATE_BAR), 2, 5)
+    row_box(half, METAL[2], line, sign, column, PLATE_BAR - 0.15, HOLD_S, PLATE_BAR + 0.15)
+
+    row_pcell(half, "nmosHV", {"w": BAND_HOLD_W, "l": BAND_L, "ng": "1"}, HOLD_X, line, sign, HOLD_LOW)
+    row_box(half, METAL[1], line, sign, HOLD_S - 0.08, RIGHT_BAR, HOLD_S + 0.08, HOLD_LOW + 0.1)
+    for local in (PLATE_BAR, RIGHT_BAR):
+        via(half, HOLD_S, row_y(line, sign, local), 1, 2)
+    row_box(half, METAL[1], line, sign, HOLD_GND - 0.08, GND_BAR, HOLD_GND + 0.08, HOLD_LOW + 0.1)
+    via(half, HOLD_GND, row_y(line, sign, GND_BAR), 1, 2)
+    row_box(half, GATPOLY, line, sign, HOLD_GATE, HOLD_LOW + 0.4, HOLD_GATE + 0.45, 4.45)
+
+
+for bit in (2, 1, 0):
+    bank_side(bit, 1, COLUMN["a"])
+    bank_side(bit, -1, COLUMN["b"])
+
+# TopMetal1 columns over the whole of the last plate: a column ending on the narrow FB0 plate
+# leaves a step under the 1.64 um minimum width
+ends = {"a": row_y(bn_line(0), 1, BAND_MIM[0]), "b": row_y(bn_line(0), -1, 0)}
+for row, column in COLUMN.items():
+    box(half, TOP_METAL, column - 0.82, FEED_Y - 0.82, column + 0.82, ends[row])
+
+# substrate ties on the bank's GND lines
+for k in range(4):
+    pcell(half, "ptap1", {"w": "1u", "l": "1u"}, HOLD_X - 1.66, BAND_GND_Y + ROW_PITCH * k - 0.5)
+    via(half, HOLD_X - 1.16, BAND_GND_Y + ROW_PITCH * k, 1, 2)
 
 # FOLLOWER COLLECTORS TO VCC
 for q, x in ((qf, qf["left"]), (qg, qg["left"] - 0.25)):
@@ -302,29 +328,25 @@ via(half, xe, qt["c"][3] + 0.35, 1, 2)
 box(half, METAL[1], qi["c"][2] - 0.6, qi["c"][1], qi["c"][2], EMITTER_TAP_Y + 0.2)
 
 # SUBSTRATE TIES UNDER THE GND RAIL
-for i in range(12):
-    pcell(half, "ptap1", {"w": "1u", "l": "1u"}, -2.5 - 4.0 * i, -30.8)
-
 HALF_WIDTH = 0.6 - qh["left"]
+for i in range(int((HALF_WIDTH - 4.0) / 4.0) + 1):
+    pcell(half, "ptap1", {"w": "1u", "l": "1u"}, -2.5 - 4.0 * i, -30.8)
 
 # BOTH HALVES
 top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.R0, 0, 0)))
 top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
 
-# AXIS: pair emitters, tail node, well tie
+# AXIS: pair emitters, tail node
 box(top, METAL[2], qa["e"][2] - 0.2, -0.3, -qa["e"][2] + 0.2, 0.3)                 # ea
 via(top, qb["x"], 0, 2, 3)
 via(top, -qb["x"], 0, 2, 3)
 wire(top, 3, [(qb["x"], 0), (-qb["x"], 0)])                                          # eb
 box(top, METAL[1], qt["c"][2] - 0.2, qt["c"][1], -qt["c"][2] + 0.2, qt["c"][3])      # tail node
-pcell(top, "ntap1", {"w": "1u", "l": "1u"}, -0.5, NTAP_Y)
-box(top, METAL[1], -0.42, VCC_RAIL[1] - 0.1, 0.42, NTAP_Y + 0.5)
-box(top, NWELL, OUTER_NTAP - 0.5, NWELL_ROW[0], -OUTER_NTAP + 0.5, NWELL_ROW[1])
 
 # AXIS TAIL
 ty = sum(rt3["top_box"][1::2]) / 2
 box(top, METAL[2], rt3["top_box"][0] + 0.3, ty - 0.2, rt3["top_box"][2] - 0.3, qt3["e"][3])
-via(top, 0, ty, 1, 2, columns=7)
+via(top, 0, ty, 1, 2, columns=int((rt3["w"] - 0.89) / 0.41) + 1)
 box(top, METAL[1], rt3["bottom_box"][0], GND_RAIL[1] - 0.1, rt3["bottom_box"][2], rt3["bottom_box"][3])
 
 # RING EMITTERS TO THE INJECTION PAIR: ea on Metal2 to the left, eb on Metal4 to the right
@@ -344,13 +366,58 @@ via(top, -rbb["x"], rise, 1, 3, columns=2)
 wire(top, 3, [(-rbb["x"], rise), (-rbb["x"], CROSS_Y), (xa, CROSS_Y)])
 via(top, xa, CROSS_Y, 1, 3)
 
+# BAND SWITCHES ON THE AXIS
+# Even strips belong to the left plate and join on Metal2 at PLATE_BAR, odd strips run on down
+# to RIGHT_BAR. The gate bar reaches the pull-downs' fingers on both sides.
+def bank_switch(bit, sign):
+    line = bn_line(bit)
+    width, fingers = BAND_SWITCH[bit]
+    half_width = (0.3 + 0.83 * fingers) / 2
+    row_pcell(top, "nmosHV", {"w": width, "l": BAND_L, "ng": str(fingers)}, -half_width, line, sign, 0)
+    strips = [-half_width + 0.15 + 0.83 * k for k in range(fingers + 1)]
+    for k, x in enumerate(strips):
+        end = PLATE_BAR if k % 2 == 0 else RIGHT_BAR
+        row_box(top, METAL[1], line, sign, x - 0.08, end, x + 0.08, 0.1)
+        via(top, x, row_y(line, sign, end), 1, 2)
+    last_even = strips[fingers - fingers % 2]
+    row_box(top, METAL[2], line, sign, HOLD_S, PLATE_BAR - 0.15, last_even, PLATE_BAR + 0.15)
+    row_box(top, METAL[2], line, sign, strips[1], RIGHT_BAR - 0.15, -HOLD_S, RIGHT_BAR + 0.15)
+
+    for k in range(fingers):
+        finger = -half_width + 0.34 + 0.83 * k
+        row_box(top, GATPOLY, line, sign, finger, BAND_FINGER, finger + 0.45, 4.45)
+    row_box(top, GATPOLY, line, sign, HOLD_GATE, 3.95, -HOLD_GATE, 4.45)
+    row_box(top, CONT, line, sign, -0.08, 4.12, 0.08, 4.28)
+    row_box(top, METAL[1], line, sign, -0.18, 4.02, 0.18, 4.38)
+    via(top, 0, row_y(line, sign, 4.2), 1, 2)
+    row_box(top, METAL[2], line, sign, -0.2, 4.2, 0.2, ROW_REACH)
+    via(top, 0, line, 2, 3)
+    row_box(top, THICKOX, line, sign, HOLD_X - 0.27, -0.52, 0.27 - HOLD_X, ROW_REACH)
+
+
+for bit in (2, 1, 0):
+    bank_switch(bit, 1)
+    bank_switch(bit, -1)
+
 # RAILS AND LINES
 box(top, METAL[1], -HALF_WIDTH, VCC_RAIL[0], HALF_WIDTH, VCC_RAIL[1])
 box(top, METAL[1], -HALF_WIDTH, GND_RAIL[0], HALF_WIDTH, GND_RAIL[1])
 VCS_LINE = (qt["b"][1], qt["b"][3])
 box(top, METAL[1], qh["b"][0], VCS_LINE[0], -qh["b"][0], VCS_LINE[1])
-for y in BN_LINES.values():
-    wire(top, 3, [(OUTER_NTAP - 0.5, y), (-OUTER_NTAP + 0.5, y)])
+LINE_END = HALF_WIDTH - 1.0
+for bit in (2, 1, 0):
+    wire(top, 3, [(-LINE_END, bn_line(bit)), (LINE_END, bn_line(bit))])
+
+# bank GND lines, tied to the GND rail by Metal4 at both edges
+RISER = HALF_WIDTH - 0.4
+for k in range(4):
+    y = BAND_GND_Y + ROW_PITCH * k
+    wire(top, 2, [(-RISER, y), (RISER, y)])
+    for x in (-RISER, RISER):
+        via(top, x, y, 2, 4)
+for x in (-RISER, RISER):
+    via(top, x, sum(GND_RAIL) / 2, 1, 4)
+    wire(top, 4, [(x, sum(GND_RAIL) / 2), (x, BAND_GND_Y + ROW_PITCH * 3)])
 
 # PORTS
 label(1, "VCC", -HALF_WIDTH + 1, sum(VCC_RAIL) / 2)
@@ -358,8 +425,8 @@ label(1, "GND", -HALF_WIDTH + 1, sum(GND_RAIL) / 2)
 label(1, "INP", qi["x"], qi["by"], h=0.2)
 label(1, "INN", -qi["x"], qi["by"], h=0.2)
 label(1, "VCS", qh["b"][0] + 0.5, sum(VCS_LINE) / 2, h=0.2)
-for name, y in BN_LINES.items():
-    label(3, name, OUTER_NTAP - 0.2, y)
+for bit in (2, 1, 0):
+    label(3, "BN%d" % bit, -LINE_END + 0.3, bn_line(bit))
 label(2, "OP", qf["x"], -6.0)
 label(2, "ON", -qf["x"], -6.0)
 label(3, "DP", -24.0, INJECTION_Y)

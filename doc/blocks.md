@@ -1,44 +1,124 @@
 # ONARD blocks and their interfaces
 
-One leaf cell a file under `cells/`; the top `cells/onard.spice` wires them and is not itself a
-signoff cell. Every cell is hand-written SPICE for ngspice 45 with the kit's devices only
-(npn13G2, rppd, cap_cmim, cparasitic for wire loads, sg13_hv_nmos / sg13_hv_pmos where a MOS
-sees more than 1.3 V, with as/ad/ps/pd given). No ideal source, switch or controlled source
-inside or between the blocks. No m= on an own subcircuit: repeat the instance.
+ONARD is one leaf cell a file under `cells/`. The top `cells/onard.spice` wires them and is not a
+signoff cell itself. Every cell uses the kit's devices only (npn13G2, rppd, cap_cmim, HV MOS with
+junction areas given, cparasitic for the wire estimates of undrawn cells) and no ideal or
+controlled source. No own subcircuit is instantiated with m=; instances are repeated instead.
+ilfd1 is drawn (layout/ilfd1.py); its schematic carries no wire estimates because its extracted
+netlist brings the real ones.
 
-## Bias conventions
+## Bias lines
 
-- **VCS** (PTAT, from ptat): the base line of the tail current sources. A *unit source* is one
-  `npn13G2 Nx=1` with its emitter to GND through `rppd w=1u l=3.6u` (about 1.0 kohm): it
-  carries 100 uA at 27 C, proportional to absolute temperature. A source of k units is
-  `npn13G2 Nx=k` with `rppd w=k*1u l=3.6u` (k up to 10), or repeated instances.
-- **VCSO** (temperature-flat, from ptat): the same unit definition, 100 uA flat over
-  temperature. Feeds predrv and outdrv only.
-- **VBI** (from ptat): DC level of the injection bases, about 1.48 V, flat over supply and
-  temperature, from a shunt regulator (a follower cannot make 1.5 V at 2.3 V and -40 C).
-  The injection bases need [1.28, 1.82] V at 2.3 V and -40 C.
-- Both bias lines are driven by beta-helper followers inside ptat; a block only hangs bases on
-  them.
+- **VCS** is the PTAT base line of the ring tails. A unit source is one npn13G2 Nx=1 with its
+  emitter to ground through rppd w=1u l=3.6u (about 1 kohm). It carries 100 uA at 27 C,
+  proportional to absolute temperature. A source of k units is npn13G2 Nx=k over
+  rppd w=k*1u l=3.6u.
+- **VCSO** uses the same unit, at 100 uA flat over temperature. It feeds predrv, outdrv and the
+  detector's output stage.
+- **VBI** is the DC level of the injection bases, about 1.48 V, flat over supply and temperature,
+  from a shunt regulator in ptat. The injection bases of ilfd2 to ilfd4 are AC-coupled and biased
+  from VBI through 10-20 kohm, so the ring tails keep their headroom at 2.3 V, -40 C.
+- ptat drives VCS and VCSO through beta-helper followers, so a block only hangs bases on them.
 
-## Ports
+## Band code
 
-| cell | ports (in order) |
-|---|---|
-| ptat | VCC GND VCS VCSO VBI |
-| inbias | VCC GND VBI INP INN TEST FB2 FB1 FB0 BN2 BN1 BN0 |
-| ilfd1 | VCC GND INP INN VCS BN2 BN1 BN0 OP ON DP DN |
-| ilfd2, ilfd3, ilfd4 | VCC GND IP IN VCS OP ON |
-| predrv | VCC GND IP IN VCSO OP ON |
-| outdrv | VCC GND IP IN VCSO OUTP OUTN |
-| detector | VCC GND IP IN VCS DET |
-| onard (top) | VCC GND INP INN OUTP OUTN TEST FB2 FB1 FB0 DET |
+FB2..FB0 form the code (FB2 the most significant bit). inbias inverts each pin into a band line
+BN2..BN0. A high band line closes an HV NMOS switch between two MIM capacitors on a ring's
+collectors, so code 0 puts all capacitance in and is the slowest, and code 7 is the fastest.
+FB2 and FB1 act on every ring with the same fraction of its node capacitance. FB0 acts on ilfd1
+alone, so a tester sees the first ring's own step. The production rule's code for each die is
+in benches/band.inc and is checked by the trim bench.
 
-- BN2..BN0 are the band lines, active low, made from FB2..FB0 in inbias by HV CMOS inverters;
-  FB2..FB0 are CMOS 0 / VCC inputs, static, pulled down inside. A low BN line turns on the HV
-  PMOS capacitors (1:2:4) on the first ring's collectors: code 0 (all off) is the fastest,
-  code 7 the slowest; the bias lines are not banded (the ring's f0 does not follow its current).
-- TEST high ties INP and INN together at VBI through an HV transmission gate inside inbias
-  (the NMOS alone has too little gate drive at 2.3 V); TEST is pulled down inside.
-- OP/ON of each ring are its emitter-follower outputs to the next stage; ilfd1 has a second
-  follower pair DP/DN on its other ring phase for the detector.
-- DET drives 1 Mohm in parallel with 10 pF.
+## Top
+
+| Port | Direction | Level | Load or source in the benches |
+|---|---|---|---|
+| VCC, GND | supply | 2.3-2.7 V | supply through 0.5 ohm and 1 nH; about 13 pF of MIM decoupling inside |
+| INP, INN | in | 0 V DC, AC-coupled inside | 100 ohm differential source, lumped pad (40 fF, 2 ohm a side) and 235 pH coil with Q = 10 (benches/input.inc); may be DC-terminated in 50 ohm to ground |
+| OUTP, OUTN | out | CML, 50 ohm back-terminated | 100 ohm differential, 100 fF a side |
+| TEST | in | CMOS 0 / VCC, high = test mode | 1 kohm; 2 uA pull-down inside |
+| FB2, FB1, FB0 | in | CMOS 0 / VCC, static | 1 kohm; 2 uA pull-down inside each |
+| DET | out | DC, VCC - 1.25 V (ring stopped) to about VCC - 0.9 V (running) | 1 Mohm in parallel with 10 pF |
+
+## ptat
+
+| Port | Direction | Level | Load |
+|---|---|---|---|
+| VCC, GND | supply | 2.3-2.7 V | about 0.5 mA |
+| VCS | out | PTAT base line | every ring tail, follower sink and the detector's limiter |
+| VCSO | out | flat base line | predrv, outdrv and the detector's bias and rectifier tail |
+| VBI | out | about 1.48 V | injection base resistors of every ring |
+
+## inbias
+
+| Port | Direction | Level | Load |
+|---|---|---|---|
+| VCC, GND | supply | 2.3-2.7 V | about 10 uA (pull-downs) |
+| VBI | in | about 1.48 V | two 2 kohm base resistors |
+| INP, INN | in | pads, 0 V DC | 220 fF MIM with 4 fF of bottom plate, 5 kohm to ground |
+| IJP, IJN | out | VBI | ilfd1's injection bases |
+| TEST | in | CMOS, high = test | 2 uA pull-down; drives the HV transmission gate between IJP and IJN |
+| FB2, FB1, FB0 | in | CMOS, static | 2 uA pull-down each |
+| BN2, BN1, BN0 | out | CMOS, static, high = capacitance in | switch and pull-down gates of every ring's bank (BN0 on ilfd1 only) |
+
+## ilfd1 (drawn)
+
+| Port | Direction | Level | Load |
+|---|---|---|---|
+| VCC, GND | supply | 2.3-2.7 V | about 4.2 mA at 27 C |
+| INP, INN | in | VBI from inbias, 57-64 GHz | Nx=2 injection bases |
+| VCS | in | PTAT base line | 42 unit bases |
+| BN2, BN1, BN0 | in | CMOS, static | HV NMOS switch gates (28, 14 and 7 um) and pull-downs |
+| OP, ON | out | followers at 400 uA, about VCC - 1.2 V | ilfd2's 100 fF coupling capacitors and the route |
+| DP, DN | out | followers at 200 uA | the detector's 75 fF coupling capacitors and the route |
+
+ilfd1_half is one ring pair with its loads, excess-phase resistors and band bank: BP and BM are
+the pair's bases, CP and CM its collectors (460 ohm to VCC), NP and NM the outputs through 270 ohm
+to the next pair's bases, E the 1.5 mA tail node, BN2..BN0 the bank's gates. It is its own cell
+because benches/loopgain.sp builds broken rings from it.
+
+## ilfd2, ilfd3, ilfd4
+
+| Port | ilfd2 | ilfd3 | ilfd4 |
+|---|---|---|---|
+| VCC, GND | 1.0 mA | 0.6 mA | 0.4 mA |
+| IP, IN (in, AC-coupled) | 28.5-32 GHz, 100 fF | 14.25-16 GHz, 150 fF | 7.1-8 GHz, 200 fF |
+| VBI (in) | two 10 kohm | two 10 kohm | two 20 kohm |
+| VCS (in) | 10 units | 6 units | 4 units |
+| BN2, BN1 (in) | switch gates 2 x 4 / 2 x 2 um | 2 x 2 / 2 x 1 um | 2 x 1.6 / 2 x 0.8 um |
+| OP, ON (out) | followers, 200 uA | followers, 100 uA | followers, 100 uA, to predrv |
+
+Per pair: ilfd2 300 uA into 1.35 kohm with 1 kohm base resistors; ilfd3 200 uA into 2 kohm with
+2 kohm and 5 fF of fixed MIM; ilfd4 100 uA into 4 kohm with 4.2 kohm and 3.6 fF.
+
+## predrv
+
+| Port | Direction | Level | Load |
+|---|---|---|---|
+| VCC, GND | supply | 2.3-2.7 V | about 3 mA |
+| IP, IN | in | ilfd4's followers, VCC - 1.0 V common mode, 40-400 mVpp | Nx=4 bases |
+| VCSO | in | flat base line | 31 unit bases |
+| OP, ON | out | followers at 1 mA, 0.45 V a side | outdrv's 0.5 pF coupling capacitors and 10 fF |
+
+## outdrv
+
+| Port | Direction | Level | Load |
+|---|---|---|---|
+| VCC, GND | supply | 2.3-2.7 V | 8 mA tail plus its bias |
+| IP, IN | in | predrv's followers, AC-coupled | 0.5 pF each; bases on a local two-diode level |
+| VCSO | in | flat base line | 80 unit bases |
+| VBI | in | not used | the port is kept for the top's wiring |
+| OUTP, OUTN | out | CML, 50 ohm back-termination | 100 ohm differential and 100 fF a side |
+
+## detector
+
+| Port | Direction | Level | Load |
+|---|---|---|---|
+| VCC, GND | supply | 2.3-2.7 V | about 2.4 mA at 27 C |
+| IP, IN | in | ilfd1's DP/DN, any DC level, 140-330 mVpp differential at 30 GHz | 75 fF MIM and 4 fF each, 50 kohm to ground |
+| VCS | in | PTAT base line | 20 unit bases |
+| VCSO | in | flat base line | 3 unit bases |
+| DET | out | VCC - 1.25 V with the ring stopped, about VCC - 0.9 V running | 1 Mohm in parallel with 10 pF; 10 kohm pull-down inside |
+
+DET falls with a time constant of about 100 ns (10 kohm into 10 pF) when the ring stops, which
+a tester must allow for.

@@ -90,3 +90,79 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     difference at ss_hot fell from 158 to 59 mV (`signoff run`, in the CI run of that commit).
     Taken out again. DET's range (about 0.55 V hot to 1.8 V cold) leaves no single collector
     drop: the detector's output stage is to be redesigned (signoff/pending).
+
+## Trim and rings (corners work)
+
+26. **The HV PMOS band capacitor is lossy at 30 GHz.** The quasi-static MOS model hid the
+    channel's resistance. With `rfmode=1` one unit read Q = 2.5 (6.1 fF on, 2.0 fF off), and
+    ring 1 stopped oscillating at the slow codes even with 1 um units. Fix: each bit is a MIM
+    capacitor on either collector with an HV NMOS switch (rfmode=1) between their lower plates.
+    One unit then reads Q = 5.25 at tt, 3.51 at ss_hot, 5.43 at ss_cold and 7.98 at ff_cold
+    (benches/loopgain.sp, bank_q, schematic).
+27. **The bank's range is capped by its loss.** The largest bank that still oscillates at code 0
+    at ss_hot moves f16 by 1.26-1.27 from code 0 to code 7; 2/4 um and 2.25/4.5 um units stopped
+    the ring at code 0 at tt. The production rule needs about 1.6-1.7 to keep every die one code
+    from either end, so the slow die trims to code 7 and the fast die to code 0 (trim bench,
+    schematic). Open; signoff/pending.
+28. **A wide device for the 4-unit bit was not binary.** Codes 3 and 4 gave the same f16 (56.6
+    and 56.8 GHz at tt). Fix: the bits scale by MIM area and switch width; the sweep is monotonic.
+29. **Ring 3 free-ran at only 0.04-0.1 V** with 850 ohm of excess-phase resistance. Fix: 2 kohm.
+30. **Loop gain at code 0 was low**, 1.32 (ring 1) and 1.41 (ring 2) at tt. Fix: ring 1's tail
+    from 2.4 to 3.0 mA; ring 2 at 300 uA per pair with 1.35 kohm and 1 kohm base resistors;
+    ring 3 at 200 uA with 2 kohm. 330 ohm base resistors on ring 1 also raised its gain but
+    slowed f16 to about 52 GHz, so they were not kept. At ss_hot and ss_cold code 0 still reads
+    under 1.5 (signoff/pending).
+31. **The fast die left the tester's window** after the 3.0 mA change (67.45 GHz against its
+    67.28 GHz edge at the time). Fix: ring 1's loads from 435 to 460 ohm.
+32. **The trim bench took 4.5 CPU-minutes a corner.** Fix: 1 ps steps over 3.5 ns, about 2.8.
+
+## Detector and output path (corners work)
+
+33. **The first detector followed the gain pair's offset** with the tail off (a small
+    rectified step and a gain of about 200). Fix: a two-stage limiter ahead of the rectifier, so
+    that the rectified step steers a fixed current away from a replica.
+34. **One limiter stage had a gain of only 2.3 at 30 GHz** (AC run at tt). Fix: two stages.
+35. **A limiter with a DC gain of about 20** unbalanced the rectifier with the ring off: three
+    tt samples gave 178, 142 and 46 mV against 343 mV nominal. Fix: split tails with an 800 ohm
+    emitter resistor bypassed by 2 x 216 fF, which leaves a DC gain near 0.9.
+36. **The limiter tails reached 1.39-1.42 V of VCE at ff_cold.** Fix: splitter resistors.
+37. **The detector bench's operating point failed at ff_cold** (NaN) with an .ic on ring 1's
+    collectors. Fix: the ring is started by a 5 ps current kick, which is left off in the
+    tail-off run (releasing it there stepped DET up, and the held peak read 207 instead of
+    310 mV at ss_cold).
+38. **outdrv's bases on VBI** pulled VBI from 1.497 to 1.413 V at ss_hot and put the off device
+    at 1.548 V at ff_cold. Fix: a local two-diode level behind 0.5 pF coupling capacitors.
+39. **predrv's bias source reached 1.533 V** at ff_cold with the new output path. Fix: its
+    splitter from 10 to 12 kohm.
+40. **A 1 pF, 2 kohm output coupling** let the output's delay drift by 5 ps over 3-12.5 ns at
+    ss_hot and the ratio read 16.0049. The time constant was cut to 0.5 ns; the output's period
+    then matched ring 4's to 0.007 ps. This fits the cause but was not isolated further.
+
+## Layout of ilfd1
+
+41. **LVS found no ilfd1_half**: signoff takes the schematic from the cell's own files. Fix:
+    both files are listed in signoff/ilfd1.toml.
+42. **LVS refuses the schematic's wire estimates** (cparasitic). Fix: the drawn cell's
+    schematic carries none; its extracted netlist brings the real ones.
+43. **DRC**: pSD.b (bank pSD 0.21 um apart, resistor pSD 0.20-0.24 um from the npn rings),
+    M2.d/M3.d (lone via pads of 0.29 um), M1.b (via pads 0.16 um from an npn's emitter Metal1).
+    Fix: one pSD box a bank, resistor rows moved out, pads of at least 0.4 um, flat pads.
+44. **Routing b1 on Metal3 under a1's Metal3** doubled their coupling (0.34 to 0.68 fF) and
+    lowered the extracted free-running frequency by 2.3 % (first-cut sizes, ss_hot). Fix: the
+    detector follower moved, so no collector runs beside the other phase.
+45. **Magic lumps a node's diffusion onto one MOS.** With the HV PMOS bank, one unit on each
+    collector got as = 5.9-6.25p and ps = 66 um (0.6p and 4.18 um drawn) and the others 0.
+    The kit's HV MOS junction adds a conductance that grows with area (at 30 GHz, 0.54e-4 S at
+    as = 0.6p, 4.1e-4 S at 6p, with 0.6 fF more capacitance; scratch AC run of one unit, tt), so
+    the extracted ring ran faster than drawn (ss_hot 55.0 against 52.7 GHz with the drawn areas
+    restored by hand). The MIM bank replaced that bank; the switches are checked again.
+
+## Measurement (corners work)
+
+46. **The chain's transient operating point failed at every corner** after the cells changed:
+    the VCE probe still named nets that no longer existed, and ngspice reads an unknown node in a
+    B-source as a new floating node. Fix: the probe is remade (`make vce`);
+    tests/test_gen_vce.py fails when the committed probe differs from what its own command makes.
+47. **The test-mode chain ratio read 8.13 at ss_cold** although ring 1 and the output ran at
+    exactly 8 to 1 at the end of the record: the count started once the output had its swing,
+    while the later rings were still pulling in. Fix: only the last half of the record counts.
