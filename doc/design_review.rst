@@ -23,11 +23,11 @@ row at every corner.
      - Unbanded, 2 f0 spreads over about 1.6 across the four corners against the test window's
        72/48 = 1.50: no single centre passes both the slow and the fast corner.
      - fatal
-     - Three band pins FB2..FB0 switch MOS capacitance onto the first ring (see C1 for why not
-       its current). A code per process is chosen by the production rule (see C2).
-     - Row testmode_f16 at every corner; recorded run runs/band (f16 at every code at each
-       corner and at the tester's conditions); the project's ``band`` row that checks the rule
-       picks the locked code comes with the locked codes (later part).
+     - Three band pins FB2..FB0 switch capacitance onto the rings (see C1 for why not their
+       current, and R11 and R19 for the bank on every ring). A code per die is chosen by the
+       production rule (see C2).
+     - Row testmode_f16 at every corner; the trim bench and row trim_code (the rule's code for
+       each corner's die equals the benches'); recorded run runs/band (first cut, to be re-run).
    * - R2
      - At the slow corner the 57-64 GHz input lies 21-36 % above 2 f0, where a ring divider
        locks weakly.
@@ -90,19 +90,19 @@ row at every corner.
        atan(wRC) + w tau = 90 degrees per pair has no current in it. Held: a trial ring (scratch
        deck, ideal tails, not kept) ran at 31.9 GHz with 600 uA and 33.7 GHz with 1300 uA per pair.
      - fatal
-     - The band code switches HV PMOS capacitors (1:2:4, gate on the band line) onto the first
-       ring's collectors; the bias lines carry no band scaling.
-     - Recorded run runs/band (f16 against code at every corner); testmode_f16.
+     - The band code switches capacitance onto the rings' collectors (first HV PMOS
+       capacitors, now MIM capacitors behind HV NMOS switches, design note 26); the bias lines
+       carry no band scaling.
+     - Trim bench (f16 at every code for the corner's die); testmode_f16.
    * - C2
      - A die keeps one band code at every temperature, but choosing a code at each corner lets
        the slow die use two codes (one hot, one cold), and a part could lose lock with every row
        green.
      - serious
-     - The production rule runs at the tester's stated conditions (27 C, 2.5 V) on each process;
-       that one code is the corner parameter ``band`` of both ss_hot and ss_cold. Shown in
-       runs/band (corners ss_tester and ff_tester).
-     - runs/band; locking the codes into the corners, and the ``band`` row, come with the next
-       part (the lock is the specification owner's).
+     - The production rule runs at the tester's stated conditions (27 C, 2.5 V) on each die;
+       every corner now carries its die (locked parameter ``die``), and benches/band.inc maps
+       it to the rule's code, so ss_hot and ss_cold share the slow die's code.
+     - The trim bench runs the rule for each corner's die; row trim_code (run S).
    * - C3
      - The source may drive the pad up to 10 % above the stated amplitude, so a lock row at
        150 mVpp could pass at 165 mVpp.
@@ -111,3 +111,107 @@ row at every corner.
        run when the pad's amplitude is above the stated value (+0.5 mV) or below 97 % of it.
      - tests/test_measure.py (over-driven and under-driven records fail); chain and stage1
        print vpad_pp_mv.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - ss_hot with the slow die's code: 64 GHz does not divide, because ilfd4 has no trim and
+       free-runs at 3.0 GHz while rings 1 to 3 lock.
+     - fatal
+     - Band capacitance on every ring: FB2 and FB1 switch MIM capacitors on rings 1 to 4 by
+       about the same fraction, FB0 on ring 1 alone. Each corner runs at its die's code
+       (benches/band.inc).
+     - Rows div16 and lock_60g_150mv at every corner (run S); the chain's lock edges at every
+       corner (runs/chain_edges.py, not yet run).
+   * - R12
+     - The rule already put the slow die at code 0 and the fast die at code 7, so the drawn
+       first ring, which only adds capacitance, had no code left.
+     - serious, fatal once drawn
+     - A larger bank, each code a MIM capacitor pair with an HV NMOS switch. Not closed: the
+       range is 1.27 from code 0 to code 7 at tt, so the slow die still trims to the fastest
+       code and the fast die to the slowest (trim bench, schematic).
+     - Row trim_code (the rule's code equals the benches'); the reserve is listed open in
+       signoff/pending (trim_reserve).
+   * - R13
+     - ss_cold: VCE 0.27-0.32 V in the tails of ilfd2, outdrv and predrv, because a follower
+       that feeds a pair's base stacks two VBE on its tail; the chain reported only the
+       largest VCE.
+     - serious
+     - Injection bases of rings 2 to 4 AC-coupled and biased from VBI; outdrv's bases
+       AC-coupled onto a local two-diode level; predrv's pair Nx=4.
+     - The chain prints vce_min_v over every current source and bias transistor (the probe is
+       generated from the cells); project row source_vce_min >= 0.3 V at every corner (run S).
+   * - R14
+     - ss_hot: the detector's bias source sat at VCE 0.09 V behind a fixed 17 kohm drop.
+     - serious
+     - The bias line is one flat unit through 3.5 kohm with an 11 kohm splitter, so the
+       drop tracks the unit's own current; the source keeps 0.79-1.19 V.
+     - source_vce_min (the source's base is on VCSO).
+   * - R15
+     - Detector offset: a sample at 6.7 mV, and 5 of 16 more under 100 mV; 82 mV at ss_cold.
+     - serious
+     - A two-stage limiter ahead of the rectifier, each stage with a bypassed emitter
+       resistor (DC gain near 0.9), so the rectified step steers a fixed 200 uA away from a
+       replica. Budget in the cell: 44 mV rectified at ss_cold against 4.3 mV of 3 sigma
+       offset plus 32 mV wanted over a gain of 9.5.
+     - Rows detector_delta and detector_delta_mismatch (run S); runs/mismatch: 30 samples at
+       tt, least 275.5 mV, none under 100 mV.
+   * - R16
+     - 125 C: DET near 0.55-0.75 V put its follower at 1.52-1.57 V.
+     - serious
+     - DET is taken from a follower on the replica's collector, so DET stays above
+       VCC - 1.25 V at every corner.
+     - hbt_vce_max at every corner and hbt_vce_max_mismatch in six samples (run S); the
+       crossings run (not yet run).
+   * - R17
+     - Test mode counted only the output: with a later ring dead or free-running, 16 fout can
+       still read about 60 GHz.
+     - serious
+     - measure.py testmode also prints chain_ratio, the first ring's edges over the output's
+       periods in the last half of each record.
+     - Project row testmode_chain_ratio 7.99-8.01 (run S); the planted fault
+       ring_uncrossed (ring 2 left uncrossed) aims at it; tests/test_measure.py.
+   * - R18
+     - Pads DC-terminated in 50 ohm to ground pull 1.4 mA through the base resistors and
+       collapse VBI.
+     - serious
+     - 220 fF MIM coupling from each pad to its injection base, with 5 kohm from the pad to
+       ground.
+     - benches/testmode.sp's third record (pads DC-terminated), judged by testmode_f16 and
+       testmode_chain_ratio (run S).
+   * - R19
+     - The trim's range cannot give every die a code of reserve at both ends with 8 codes of
+       5.5 %.
+     - fatal
+     - Window from the drift after the trim (53.74-66.89 GHz, benches/trim.py) and a larger
+       bank. Not closed, as R12: the bank's loss at 30 GHz caps the range near 1.27
+       (design note 27).
+     - trim_code; trim_reserve open in signoff/pending.
+   * - R20
+     - Loop gain falls toward the slow codes, and the quasi-static MOS model hides the bank's
+       channel loss.
+     - serious
+     - The bank's switches use the kit's RF model (rfmode=1); loopgain.sp prints each ring at
+       the corner's code and at code 0, and one unit's Q (5.25 at tt, 3.51 at ss_hot).
+     - ring_loop_gain (run S); code 0 at ss_hot and ss_cold is under 1.5 and listed open.
+   * - R21
+     - A built-in offset large enough for 3 sigma exceeds the weak ring's rectified step.
+     - serious
+     - The limiter (R15) replaces the built-in offset.
+     - As R15.
+   * - R22
+     - With the same band on every ring, a dead first ring still moves f16 with the code.
+     - serious
+     - FB0 acts on ring 1 alone (about 2.5 % of f16 at tt, trim bench); the production test
+       reads f16 at two codes that differ in FB0 only, and the chain ratio.
+     - testmode_chain_ratio; the planted fault ring_uncrossed.

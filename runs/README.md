@@ -1,14 +1,15 @@
 # Recorded runs
 
-Sweeps too long for CI, run once with the command named and kept here with their results,
-failures included. Every figure is from ngspice on the schematic (nothing is drawn yet).
+Sweeps too long for CI are run once with the command named and kept here with their results,
+failures included. Each folder holds a summary.md, the figures as CSV and log.txt with every
+command and what signoff printed for it. The simulators' own run folders (build/runs/) are not
+kept. Every figure is from ngspice on the schematic unless a summary says otherwise.
 
-| folder | command | what |
-|---|---|---|
-| band/ | `make runs-band` (runs/band_sweep.py, configuration runs/band.toml) | f16 in test mode (input open and terminated) at every band code, at the four corners of the specification and at the tester's conditions (27 C, 2.5 V) for the slow and fast dies; the production rule's pick for each process |
-| lock/250mv, lock/150mv | `make runs-lock` (runs/lock_edges.py, one run per amplitude) | lock-range edges at tt, band code 4: the first stage (benches/stage1.sp, to 0.25 GHz) and the whole chain (benches/chain.sp, to 1 GHz), at 250 and 150 mVpp at the pad |
-
-The lock sweep was stopped before it finished: its summaries were written with
-`--collect-only` from the runs that were made, and say where each search stopped.
-Each folder holds a summary.md, the figures as CSV and log.txt with every command and what
-signoff printed for it. The simulators' own run folders (build/runs/) are not kept.
+| folder | command | what | state |
+|---|---|---|---|
+| band/ | `make runs-band` (runs/band_sweep.py, runs/band.toml) | f16 in test mode at every band code and each ring's own free-running frequency, at the four corners and the tester's conditions | holds the first cut's figures (HV PMOS bank on ring 1 only, code 0 fastest); not yet re-run on the trimmed rings |
+| lock/250mv, lock/150mv | runs/lock_edges.py | lock-range edges at tt, band code 4, first stage and chain | first cut's figures; superseded by chain_edges.py, not yet run |
+| mismatch/ | `python3 runs/mismatch/detector_samples.py` | the detector's DET difference in 30 fixed-seed samples at tt | current detector |
+| crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | script ready, not yet run |
+| lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | script ready, not yet run |
+| lock/chain_* | runs/chain_edges.py | the chain's lock edges at each corner to 0.5 GHz | script ready, not yet run |
