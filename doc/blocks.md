@@ -4,8 +4,8 @@ ONARD is one leaf cell a file under `cells/`. The top `cells/onard.spice` wires 
 signoff cell itself. Every cell uses the kit's devices only (npn13G2, rppd, cap_cmim, HV MOS with
 junction areas given, cparasitic for the wire estimates of undrawn cells) and no ideal or
 controlled source. No own subcircuit is instantiated with m=; instances are repeated instead.
-ilfd1 is drawn (layout/ilfd1.py); its schematic carries no wire estimates because its extracted
-netlist brings the real ones.
+ilfd1 is drawn (layout/ilfd1.py). Its schematic still carries its wire estimates, because the
+whole-chip runs still simulate it as a schematic; they go once its extracted netlist takes over.
 
 ## Bias lines
 

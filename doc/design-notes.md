@@ -1,6 +1,7 @@
 # ONARD design notes: failures met, their causes and fixes
 
-Each entry names the bench or run that showed it. All figures are from ngspice on the schematic.
+Each entry names the bench or run that showed it. Figures are from ngspice on the schematic
+unless an entry says extracted.
 Entries 1 to 3 come from scratch decks of a trial ring (kit devices, ideal tail currents and
 ideal wire capacitors) run while sizing the first stage; those decks were not kept.
 
@@ -142,8 +143,10 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
 
 41. **LVS found no ilfd1_half**: signoff takes the schematic from the cell's own files. Fix:
     both files are listed in signoff/ilfd1.toml.
-42. **LVS refuses the schematic's wire estimates** (cparasitic). Fix: the drawn cell's
-    schematic carries none; its extracted netlist brings the real ones.
+42. **LVS refuses the schematic's wire estimates** (cparasitic). LVS matches on a copy of the
+    cells without them. They stay in the cells while signoff/onard.toml still simulates ilfd1
+    as its schematic, so LVS is listed open until the extracted ilfd1 replaces the schematic in
+    the whole-chip runs.
 43. **DRC**: pSD.b (bank pSD 0.21 um apart, resistor pSD 0.20-0.24 um from the npn rings),
     M2.d/M3.d (lone via pads of 0.29 um), M1.b (via pads 0.16 um from an npn's emitter Metal1).
     Fix: one pSD box a bank, resistor rows moved out, pads of at least 0.4 um, flat pads.
@@ -155,14 +158,27 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     The kit's HV MOS junction adds a conductance that grows with area (at 30 GHz, 0.54e-4 S at
     as = 0.6p, 4.1e-4 S at 6p, with 0.6 fF more capacitance; scratch AC run of one unit, tt), so
     the extracted ring ran faster than drawn (ss_hot 55.0 against 52.7 GHz with the drawn areas
-    restored by hand). The MIM bank replaced that bank; the switches are checked again.
+    restored by hand). The MIM bank replaced that bank. Its extracted switches get their own
+    areas (shared inner strips split between fingers) and keep rfmode=1.
+46. **TM1.a, 12 errors**: the TopMetal1 column of a collector ended on the middle of the FB0
+    plate (1.26 um wide), leaving a step under the 1.64 um minimum width. Fix: the column runs
+    over the whole last plate. A variant with the MIMs clustered beside the collectors also had
+    an M2.b notch (0.135 um between a bar and its via pads); it was not kept.
+47. **The drawn bank is slower than its estimate.** The extracted collectors carry 9.5-10.2 fF
+    (2.1 fF of it a1 to b1) against the schematic's 2 fF, and the switch nodes 2.4-5.2 fF
+    against 0.3-1.2 fF. At ss_hot, at the slow die's code 7, ilfd1 alone then free-runs at
+    22.8-23.3 GHz and does not divide 57-64 GHz (signoff run signoff/ilfd1.toml, extracted);
+    tt, ss_cold and ff_cold divide at all three frequencies. Clustering the MIMs by the
+    collectors (6.9 fF on a1, 4.5-6.4 fF on the switch nodes) and thinner feeds did not help.
+    The slow die has no faster code left (note 27), so the ring itself must be re-centred for
+    the drawn capacitance. Open; signoff/pending.
 
 ## Measurement (corners work)
 
-46. **The chain's transient operating point failed at every corner** after the cells changed:
+48. **The chain's transient operating point failed at every corner** after the cells changed:
     the VCE probe still named nets that no longer existed, and ngspice reads an unknown node in a
     B-source as a new floating node. Fix: the probe is remade (`make vce`);
     tests/test_gen_vce.py fails when the committed probe differs from what its own command makes.
-47. **The test-mode chain ratio read 8.13 at ss_cold** although ring 1 and the output ran at
+49. **The test-mode chain ratio read 8.13 at ss_cold** although ring 1 and the output ran at
     exactly 8 to 1 at the end of the record: the count started once the output had its swing,
     while the later rings were still pulling in. Fix: only the last half of the record counts.
