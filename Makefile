@@ -31,8 +31,14 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the small one fills the cores that the large one's
+# last runs leave idle; each log is printed whole once both are done.
 signoff: layout
-	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for c in $(SIGNOFF_CONFIGS); do signoff run $$c > build/logs/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending

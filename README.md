@@ -1,96 +1,121 @@
 # ONARD
 
 ONARD is a divide-by-16 injection-locked prescaler in IHP SG13G2 for the frequency synthesizer of
-a 60 GHz radio: it takes the 57-64 GHz LO differentially and gives the PLL a 3.56-4 GHz
+a 60 GHz radio. It takes the 57-64 GHz LO differentially and gives the PLL a 3.56-4 GHz
 differential CML output into 100 ohm, from one 2.3-2.7 V supply over -40 to 125 C. Four
-tail-injected two-pair npn13G2 ring dividers run in cascade; a delta-VBE PTAT generator biases
+tail-injected two-pair npn13G2 ring dividers run in cascade. A delta-VBE PTAT generator biases
 every ring tail, so each ring keeps its loop gain gm*R flat over temperature. A TEST pin lets a
-production tester run the chain free with no millimetre-wave source, and a DET pin shows that the
-first ring oscillates. Three static band pins FB2..FB0 switch capacitance onto the first ring so
-a tester can centre its free-running frequency on each die.
+production tester run the chain free with no millimetre-wave source, and a DET pin shows that
+the first ring oscillates. Three static band pins FB2..FB0 switch MIM capacitance onto the rings,
+so one production trim per die centres every ring's free-running frequency. FB0 acts on the
+first ring alone, so the tester can see the chain follow the first ring.
 
 ```
- LO 57-64 GHz                                                                  3.56-4 GHz
- INP/INN ─►[ilfd1 ring 30G]─EF─►[ilfd2 15G]─EF─►[ilfd3 7.5G]─EF─►[ilfd4 3.75G]─EF─►[predrv]─►[outdrv]─► OUTP/OUTN
-    ▲            ▲  │EF              ▲ VCS           ▲ VCS          ▲ VCS        ▲ VCSO     ▲ VCSO
-    │       band caps└─►[detector]──► DET
- [inbias: VBI base resistors, TEST switch, FB2..0 -> BN2..0]   [ptat: PTAT VCS, flat VCSO, VBI, start-up]
+ LO 57-64 GHz                                                                       3.56-4 GHz
+ INP/INN ─┤├─►[ilfd1 ring 30G]─EF─┤├─►[ilfd2 15G]─EF─┤├─►[ilfd3 7.5G]─EF─┤├─►[ilfd4 3.75G]─EF─►[predrv]─┤├─►[outdrv]─► OUTP/OUTN
+              ▲ VCS  BN2..0  │EF        ▲ VCS BN2,1       ▲ VCS BN2,1        ▲ VCS BN2,1        ▲ VCSO        ▲ VCSO
+                             └──►[detector: limiter, rectifier against a replica]──► DET
+ TEST, FB2..0 ──►[inbias: input coupling, VBI base resistors, TEST switch, band lines BN2..0]
+ VCC, GND     ──►[ptat: delta-VBE core, start-up, VCS (PTAT), VCSO (flat), VBI]
+ ┤├ = on-chip coupling capacitor
 ```
 
-Blocks, one hand-written ngspice subcircuit each under `cells/` (ports and bias conventions in
-`doc/blocks.md`): `ptat`, `inbias`, `ilfd1` (with its half cell `ilfd1_half`), `ilfd2`, `ilfd3`,
-`ilfd4`, `predrv`, `outdrv`, `detector`; the top `cells/onard.spice` wires them.
+Blocks, one hand-written ngspice subcircuit each under `cells/`, with their pin tables in
+`doc/blocks.md`: `ptat`, `inbias`, `ilfd1` (with its ring pair `ilfd1_half`), `ilfd2`,
+`ilfd3`, `ilfd4`, `predrv`, `outdrv`, `detector`. The top `cells/onard.spice` wires them.
+ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells.
+
+![ilfd1 as drawn by layout/ilfd1.py](doc/img/ilfd1_layout.png)
 
 ## Results
 
-First cut, band code 4. Every figure below is from ngspice on the **schematic** (no block is
-drawn yet); none is from the model or an extracted layout. "Run" names the command that made
-the figure; the rows' own figures at every corner are in the output of `make test`
-(`signoff run signoff/onard.toml`, its spec table), and what is not yet met is listed in
-`signoff/pending`.
+Every figure below is from ngspice on the **schematic**, in the run of `signoff run
+signoff/onard.toml` on this commit's cells (S; its table is left in build/signoff/onard/spec/),
+except where the run column says L (`signoff run signoff/ilfd1.toml`, ilfd1 **extracted**,
+runs/layout) or M (runs/mismatch). None is from the model. Every corner runs at its die's band
+code: tt 3, ss_hot and ss_cold 7, ff_cold 0. A miss is in bold; each stands in signoff/pending
+with its reason.
 
-Runs: **S** = `signoff run signoff/onard.toml` (what `make test` runs; the row table it prints
-and leaves in build/signoff/onard/), **B** = `make runs-band` (runs/band/), **L** = `make runs-lock`
-(runs/lock/), **D** = `make demo`. All on the schematic.
-
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | run |
+| row | tt | ss_hot | ss_cold | ff_cold | limit | run |
 |---|---|---|---|---|---|---|
-| ratio at 57 / 60.5 / 64 GHz, 250 mVpp at the pad (band code 4) | 15.999 / 15.999 / 15.999 | 15.999 / 15.998 / **not locked** | 15.999 / 15.999 / 15.998 | 15.999 / 15.999 / 15.999 | 15.99-16.01 | S |
-| ratio at 60 GHz, 150 mVpp | 15.999 | 15.999 | 15.999 | 15.999 | 15.99-16.01 | S |
-| same, 6 mismatch samples at tt | 15.999 in all six | | | | 15.99-16.01 | S |
-| output swing at 60.5 GHz in, mVpp differential into 100 ohm | 436 | 443 | 444 | 435 | >= 300 | S |
-| supply power at 60.5 GHz, mW | 40.6 | 38.8 | 31.5 | 45.3 | <= 60 (tt) | S |
-| f16 in test mode, input open / terminated, code 4, GHz | 60.7 / 62.4 | 50.0 / 49.4 | 54.6 / 54.4 | **76.8 / 78.5** | 48-72 | S |
-| f16 in test mode at the production rule's code (tt 3, ss 0, ff 7), GHz | 61.8 | 53.9 | 57.8 | 70.4 | 48-72 | B |
-| f16 from code 0 to code 7, GHz | 67.8 to 57.2 | 53.9 to 46.8 | 57.8 to 51.5 | 87.0 to 70.4 | | B |
-| DET running less DET with the first ring's tail off, mV | 172 | 158 | **82** | 226 | >= 100 | S |
-| same, 6 mismatch samples at tt, mV | 206, 126, 182, **6.7**, 168, 184 | | | | >= 100 | S |
-| first ring's loop gain where its phase crosses 360 degrees | 1.73 (31.0 GHz) | 1.69 (24.7 GHz) | 1.63 (27.2 GHz) | 1.72 (39.0 GHz) | >= 1.5 (own row) | S |
-| largest HBT VCE while dividing 60.5 GHz, V | 1.475 | **1.568** | 1.475 | 1.494 | <= 1.5 (own row) | S |
-| bias settling after a 10 us supply ramp, us | 0 | 0 | 0 | 0 | <= 2 | S |
-| settled stage-1 tail current, uA | 1188 | 1431 | 838 | 1017 | (R8) | S |
-| lock at 54 and 66 GHz, 250 mVpp (stretch) | 15.999, 15.999 | | | | 15.99-16.01 | S |
+| div16: ratio at 57 / 60.5 / 64 GHz, 250 mVpp | 15.9998 at all three | 16.0005 / 16.0005 / 16.0006 | 16.0003 at all three | 15.9996 at 64 GHz | 15.99-16.01 | S |
+| lock_60g_150mv: ratio at 60 GHz, 150 mVpp | 15.9998 | 16.0006 | 16.0003 | 15.9996 | 15.99-16.01 | S |
+| vout_swing, mVpp into 100 ohm | 430.6-431.4 | 424.1-424.7 | 426.8-427.4 | 439.9 | >= 300 | S |
+| power at 60.5 GHz, mW | 50.6 | 48.2 | 37.9 | 55.1 | <= 60 at tt | S |
+| testmode_f16: open / terminated / DC-terminated, GHz | 59.14 / 59.90 / 59.91 | 54.04 / 54.65 / 54.65 | 59.63 / 61.39 / 61.39 | 66.55 / 67.47 / 67.47 | 48-72 | S |
+| testmode_chain_ratio | 7.9998-7.9999 | 7.9999-8.0002 | 8.0001 | 7.9995 | 7.99-8.01 | S |
+| detector_delta, mV | 353.0 | 326.3 | 321.2 | 363.2 | >= 100 | S |
+| detector_delta, 30 samples at tt, mV | least 275.5, mean 346.7, sigma 23.6 | | | | >= 100 | M |
+| bias_settle, us | 0 | 0 | 0 | 0 | <= 2 | S |
+| ring_loop_gain at the corner's code, rings 1 / 2 / 3 / 4 | 2.01 / 1.63 / 1.91 / 2.09 | 2.26 / 1.59 / 1.87 / 1.91 | 2.16 / 1.64 / 1.96 / 2.05 | 2.06 / 1.69 / 1.98 / 2.20 | >= 1.5 | S |
+| ring_loop_gain at code 0, rings 1 / 2 / 3 / 4 | 1.73 / 1.58 / 1.86 / 2.06 | **1.39 / 1.37** / 1.61 / 1.77 | **1.47** / 1.58 / 1.89 / 2.12 | as above (code 0) | >= 1.5 | S |
+| hbt_vce_max, V | 1.458-1.460 | 1.284-1.295 | 1.414-1.426 | **1.512** | <= 1.5 | S |
+| source_vce_min, V | 0.429-0.437 | **0.247-0.266** | **0.242-0.249** | 0.537 | >= 0.3 | S |
+| trim_code: rule's code less the benches' | 0 | 0 | 0 | 0 | 0 | S |
+| stage1_div2: ilfd1 alone, ratio at 57 / 60.5 / 64 GHz | 2.0000 at all three | **not locked** | 2.0000 at all three | 2.0000 at all three | 1.999-2.001 | L |
 
-Bold marks a miss; each stands in signoff/pending with its reason. The S column is the run of
-this commit's cells. (A 1.1 kohm collector resistor on the detector's DET follower, the device
-behind the 1.568 V at ss_hot, was tried in between and taken out: doc/design-notes.md, entry 25.)
-Lock-range edges at tt, band code 4 (L): the first stage divides by 2 from below 30 GHz (the
-lowest tried) to 83.9 GHz at 250 mVpp, and to 80.2 GHz at 150 mVpp, around its test-mode
-2 f0 of 60.7 GHz. The whole chain at 250 mVpp divides by 16 from below 36 GHz (the lowest tried)
-to at least 75.4 GHz and not at 81.9 GHz (a later stage gives up first; the search was stopped
-at that bracket). At 150 mVpp the chain's edges were not searched yet (runs/lock/150mv says so);
-the chain locks at 60 GHz, 150 mVpp at every corner (S).
+The figures of the ff_cold chain at 57 and 60.5 GHz, of the six mismatch samples at tt and of
+the stretch row at 54 and 66 GHz are in the run's table (S). The trim bench reads f16 from
+code 0 to code 7 at the tester's conditions as 54.6 to 69.2 GHz for the typical die, 45.7 to
+58.8 GHz for the slow die and 66.5 to 82.9 GHz for the fast die (S), so the slow die keeps code
+7 and the fast die code 0, with no code in reserve (signoff/pending, trim_reserve). FB0 alone
+moves f16 by about 2.5 % at tt. Each band unit of ring 1 has a Q of 5.3 at tt and 3.5 at
+ss_hot at its frequency (loopgain bench, S).
 
-![ONARD chain at tt dividing 60.5 GHz: pad input and output (D, schematic)](doc/img/chain_tt_60g5.png)
+![ONARD chain at tt dividing 60.5 GHz: pad input and output (S, schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
+
+ilfd1 is drawn in 112.85 x 82.43 um (9302 um2) with 216.9 fF of extracted wiring, DRC clean
+and LVS matched (on a copy of the cells without their wire estimates, runs/layout). Extracted,
+it does not divide at ss_hot, so the whole-chip rows above still judge its schematic.
+
+CI runs `make test`: about 85 minutes on 8 cores for `signoff run signoff/onard.toml`, with
+signoff/ilfd1.toml beside it. That is well over the 30 minutes and 180 CPU-minutes wanted, and
+a 2-core machine would not finish inside CI's 120 minutes (signoff/pending, ci_time).
+
+## Production trim
+
+At 27 C and 2.5 V, in test mode with the input terminated, the tester reads f16 (sixteen times
+the output frequency) at every code and keeps the code whose f16 lies inside the tester's window
+nearest its centre. The window is the acceptance window of 48-72 GHz narrowed by the largest
+drift from the tester's reading to any corner of the same die (0.920 down at ss_hot, 1.045 up
+at ss_cold, test-mode records on the schematic) and by 3 % margin: 53.74 to 66.89 GHz, centre
+60.32 GHz. The trim bench (`benches/trim.py`) runs this rule for each corner's die and checks
+that it picks the code that `benches/band.inc` gives the benches. A die also passes only if the
+f16 step between two codes that differ in FB0 alone is the first ring's step and DET shows the
+ring running, which together show that the first ring runs and every later ring follows it.
 
 ## Use
 
-    make demo    # the chain at tt dividing 60.5 GHz: prints ratio, output swing and power,
-                 # and writes build/demo/demo.png (input and output)
     make test    # measurement tests, then `signoff run` on every configuration in signoff/,
                  # then the open items in signoff/pending
+    make demo    # the chain at tt dividing 60.5 GHz, with build/demo/demo.png (input and output)
+    make layout  # build/layout/ilfd1.gds from layout/ilfd1.py
 
-`make runs` repeats the recorded sweeps (`runs/band`, `runs/lock`; about an hour on 8 cores).
+`make runs` repeats the recorded sweeps under `runs/` (runs/README.md lists them and their
+state); they take hours on 8 cores and are not part of CI.
 
 ## Tools it needs
 
-ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for
-the demo's plot), GNU make, and **`signoff`**, the sign-off command of this machine. The project
-judges itself with `signoff run signoff/onard.toml`; the last line of that run is the verdict,
-and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed is on the
-pending list, with its reason. ONARD has no logic (the band and TEST pins drive transistor
-switches), so the check's logic parts (self-checking bench, reset test, synthesis and timing
-flow) do not apply.
+ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCell library,
+Python 3 with numpy and pytest (matplotlib for the demo's plot), GNU make, and **`signoff`**,
+the sign-off command of this machine. The project judges itself with `signoff run` on each
+configuration in `signoff/`. The last line of a run is its verdict, and **only SIGNOFF PASS is
+signed off**. SIGNOFF OPEN means that everything that failed is on the pending list, with its
+reason. ONARD has no logic (the band and TEST pins drive transistor switches), so the check's
+logic parts (self-checking bench, reset test, synthesis and timing flow) do not apply.
 
 ## Layout of the repository
 
-- `cells/` the circuits; `benches/` the ngspice decks (`chain`, `stage1`, `testmode`,
-  `detector`, `startup`, `loopgain`), their shared fixtures (`input.inc`, `supply.inc`), the
-  measurement code `measure.py` and the generator of the chain's VCE probe `gen_vce.py`
-  (its output `vce_chain.inc` is committed; `make vce` remakes it).
-- `signoff/` the sign-off configuration, the locked limits (a copy, never edited here) and
-  `pending`.
+- `cells/` the circuits, `layout/` the drawing script of ilfd1 and its picture script.
+- `benches/` the ngspice decks (`chain`, `stage1`, `testmode`, `detector`, `startup`,
+  `loopgain`, `ilfd1_alone`), the trim bench (`trim.py`, `trim.sp`), the shared fixtures
+  (`input.inc`, `supply.inc`, `outload.inc`, `band.inc`), the measurement code `measure.py` and
+  the generator of the chain's VCE probes `gen_vce.py` (its output `vce_chain.inc` is committed;
+  `make vce` remakes it).
+- `signoff/` the configurations (`onard.toml`, kind models, every row; `ilfd1.toml`, kind
+  analog, the drawn first stage), the locked limits (a copy, never edited here) and `pending`.
 - `runs/` recorded sweeps with the commands that made them.
-- `tests/` pytest tests of the measurement code; `tests/cases/` inputs written here.
+- `tests/` pytest tests of the measurement code and the probe generator; `tests/cases/` inputs
+  written here; `tests/faults/` the planted faults.
 - `doc/` `design_review.rst` (the review's cases and what covers each), `design-notes.md` (each
-  design failure met, with cause and fix), `blocks.md` (ports and bias conventions).
+  design failure met, with cause and fix), `blocks.md` (pin tables and bias conventions).
