@@ -38,9 +38,9 @@ with its reason.
 
 | row | tt | ss_hot | ss_cold | ff_cold | limit | run |
 |---|---|---|---|---|---|---|
-| div16: ratio at 57 / 60.5 / 64 GHz, 250 mVpp | 15.9998 at all three | 16.0005 / 16.0005 / 16.0006 | 16.0003 at all three | 15.9996 at 64 GHz | 15.99-16.01 | S |
+| div16: ratio at 57 / 60.5 / 64 GHz, 250 mVpp | 15.9998 at all three | 16.0005 / 16.0005 / 16.0006 | 16.0003 at all three | 15.9996 at all three | 15.99-16.01 | S |
 | lock_60g_150mv: ratio at 60 GHz, 150 mVpp | 15.9998 | 16.0006 | 16.0003 | 15.9996 | 15.99-16.01 | S |
-| vout_swing, mVpp into 100 ohm | 430.6-431.4 | 424.1-424.7 | 426.8-427.4 | 439.9 | >= 300 | S |
+| vout_swing, mVpp into 100 ohm | 430.6-431.4 | 424.1-424.7 | 426.8-427.4 | 439.9-440.6 | >= 300 | S |
 | power at 60.5 GHz, mW | 50.6 | 48.2 | 37.9 | 55.1 | <= 60 at tt | S |
 | testmode_f16: open / terminated / DC-terminated, GHz | 59.14 / 59.90 / 59.91 | 54.04 / 54.65 / 54.65 | 59.63 / 61.39 / 61.39 | 66.55 / 67.47 / 67.47 | 48-72 | S |
 | testmode_chain_ratio | 7.9998-7.9999 | 7.9999-8.0002 | 8.0001 | 7.9995 | 7.99-8.01 | S |
@@ -49,13 +49,13 @@ with its reason.
 | bias_settle, us | 0 | 0 | 0 | 0 | <= 2 | S |
 | ring_loop_gain at the corner's code, rings 1 / 2 / 3 / 4 | 2.01 / 1.63 / 1.91 / 2.09 | 2.26 / 1.59 / 1.87 / 1.91 | 2.16 / 1.64 / 1.96 / 2.05 | 2.06 / 1.69 / 1.98 / 2.20 | >= 1.5 | S |
 | ring_loop_gain at code 0, rings 1 / 2 / 3 / 4 | 1.73 / 1.58 / 1.86 / 2.06 | **1.39 / 1.37** / 1.61 / 1.77 | **1.47** / 1.58 / 1.89 / 2.12 | as above (code 0) | >= 1.5 | S |
-| hbt_vce_max, V | 1.458-1.460 | 1.284-1.295 | 1.414-1.426 | **1.512** | <= 1.5 | S |
-| source_vce_min, V | 0.429-0.437 | **0.247-0.266** | **0.242-0.249** | 0.537 | >= 0.3 | S |
+| hbt_vce_max, V | 1.458-1.460 | 1.284-1.295 | 1.414-1.426 | **1.512-1.513** | <= 1.5 | S |
+| source_vce_min, V | 0.429-0.437 | **0.247-0.266** | **0.242-0.249** | 0.537-0.538 | >= 0.3 | S |
 | trim_code: rule's code less the benches' | 0 | 0 | 0 | 0 | 0 | S |
 | stage1_div2: ilfd1 alone, ratio at 57 / 60.5 / 64 GHz | 2.0000 at all three | **not locked** | 2.0000 at all three | 2.0000 at all three | 1.999-2.001 | L |
 
-The figures of the ff_cold chain at 57 and 60.5 GHz, of the six mismatch samples at tt and of
-the stretch row at 54 and 66 GHz are in the run's table (S). The trim bench reads f16 from
+The figures of the six mismatch samples at tt and of the stretch row at 54 and 66 GHz are in
+the run's table (S). The trim bench reads f16 from
 code 0 to code 7 at the tester's conditions as 54.6 to 69.2 GHz for the typical die, 45.7 to
 58.8 GHz for the slow die and 66.5 to 82.9 GHz for the fast die (S), so the slow die keeps code
 7 and the fast die code 0, with no code in reserve (signoff/pending, trim_reserve). FB0 alone
