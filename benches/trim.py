@@ -97,6 +97,15 @@ def bench_code(root, work, die):
     return int(round(float(found.group(1))))
 
 
+def pick(f16):
+    """The production rule: the code whose f16 (GHz) lies inside the window nearest its centre,
+    or None when no code lies inside."""
+    inside = [code for code in f16 if WINDOW_LOW <= f16[code] <= WINDOW_HIGH]
+    if not inside:
+        return None
+    return min(inside, key=lambda code: abs(f16[code] - WINDOW_CENTRE))
+
+
 def main():
     # runs/band reuses this bench with --corner-conditions: f16 at every code, no rule
     tester = "--corner-conditions" not in sys.argv[1:]
@@ -120,13 +129,11 @@ def main():
             print(f"f16_code{code}_ghz = {f16[code]:.3f}")
         return 0
 
-    # PRODUCTION RULE
-    inside = [code for code in CODES if WINDOW_LOW <= f16[code] <= WINDOW_HIGH]
-    if not inside:
+    rule = pick(f16)
+    if rule is None:
         print(f"no code inside the tester's window [{WINDOW_LOW:.2f}, {WINDOW_HIGH:.2f}] GHz",
               file=sys.stderr)
         return 1
-    rule = min(inside, key=lambda code: abs(f16[code] - WINDOW_CENTRE))
     try:
         given = bench_code(root, work, float(os.environ["SIGNOFF_DIE"]))
     except RuntimeError as error:
