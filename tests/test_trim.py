@@ -61,7 +61,7 @@ def test_rule_keeps_the_code_nearest_the_centre():
 
 
 def test_rule_ignores_codes_outside_the_window():
-    # the nearest to the centre by distance alone is outside; the rule keeps one inside
+    # a code just outside the window is never kept, and with none inside there is no code
     f16 = {0: trim.WINDOW_LOW - 0.1, 1: trim.WINDOW_HIGH - 0.2}
     assert trim.pick(f16) == 1
     assert trim.pick({0: trim.WINDOW_LOW - 1.0, 1: trim.WINDOW_HIGH + 1.0}) is None
