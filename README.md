@@ -29,10 +29,12 @@ ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells.
 
 ## Results
 
-Every figure below is from ngspice on the **schematic**, in the run of `signoff run
-signoff/onard.toml` on this commit's cells (S; its table is left in build/signoff/onard/spec/),
+Every figure below is from ngspice on the **schematic** of this commit's cells and benches,
 except where the run column says L (`signoff run signoff/ilfd1.toml`, ilfd1 **extracted**,
-runs/layout) or M (runs/mismatch). None is from the model. Every corner runs at its die's band
+runs/layout) or M (runs/mismatch). None is from the model. S names the sign-off benches: the
+chain rows from `signoff run signoff/onard.toml` on a clean clone of commit 7d0aa36 (the same
+cells and benches; its table is left in build/signoff/onard/spec/), the other rows from
+`signoff sim signoff/onard.toml loopgain startup trim detector testmode` on the same cells. Every corner runs at its die's band
 code: tt 3, ss_hot and ss_cold 7, ff_cold 0. A miss is in bold; each stands in signoff/pending
 with its reason.
 
@@ -54,9 +56,8 @@ with its reason.
 | trim_code: rule's code less the benches' | 0 | 0 | 0 | 0 | 0 | S |
 | stage1_div2: ilfd1 alone, ratio at 57 / 60.5 / 64 GHz | 2.0000 at all three | **not locked** | 2.0000 at all three | 2.0000 at all three | 1.999-2.001 | L |
 
-The figures of the six mismatch samples at tt and of the stretch row at 54 and 66 GHz are in
-the run's table (S). The trim bench reads f16 from
-code 0 to code 7 at the tester's conditions as 54.6 to 69.2 GHz for the typical die, 45.7 to
+The six mismatch samples at tt and the stretch row at 54 and 66 GHz are in the run's table
+(S). The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 54.6 to 69.2 GHz for the typical die, 45.7 to
 58.8 GHz for the slow die and 66.5 to 82.9 GHz for the fast die (S), so the slow die keeps code
 7 and the fast die code 0, with no code in reserve (signoff/pending, trim_reserve). FB0 alone
 moves f16 by about 2.5 % at tt. Each band unit of ring 1 has a Q of 5.3 at tt and 3.5 at
@@ -68,8 +69,9 @@ ilfd1 is drawn in 112.85 x 82.43 um (9302 um2) with 216.9 fF of extracted wiring
 and LVS matched (on a copy of the cells without their wire estimates, runs/layout). Extracted,
 it does not divide at ss_hot, so the whole-chip rows above still judge its schematic.
 
-CI runs `make test`: about 85 minutes on 8 cores for `signoff run signoff/onard.toml`, with
-signoff/ilfd1.toml beside it. That is well over the 30 minutes and 180 CPU-minutes wanted, and
+CI runs `make test`. From the run above, `signoff run signoff/onard.toml` takes about 85
+minutes on 8 cores (a chain run now takes 12-20 CPU-minutes), with signoff/ilfd1.toml (about 10
+minutes) beside it. That is well over the 30 minutes and 180 CPU-minutes wanted, and
 a 2-core machine would not finish inside CI's 120 minutes (signoff/pending, ci_time).
 
 ## Production trim
