@@ -44,6 +44,7 @@ with its reason.
 | lock_60g_150mv: ratio at 60 GHz, 150 mVpp | 15.9998 | 16.0006 | 16.0003 | 15.9996 | 15.99-16.01 | S |
 | lock_60g_150mv_mismatch: six samples at tt | 15.9997-16.0001 | | | | 15.99-16.01 | S |
 | hbt_vce_max_mismatch: same six samples, V | 1.440-1.468 | | | | <= 1.5 | S |
+| lock_54_66 (stretch): ratio at 54 and 66 GHz, 250 mVpp | 16.000 at both | | | | 15.99-16.01 | S |
 | vout_swing, mVpp into 100 ohm | 430.6-431.4 | 424.1-424.7 | 426.8-427.4 | 439.9-440.6 | >= 300 | S |
 | power at 60.5 GHz, mW | 50.6 | 48.2 | 37.9 | 55.1 | <= 60 at tt | S |
 | testmode_f16: open / terminated / DC-terminated, GHz | 59.14 / 59.90 / 59.91 | 54.04 / 54.65 / 54.65 | 59.63 / 61.39 / 61.39 | 66.55 / 67.47 / 67.47 | 48-72 | S |
@@ -58,7 +59,7 @@ with its reason.
 | trim_code: rule's code less the benches' | 0 | 0 | 0 | 0 | 0 | S |
 | stage1_div2: ilfd1 alone, ratio at 57 / 60.5 / 64 GHz | 2.0000 at all three | **not locked** | 2.0000 at all three | 2.0000 at all three | 1.999-2.001 | L |
 
-The stretch row at 54 and 66 GHz is in the run's table (S). The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 54.6 to 69.2 GHz for the typical die, 45.7 to
+The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 54.6 to 69.2 GHz for the typical die, 45.7 to
 58.8 GHz for the slow die and 66.5 to 82.9 GHz for the fast die (S), so the slow die keeps code
 7 and the fast die code 0, with no code in reserve (signoff/pending, trim_reserve). FB0 alone
 moves f16 by about 2.5 % at tt. Each band unit of ring 1 has a Q of 5.3 at tt and 3.5 at
