@@ -7,6 +7,10 @@ controlled source. No own subcircuit is instantiated with m=; instances are repe
 ilfd1 is drawn (layout/ilfd1.py). Its schematic still carries its wire estimates, because the
 whole-chip runs still simulate it as a schematic; they go once its extracted netlist takes over.
 
+Currents and levels in the tables are from ngspice on the schematic: the chain, detector,
+test-mode and loop-gain benches of the README's run S and each block's own bench runs recorded in
+doc/design-notes.md. Where a table says "about", the figure is a rounded bench reading at 27 C.
+
 ## Bias lines
 
 - **VCS** is the PTAT base line of the ring tails. A unit source is one npn13G2 Nx=1 with its
