@@ -10,6 +10,7 @@ export PDK_ROOT
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+.DEFAULT_GOAL := demo
 
 layout: build/layout/ilfd1.gds
 
@@ -49,8 +50,8 @@ runs-band:
 	$(PYTHON) runs/band_sweep.py --out runs/band
 
 runs-lock:
-	$(PYTHON) runs/lock_edges.py --out runs/lock/250mv --jobs 2 --vpad 0.25 --chain-resolution 1.0
-	$(PYTHON) runs/lock_edges.py --out runs/lock/150mv --jobs 2 --vpad 0.15 --chain-resolution 1.0
+	$(PYTHON) runs/chain_edges.py --out runs/lock/chain_250mv --vpad 0.25
+	$(PYTHON) runs/chain_edges.py --out runs/lock/chain_150mv_tt --vpad 0.15 --corner tt
 
 runs-crossings:
 	$(PYTHON) runs/crossings.py --out runs/crossings --jobs 3
