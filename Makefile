@@ -62,7 +62,8 @@ runs-mismatch:
 # The chain bench's VCE probes are generated from the cells (committed with their generator).
 vce:
 	$(PYTHON) benches/gen_vce.py --cells cells --top onard --inst xdut --deck benches/chain.sp \
-	  --source-base xdut.vcs --source-base xdut.vcso --source-cell ptat -o benches/vce_chain.inc
+	  --source-base xdut.vcs --source-base xdut.vcso --source-cell ptat -o benches/vce_chain.inc \
+	  --script benches/vce_chain.cmd
 
 clean:
 	rm -rf build

@@ -1,9 +1,4 @@
-* ONARD chain: the whole divide-by-16 at one input frequency and pad amplitude
-* Reads {vdd}, {fin} (Hz), {vpad} (V, differential peak-to-peak at the pad) and {band}.
-* The source is first run for 1 ns and rescaled, from the pad amplitude over 0.6-1 ns (once the
-* first ring has pulled in), so the pad sees 0.985 x vpad (never more than
-* vpad: benches/measure.py fails the run when it does), then the full record is simulated:
-* 4 ns of start-up and settling plus 34 output periods. benches/measure.py (post) counts edges.
+* ONARD chain at one input frequency and pad amplitude
 .param fin=60.5e9 vpad=0.25 test=0 vsrc=0.5 rsrc=50
 .include benches/band.inc
 .include cells/onard.spice
@@ -21,12 +16,13 @@ vpr_vpad pr_vpad 0 {vpad}
 + v(xdut.x3.a1)={vdd-0.19} v(xdut.x3.a2)={vdd-0.21} v(xdut.x4.a1)={vdd-0.19} v(xdut.x4.a2)={vdd-0.21}
 .option warn=1 maxwarns=20
 .save v(padp) v(padn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-+ v(xdut.o4p) v(xdut.o4n) v(outp) v(outn) i(vsup) v(vce_all) v(vce_src) v(pr_fin) v(pr_vpad)
++ v(xdut.o4p) v(xdut.o4n) v(outp) v(outn) i(vsup) v(pr_fin) v(pr_vpad)
 .control
 set wr_singlescale
 set wr_vecnames
 * pass 1: the pad amplitude that the starting source gives
-tran 0.4p 1n
+* 1 ps steps, 16 a period at 64 GHz
+tran 1p 1n
 let fin = v(pr_fin)[0]
 let vpad = v(pr_vpad)[0]
 let vpd_try = v(padp)-v(padn)
@@ -38,7 +34,7 @@ reset
 let tstop = 4n + 34*16/fin
 set vsrc_s = "$&vsrc_new"
 set tstop_s = "$&tstop"
-tran 0.4p $tstop_s
+tran 1p $tstop_s
 * pass 3, only when the record's pad amplitude over its last 32 output periods is outside
 * 97.5-99.5 % of vpad: rescale from the record itself and simulate it again
 let vpad = v(pr_vpad)[0]
@@ -51,7 +47,7 @@ if pad_ratio > 0.995 or pad_ratio < 0.975
   let vsrc_new = $vsrc_s*0.985/pad_ratio
   alterparam vsrc = $&vsrc_new
   reset
-  tran 0.4p $tstop_s
+  tran 1p $tstop_s
 end
 let vpad = v(padp)-v(padn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
@@ -61,9 +57,10 @@ let s4 = v(xdut.o4p)-v(xdut.o4n)
 let vout = v(outp)-v(outn)
 let ivcc = -i(vsup)
 wrdata chain.dat vpad s1 s2 s3 s4 vout ivcc
-meas tran vce_max_v max v(vce_all) from=1n
+source benches/vce_chain.cmd
+meas tran vce_max_v max vce_all from=1n
 * sources over the counting window, once every stage swings fully
 let t_src = $tstop_s - 32*16/v(pr_fin)[0]
-meas tran vce_min_v min v(vce_src) from=$&t_src to=$tstop_s
+meas tran vce_min_v min vce_src from=$&t_src to=$tstop_s
 .endc
 .end

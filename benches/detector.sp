@@ -37,7 +37,7 @@ ik2 x2.a1 x2.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
 .option warn=1 maxwarns=20
 .save v(det) v(d1p) v(d1n)
 .control
-tran 0.5p 6n
+tran 1p 6n
 meas tran det_run avg v(det) from=5n to=6n
 let vd1 = v(d1p)-v(d1n)
 meas tran swing_run pp vd1 from=5n to=6n
@@ -48,7 +48,7 @@ alterparam rlink = 1e12
 alterparam rtoff = 1
 alterparam kick = 0
 reset
-tran 0.5p 6n
+tran 1p 6n
 meas tran det_off avg v(det) from=5n to=6n
 let delta_mv = 1000*($det_run_s - det_off)
 let ring_pp_mv = 1000*$ring_pp_s

@@ -54,7 +54,7 @@ vpr_vpad pr_vpad 0 {vpad}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.4p 1n
+tran 1p 1n
 let fin = v(pr_fin)[0]
 let vpad = v(pr_vpad)[0]
 let vpd_try = v(padp)-v(padn)
@@ -65,7 +65,7 @@ reset
 let tstop = 2n + 36*2/fin
 set vsrc_s = "$&vsrc_new"
 set tstop_s = "$&tstop"
-tran 0.4p $tstop_s
+tran 1p $tstop_s
 let vpad = v(pr_vpad)[0]
 let fin = v(pr_fin)[0]
 let t0 = $tstop_s - 32*2/fin
@@ -76,7 +76,7 @@ if pad_ratio > 0.995 or pad_ratio < 0.975
   let vsrc_new = $vsrc_s*0.985/pad_ratio
   alterparam vsrc = $&vsrc_new
   reset
-  tran 0.4p $tstop_s
+  tran 1p $tstop_s
 end
 let vpad = v(padp)-v(padn)
 let s1 = v(o1p)-v(o1n)

@@ -19,7 +19,7 @@ vpr_vpad pr_vpad 0 {vpad}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.4p 1n
+tran 1p 1n
 let fin = v(pr_fin)[0]
 let vpad = v(pr_vpad)[0]
 let vpd_try = v(padp)-v(padn)
@@ -30,7 +30,7 @@ reset
 let tstop = 2n + 36*2/fin
 set vsrc_s = "$&vsrc_new"
 set tstop_s = "$&tstop"
-tran 0.4p $tstop_s
+tran 1p $tstop_s
 * pass 3, only when the record's pad amplitude over its last 32 first-stage periods is outside
 * 97.5-99.5 % of vpad: rescale from the record itself and simulate it again
 let vpad = v(pr_vpad)[0]
@@ -43,7 +43,7 @@ if pad_ratio > 0.995 or pad_ratio < 0.975
   let vsrc_new = $vsrc_s*0.985/pad_ratio
   alterparam vsrc = $&vsrc_new
   reset
-  tran 0.4p $tstop_s
+  tran 1p $tstop_s
 end
 let vpad = v(padp)-v(padn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)

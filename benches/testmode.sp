@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 
 * INPUT OPEN
-tran 0.5p 8n
+tran 1p 8n
 let vout = v(outp)-v(outn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata testmode_open.dat vout s1
@@ -32,7 +32,7 @@ wrdata testmode_open.dat vout s1
 * INPUT TERMINATED BY THE 100 OHM SOURCE AT REST
 alterparam rsrc = 50
 reset
-tran 0.5p 8n
+tran 1p 8n
 let vout = v(outp)-v(outn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata testmode_term.dat vout s1
@@ -41,7 +41,7 @@ wrdata testmode_term.dat vout s1
 alterparam rsrc = 1e12
 alterparam rdct = 50
 reset
-tran 0.5p 8n
+tran 1p 8n
 let vout = v(outp)-v(outn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata testmode_dcterm.dat vout s1

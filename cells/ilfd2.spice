@@ -1,12 +1,12 @@
 .subckt ilfd2 VCC GND IP IN VCS VBI BN2 BN1 OP ON
 
 * INPUT COUPLING
-xcc1 ip IP cap_cmim w=8u l=8u     ; ~100 fF against ~12 fF of base: 0.9 of the swing reaches it
-xcc2 in IN cap_cmim w=8u l=8u     ; matched to xcc1
+xcc1 injp IP cap_cmim w=8u l=8u     ; ~100 fF against ~12 fF of base: 0.9 of the swing reaches it
+xcc2 injn IN cap_cmim w=8u l=8u     ; matched to xcc1
 xcb1 IP GND cparasitic c=5f         ; bottom plate, on the driven side
 xcb2 IN GND cparasitic c=5f         ; bottom plate
-xrv1 VBI ip GND rppd w=0.5u l=19u  ; 10 k from VBI: a follower's level would leave the tail < 0.3 V at ss_cold
-xrv2 VBI in GND rppd w=0.5u l=19u  ; matched to xrv1
+xrv1 VBI injp GND rppd w=0.5u l=19u  ; 10 k from VBI: a follower's level would leave the tail < 0.3 V at ss_cold
+xrv2 VBI injn GND rppd w=0.5u l=19u  ; matched to xrv1
 
 * LOADS
 xra1 VCC a1 GND rppd w=1u l=4.9u   ; 1350 x 300 uA = 0.41 V full steering
@@ -60,8 +60,8 @@ xwb2p sb2p GND cparasitic c=0.6f
 xwb2m sb2m GND cparasitic c=0.6f
 
 * INJECTION AND TAIL
-xqi1 ea ip et GND npn13G2 Nx=1      ; injection, half the tail on average
-xqi2 eb in et GND npn13G2 Nx=1      ; matched to xqi1
+xqi1 ea injp et GND npn13G2 Nx=1      ; injection, half the tail on average
+xqi2 eb injn et GND npn13G2 Nx=1      ; matched to xqi1
 xqt et VCS rt GND npn13G2 Nx=6     ; 6 units: 600 uA at 27 C, PTAT
 xrt rt GND GND rppd w=6u l=3.6u   ; 6-unit emitter resistor
 

@@ -1,12 +1,12 @@
 .subckt ilfd3 VCC GND IP IN VCS VBI BN2 BN1 OP ON
 
 * INPUT COUPLING
-xcc1 ip IP cap_cmim w=10u l=10u     ; ~150 fF against ~12 fF of base: 0.9 of the swing reaches it
-xcc2 in IN cap_cmim w=10u l=10u     ; matched to xcc1
+xcc1 injp IP cap_cmim w=10u l=10u     ; ~150 fF against ~12 fF of base: 0.9 of the swing reaches it
+xcc2 injn IN cap_cmim w=10u l=10u     ; matched to xcc1
 xcb1 IP GND cparasitic c=7f         ; bottom plate, on the driven side
 xcb2 IN GND cparasitic c=7f         ; bottom plate
-xrv1 VBI ip GND rppd w=0.5u l=19u  ; 10 k from VBI: a follower's level would leave the tail < 0.3 V at ss_cold
-xrv2 VBI in GND rppd w=0.5u l=19u  ; matched to xrv1
+xrv1 VBI injp GND rppd w=0.5u l=19u  ; 10 k from VBI: a follower's level would leave the tail < 0.3 V at ss_cold
+xrv2 VBI injn GND rppd w=0.5u l=19u  ; matched to xrv1
 
 * LOADS
 xra1 VCC a1 GND rppd w=1u l=7.5u   ; 2000 x 200 uA = 0.40 V full steering
@@ -66,8 +66,8 @@ xwb2p sb2p GND cparasitic c=0.6f
 xwb2m sb2m GND cparasitic c=0.6f
 
 * INJECTION AND TAIL
-xqi1 ea ip et GND npn13G2 Nx=1      ; injection, half the tail on average
-xqi2 eb in et GND npn13G2 Nx=1      ; matched to xqi1
+xqi1 ea injp et GND npn13G2 Nx=1      ; injection, half the tail on average
+xqi2 eb injn et GND npn13G2 Nx=1      ; matched to xqi1
 xqt et VCS rt GND npn13G2 Nx=4     ; 4 units: 400 uA at 27 C, PTAT
 xrt rt GND GND rppd w=4u l=3.6u   ; 4-unit emitter resistor
 

@@ -1,5 +1,5 @@
-* Test top for gen_vce.py: five quads on P1 (group 1, HBTs 1-20), then one quad on P2 and
-* one nested two levels down on P2 (group 2, HBTs 21-28).
+* Test top for gen_vce.py: five quads on P1, then one quad on P2 and one nested two levels
+* down on P2.
 .subckt tcase P1 P2 LO GND
 xa1 P1 LO GND quad
 xa2 P1 LO GND quad

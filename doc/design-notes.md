@@ -182,3 +182,39 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
 49. **The test-mode chain ratio read 8.13 at ss_cold** although ring 1 and the output ran at
     exactly 8 to 1 at the end of the record: the count started once the output had its swing,
     while the later rings were still pulling in. Fix: only the last half of the record counts.
+50. **A chain run took 12-20 CPU-minutes** and the whole sign-off about 85 minutes on 8 cores.
+    Timing 2 ns of the chain at tt (scratch runs of the signoff deck): the VCE probe as
+    B-sources cost 40 % (83 s against 49 s), the switches' NQS channel (rfmode=1) about 38 %,
+    the bank pull-downs nothing measurable, and the 0.4 ps step bounded every point. Fix: the
+    probe is computed after the analysis (a nutmeg script from gen_vce.py, same figures:
+    tt 60.5 GHz reads vce_max 1.459 V and vce_min 0.433 V as before), and the transient step
+    is 1 ps, 16 points a 64 GHz period. Ring 1's output crossings moved by at most 0.05 ps of
+    its 33 ps period and its swing by 5 mV of 200 mV. A free-running ring reads about 0.3 %
+    slower at 1 ps (test mode at tt, input open: 58.95 against 59.14 GHz), which the trim
+    bench already used. A chain run at tt now takes 4.4 minutes.
+51. **ilfd2-4's injection bases were never AC-coupled.** The inner nets ip and in had the
+    ports' names in another case, and ngspice folds case, so each coupling capacitor was
+    shorted and its 10-20 kohm bias resistor pulled the previous follower's output towards
+    VBI. The bases sat at the follower's level and the tails of ilfd1 and ilfd2 at 0.25-0.27 V
+    of VCE at ss_hot and ss_cold. The same pull starved VBI's shunt: VBI started at 1.12 V at
+    ss_hot and was still rising through 1.29 V at the end of the record (chain, scratch run
+    with the probe's nets written out). Fix: the nets are injp and injn. At the operating point
+    VBI is then 1.450 V at ss_hot and 1.469 V at ss_cold, and ilfd2's tail has 0.51-0.55 V.
+    tests/test_cells.py fails on any inner net spelled as a port.
+52. **A stepped load does not tune ring 1 far enough.** We tried to trim ring 1 by its load
+    resistance with a tail step that holds I R at 0.69 V. In scratch AC decks of ring 1's
+    broken loop (tt, 9 fF of wiring on each collector, bank removed) 1310, 460 and 330 ohm with
+    1.05, 3.0 and 4.2 mA gave f360 of 25.4, 35.9 and 39.9 GHz. That is a range of about 1.57 for
+    four times the current. Cause: with excess phase, f0 follows the load R only as about R^-0.35,
+    because the base resistor and the next base set half the phase. A VCC-side switch behind the
+    resistor can't isolate its capacitance either. An HV PMOS has about 5.6 kohm um at tt and
+    8.6 kohm um at ss_hot, so w Ron Coff is near 1 at 30 GHz, and the node behind the resistor is
+    shorted at RF once Ron is a small part of the branch. Not kept. Open (runs/ring1).
+53. **LV NMOS bank switches lowered the range and the gain at code 0** (runs/ring1/attempt_1,
+    schematic). With 9 fF on each collector, LV switches on an rhigh divider of the band line
+    and 175 ohm base resistors, f16 at tt moved by only 1.22 from code 0 to code 7. Ring 1's gain at
+    code 0 read 1.48 at tt, 1.24 at ss_hot and 1.10 at ss_cold. Cause: one unit's off capacitance
+    (MIM in series with the switch junctions, overlap and wiring) is still a third to a half of
+    its on capacitance. The collector's share of f0 is only about (15 fF + C)^-0.5, so the node's
+    capacitance would have to change by about 2.7. The LV channel has 1.06 V of gate drive at
+    2.3 V and is lossier than the HV switch when cold. Not kept. Open.
