@@ -29,7 +29,11 @@ ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells.
 
 ## Results
 
-Every figure below is from ngspice on the **schematic** of this commit's cells and benches,
+The table below predates commit 17486b3, which mended ilfd2-4's input coupling (design
+note 51) and moved the benches to 1 ps steps (design note 50); it has not been re-run on the
+mended cells, and signoff/pending gives the figures seen since.
+
+Every figure below is from ngspice on the **schematic** of commit 8d0073e's cells and benches,
 except where the run column says L (`signoff run signoff/ilfd1.toml`, ilfd1 **extracted**,
 runs/layout) or M (runs/mismatch). None is from the model. S names the sign-off benches: the
 chain rows from `signoff run signoff/onard.toml` on a clean clone of commit 7d0aa36 (the same
