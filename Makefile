@@ -21,7 +21,7 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending runs runs-band runs-lock runs-crossings runs-mismatch vce clean
+.PHONY: layout layout-png demo test pytest signoff pending runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat vce clean
 
 demo:
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -44,7 +44,7 @@ signoff: layout
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-runs: runs-band runs-lock runs-crossings runs-mismatch
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat
 
 runs-band:
 	$(PYTHON) runs/band_sweep.py --out runs/band
@@ -55,6 +55,9 @@ runs-lock:
 
 runs-crossings:
 	$(PYTHON) runs/crossings.py --out runs/crossings --jobs 3
+
+runs-ptat:
+	$(PYTHON) runs/ptat_op.py --out runs/ptat
 
 runs-mismatch:
 	$(PYTHON) runs/lock_mismatch.py --out runs/lock_mismatch --seed 11 --jobs 3

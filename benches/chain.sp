@@ -31,7 +31,7 @@ let vsrc_new = 0.5*0.985*vpad/vpp_try
 alterparam vsrc = $&vsrc_new
 reset
 * pass 2: the record
-let tstop = 4n + 34*16/fin
+let tstop = 6n + 34*16/fin
 set vsrc_s = "$&vsrc_new"
 set tstop_s = "$&tstop"
 tran 1p $tstop_s

@@ -7,12 +7,12 @@
 * Copies of one pair of each ring cell with its loads, excess-phase resistors and bank.
 
 .subckt ring2_half VCC GND BP BM CP CM NP NM E BN2 BN1
-xra1 VCC CP GND rppd w=1u l=4.9u
-xra2 VCC CM GND rppd w=1u l=4.9u
+xra1 VCC CP GND rppd w=1u l=6.5u
+xra2 VCC CM GND rppd w=1u l=6.5u
 xqa1 CP BP E GND npn13G2 Nx=1
 xqa2 CM BM E GND npn13G2 Nx=1
-xr1 CP NP GND rppd w=1u l=3.6u
-xr2 CM NM GND rppd w=1u l=3.6u
+xr1 CP NP GND rppd w=1u l=3.0u
+xr2 CM NM GND rppd w=1u l=3.0u
 xca1p CP sa1p cap_cmim w=1.75u l=1.75u
 xca1m CM sa1m cap_cmim w=1.75u l=1.75u
 xna1 sa1p BN1 sa1m GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=1

@@ -33,7 +33,7 @@ let vce_all = 0.5*(vce_all+(v(xdut.xbias.cfo)-v(xdut.vcso))+abs(vce_all-(v(xdut.
 * xdut.xbias.xqdo
 let vce_all = 0.5*(vce_all+(v(vcc)-v(xdut.xbias.cfo))+abs(vce_all-(v(vcc)-v(xdut.xbias.cfo))))
 * xdut.xbias.xqsh
-let vce_all = 0.5*(vce_all+(v(xdut.vbi))+abs(vce_all-(v(xdut.vbi))))
+let vce_all = 0.5*(vce_all+(v(xdut.xbias.csh))+abs(vce_all-(v(xdut.xbias.csh))))
 * xdut.xbias.xqk
 let vce_all = 0.5*(vce_all+(v(xdut.xbias.bs)-v(xdut.xbias.ek))+abs(vce_all-(v(xdut.xbias.bs)-v(xdut.xbias.ek))))
 * xdut.x1.xa.xq1
@@ -233,7 +233,7 @@ let vce_src = 0.5*(vce_src+(v(xdut.xbias.cfo)-v(xdut.vcso))-abs(vce_src-(v(xdut.
 * xdut.xbias.xqdo
 let vce_src = 0.5*(vce_src+(v(vcc)-v(xdut.xbias.cfo))-abs(vce_src-(v(vcc)-v(xdut.xbias.cfo))))
 * xdut.xbias.xqsh
-let vce_src = 0.5*(vce_src+(v(xdut.vbi))-abs(vce_src-(v(xdut.vbi))))
+let vce_src = 0.5*(vce_src+(v(xdut.xbias.csh))-abs(vce_src-(v(xdut.xbias.csh))))
 * xdut.xbias.xqk
 let vce_src = 0.5*(vce_src+(v(xdut.xbias.bs)-v(xdut.xbias.ek))-abs(vce_src-(v(xdut.xbias.bs)-v(xdut.xbias.ek))))
 * xdut.x1.xqt1

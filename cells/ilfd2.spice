@@ -9,10 +9,10 @@ xrv1 VBI injp GND rppd w=0.5u l=19u  ; 10 k from VBI: a follower's level would l
 xrv2 VBI injn GND rppd w=0.5u l=19u  ; matched to xrv1
 
 * LOADS
-xra1 VCC a1 GND rppd w=1u l=4.9u   ; 1350 x 300 uA = 0.41 V full steering
-xra2 VCC a2 GND rppd w=1u l=4.9u   ; matched to xra1
-xrb1 VCC b1 GND rppd w=1u l=4.9u   ; pair B, as xra1
-xrb2 VCC b2 GND rppd w=1u l=4.9u   ; matched to xrb1
+xra1 VCC a1 GND rppd w=1u l=6.5u   ; 1740 x 300 uA = 0.52 V full steering, for loop gain at code 0
+xra2 VCC a2 GND rppd w=1u l=6.5u   ; matched to xra1
+xrb1 VCC b1 GND rppd w=1u l=6.5u   ; pair B, as xra1
+xrb2 VCC b2 GND rppd w=1u l=6.5u   ; matched to xrb1
 
 * PAIRS
 xqa1 a1 ba1 ea GND npn13G2 Nx=1     ; pair A, driven crossed from pair B
@@ -21,10 +21,10 @@ xqb1 b1 bb1 eb GND npn13G2 Nx=1     ; pair B, driven straight from pair A
 xqb2 b2 bb2 eb GND npn13G2 Nx=1
 
 * EXCESS PHASE
-xr1 a1 bb1 GND rppd w=1u l=3.6u    ; 1000 ohm into the next base, as in ilfd1
-xr2 a2 bb2 GND rppd w=1u l=3.6u
-xr3 b1 ba2 GND rppd w=1u l=3.6u    ; the cross-over
-xr4 b2 ba1 GND rppd w=1u l=3.6u
+xr1 a1 bb1 GND rppd w=1u l=3.0u    ; 840 ohm into the next base: holds f0 against the larger loads
+xr2 a2 bb2 GND rppd w=1u l=3.0u
+xr3 b1 ba2 GND rppd w=1u l=3.0u    ; the cross-over
+xr4 b2 ba1 GND rppd w=1u l=3.0u
 
 * BAND BANK
 * As in ilfd1: a MIM capacitor on either collector of a pair, an HV NMOS switch between their

@@ -74,10 +74,10 @@ xrt rt GND GND rppd w=2u l=3.6u   ; 2-unit emitter resistor
 * FOLLOWERS
 xqf1 VCC b1 OP GND npn13G2 Nx=1
 xqf2 VCC b2 ON GND npn13G2 Nx=1
-xrc1 OP cs1 GND rppd w=1u l=11.3u  ; 3 k takes 0.3 V of the sink's VCE
+xrc1 OP cs1 GND rppd w=1u l=17u  ; 4.5 k takes 0.45 V of the sink's VCE (3 k left 1.53 V at ff/2.7 V/-40 C)
 xqs1 cs1 VCS rs1 GND npn13G2 Nx=1
 xrs1 rs1 GND GND rppd w=1u l=3.6u
-xrc2 ON cs2 GND rppd w=1u l=11.3u
+xrc2 ON cs2 GND rppd w=1u l=17u
 xqs2 cs2 VCS rs2 GND npn13G2 Nx=1
 xrs2 rs2 GND GND rppd w=1u l=3.6u
 

@@ -147,8 +147,10 @@ Review of the first cut and of the revised plan
        that feeds a pair's base stacks two VBE on its tail; the chain reported only the
        largest VCE.
      - serious
-     - Injection bases of rings 2 to 4 AC-coupled and biased from VBI; outdrv's bases
-       AC-coupled onto a local two-diode level; predrv's pair Nx=4.
+     - Injection bases of rings 2 to 4 AC-coupled and biased from VBI (their coupling was
+       shorted by inner nets spelled like the ports until design note 51); outdrv's bases
+       AC-coupled onto a local two-diode level; predrv's pair Nx=4; ptat's CTAT follower given
+       a wider mirror (design note 55).
      - The chain prints vce_min_v over every current source and bias transistor (the probe is
        generated from the cells); project row source_vce_min >= 0.3 V at every corner (run S).
    * - R14
@@ -170,7 +172,8 @@ Review of the first cut and of the revised plan
      - 125 C: DET near 0.55-0.75 V put its follower at 1.52-1.57 V.
      - serious
      - DET is taken from a follower on the replica's collector, so DET stays above
-       VCC - 1.25 V at every corner.
+       VCC - 1.25 V at every corner. The generated probe then found ilfd3-4's follower sinks
+       and ptat's shunt near 1.5 V; each was given a collector resistor (design notes 56, 57).
      - hbt_vce_max at every corner and hbt_vce_max_mismatch in six samples (run S); the
        crossings run (not yet run).
    * - R17
@@ -180,7 +183,8 @@ Review of the first cut and of the revised plan
      - measure.py testmode also prints chain_ratio, the first ring's edges over the output's
        periods in the last half of each record.
      - Project row testmode_chain_ratio 7.99-8.01 (run S); the planted fault
-       ring_uncrossed (ring 2 left uncrossed) aims at it; tests/test_measure.py.
+       ring_uncrossed (ring 2 left uncrossed) makes it read 7.01-7.93 at every corner and is
+       caught by the faults check; tests/test_measure.py.
    * - R18
      - Pads DC-terminated in 50 ohm to ground pull 1.4 mA through the base resistors and
        collapse VBI.
@@ -193,7 +197,7 @@ Review of the first cut and of the revised plan
      - The trim's range cannot give every die a code of reserve at both ends with 8 codes of
        5.5 %.
      - fatal
-     - Window from the drift after the trim (53.74-66.89 GHz, benches/trim.py) and a larger
+     - Window from the drift after the trim (54.51-66.96 GHz, benches/trim.py) and a larger
        bank. Not closed, as R12: the bank's loss at 30 GHz caps the range near 1.27
        (design note 27).
      - trim_code; trim_reserve open in signoff/pending.
@@ -203,7 +207,9 @@ Review of the first cut and of the revised plan
      - serious
      - The bank's switches use the kit's RF model (rfmode=1); loopgain.sp prints each ring at
        the corner's code and at code 0, and one unit's Q (5.25 at tt, 3.51 at ss_hot).
-     - ring_loop_gain (run S); code 0 at ss_hot and ss_cold is under 1.5 and listed open.
+     - ring_loop_gain (run S). Ring 2 at code 0 was 1.37 at ss_hot and reads 1.61 with larger
+       loads (design note 58); ring 1 at code 0 at ss_hot and ss_cold is still under 1.5 and
+       listed open.
    * - R21
      - A built-in offset large enough for 3 sigma exceeds the weak ring's rectified step.
      - serious
@@ -214,4 +220,4 @@ Review of the first cut and of the revised plan
      - serious
      - FB0 acts on ring 1 alone (about 2.5 % of f16 at tt, trim bench); the production test
        reads f16 at two codes that differ in FB0 only, and the chain ratio.
-     - testmode_chain_ratio; the planted fault ring_uncrossed.
+     - testmode_chain_ratio; the planted fault ring_uncrossed (caught, run S).

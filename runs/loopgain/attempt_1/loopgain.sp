@@ -1,0 +1,338 @@
+* ONARD loop gain of the four rings, broken-loop AC
+.param vsrc=0 fin=60e9 rsrc=50 test=1
+.include benches/band.inc
+.include cells/onard.spice
+
+* HALVES OF RINGS 2 TO 4
+* Copies of one pair of each ring cell with its loads, excess-phase resistors and bank.
+
+.subckt ring2_half VCC GND BP BM CP CM NP NM E BN2 BN1
+xra1 VCC CP GND rppd w=1u l=6.5u
+xra2 VCC CM GND rppd w=1u l=6.5u
+xqa1 CP BP E GND npn13G2 Nx=1
+xqa2 CM BM E GND npn13G2 Nx=1
+xr1 CP NP GND rppd w=1u l=3.0u
+xr2 CM NM GND rppd w=1u l=3.0u
+xca1p CP sa1p cap_cmim w=1.75u l=1.75u
+xca1m CM sa1m cap_cmim w=1.75u l=1.75u
+xna1 sa1p BN1 sa1m GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=1
+xda1p sa1p BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xda1m sa1m BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xwa1p sa1p GND cparasitic c=0.3f
+xwa1m sa1m GND cparasitic c=0.3f
+xca2p CP sa2p cap_cmim w=2.47u l=2.47u
+xca2m CM sa2m cap_cmim w=2.47u l=2.47u
+xna2 sa2p BN2 sa2m GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u rfmode=1
+xda2p sa2p BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xda2m sa2m BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xwa2p sa2p GND cparasitic c=0.6f
+xwa2m sa2m GND cparasitic c=0.6f
+xw1 CP GND cparasitic c=2f
+xw2 CM GND cparasitic c=2f
+.ends ring2_half
+
+.subckt ring3_half VCC GND BP BM CP CM NP NM E BN2 BN1
+xra1 VCC CP GND rppd w=1u l=7.5u
+xra2 VCC CM GND rppd w=1u l=7.5u
+xqa1 CP BP E GND npn13G2 Nx=1
+xqa2 CM BM E GND npn13G2 Nx=1
+xr1 CP NP GND rppd w=1u l=7.4u
+xr2 CM NM GND rppd w=1u l=7.4u
+xm1 CP GND cap_cmim w=1.75u l=1.75u
+xm2 CM GND cap_cmim w=1.75u l=1.75u
+xca1p CP sa1p cap_cmim w=1.75u l=1.75u
+xca1m CM sa1m cap_cmim w=1.75u l=1.75u
+xna1 sa1p BN1 sa1m GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
+xda1p sa1p BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xda1m sa1m BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xwa1p sa1p GND cparasitic c=0.3f
+xwa1m sa1m GND cparasitic c=0.3f
+xca2p CP sa2p cap_cmim w=2.47u l=2.47u
+xca2m CM sa2m cap_cmim w=2.47u l=2.47u
+xna2 sa2p BN2 sa2m GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=1
+xda2p sa2p BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xda2m sa2m BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xwa2p sa2p GND cparasitic c=0.6f
+xwa2m sa2m GND cparasitic c=0.6f
+xw1 CP GND cparasitic c=2f
+xw2 CM GND cparasitic c=2f
+.ends ring3_half
+
+.subckt ring4_half VCC GND BP BM CP CM NP NM E BN2 BN1
+xra1 VCC CP GND rppd w=1u l=15u
+xra2 VCC CM GND rppd w=1u l=15u
+xqa1 CP BP E GND npn13G2 Nx=1
+xqa2 CM BM E GND npn13G2 Nx=1
+xr1 CP NP GND rppd w=1u l=16u
+xr2 CM NM GND rppd w=1u l=16u
+xm1 CP GND cap_cmim w=1.5u l=1.5u
+xm2 CM GND cap_cmim w=1.5u l=1.5u
+xca1p CP sa1p cap_cmim w=2u l=2u
+xca1m CM sa1m cap_cmim w=2u l=2u
+xna1 sa1p BN1 sa1m GND sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u rfmode=1
+xda1p sa1p BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xda1m sa1m BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xwa1p sa1p GND cparasitic c=0.4f
+xwa1m sa1m GND cparasitic c=0.4f
+xca2p CP sa2p cap_cmim w=2.83u l=2.83u
+xca2m CM sa2m cap_cmim w=2.83u l=2.83u
+xna2 sa2p BN2 sa2m GND sg13_hv_nmos w=1.6u l=0.45u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u rfmode=1
+xda2p sa2p BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xda2m sa2m BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xwa2p sa2p GND cparasitic c=0.7f
+xwa2m sa2m GND cparasitic c=0.7f
+xw1 CP GND cparasitic c=2f
+xw2 CM GND cparasitic c=2f
+.ends ring4_half
+
+* SUPPLY, BIAS AND BAND LINES
+* An ideal supply keeps the four broken loops apart.
+vsup vcc 0 {vdd}
+vtst test 0 {test*vdd}
+vfb2 fb2 0 {floor(band/4)*vdd}
+vfb1 fb1 0 {(floor(band/2)-2*floor(band/4))*vdd}
+vfb0 fb0 0 {(band-2*floor(band/2))*vdd}
+xbias vcc 0 vcs vcso vbi ptat
+xin vcc 0 vbi inp inn ijp ijn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
+rinp inp 0 50
+rinn inn 0 50
+
+* BROKEN LOOPS
+* Pair A drives pair B, whose outputs would close the loop on pair A's bases crossed. A 1 H choke
+* closes it at DC, a 1 F capacitor injects the test signal, and a third half loads pair B's
+* outputs as pair A's bases would. Each pair gets half its ring's tail through an injection
+* device on VBI, as in test mode. Followers and the next stage load pair B as in the chain.
+
+* RING 1
+xr1a vcc 0 r1ba1 r1ba2 r1a1 r1a2 r1bb1 r1bb2 r1ea bn2 bn1 bn0 ilfd1_half
+xr1b vcc 0 r1bb1 r1bb2 r1b1 r1b2 r1x1 r1x2 r1eb bn2 bn1 bn0 ilfd1_half
+xr1c vcc 0 r1x2 r1x1 r1c1 r1c2 r1n1 r1n2 r1ec bn2 bn1 bn0 ilfd1_half
+lr11 r1x1 r1ba2 1
+lr12 r1x2 r1ba1 1
+vr1t1 r1t1 0 dc 0 ac 0.5
+vr1t2 r1t2 0 dc 0 ac 0.5 180
+cr1t1 r1t1 r1ba1 1
+cr1t2 r1t2 r1ba2 1
+xqr1t0 r1et vcs r1rt0 0 npn13G2 Nx=10
+xrr1t0 r1rt0 0 0 rppd w=10u l=3.6u
+xqr1t1 r1et vcs r1rt1 0 npn13G2 Nx=10
+xrr1t1 r1rt1 0 0 rppd w=10u l=3.6u
+xqr1t2 r1et vcs r1rt2 0 npn13G2 Nx=10
+xrr1t2 r1rt2 0 0 rppd w=10u l=3.6u
+xqr1i1 r1ea vbi r1et 0 npn13G2 Nx=2
+xqr1i2 r1eb vbi r1et 0 npn13G2 Nx=2
+xqr1td0 r1etd vcs r1rtd0 0 npn13G2 Nx=10
+xrr1td0 r1rtd0 0 0 rppd w=10u l=3.6u
+xqr1td1 r1etd vcs r1rtd1 0 npn13G2 Nx=10
+xrr1td1 r1rtd1 0 0 rppd w=10u l=3.6u
+xqr1td2 r1etd vcs r1rtd2 0 npn13G2 Nx=10
+xrr1td2 r1rtd2 0 0 rppd w=10u l=3.6u
+xqr1id1 r1ec vbi r1etd 0 npn13G2 Nx=2
+xqr1id2 vcc vbi r1etd 0 npn13G2 Nx=2
+xqr1f1 vcc r1b1 r1op 0 npn13G2 Nx=1
+xqr1f2 vcc r1b2 r1on 0 npn13G2 Nx=1
+xrr1c1 r1op r1cs1 0 rppd w=1u l=2.6u
+xqr1s1 r1cs1 vcs r1rs1 0 npn13G2 Nx=4
+xrr1s1 r1rs1 0 0 rppd w=4u l=3.6u
+xrr1c2 r1on r1cs2 0 rppd w=1u l=2.6u
+xqr1s2 r1cs2 vcs r1rs2 0 npn13G2 Nx=4
+xrr1s2 r1rs2 0 0 rppd w=4u l=3.6u
+xwr11 r1op 0 cparasitic c=10f
+xwr12 r1on 0 cparasitic c=10f
+xqr1fg1 vcc r1a1 r1dp 0 npn13G2 Nx=1
+xqr1fg2 vcc r1a2 r1dn 0 npn13G2 Nx=1
+xrr1cg1 r1dp r1csg1 0 rppd w=1u l=5.5u
+xqr1sg1 r1csg1 vcs r1rsg1 0 npn13G2 Nx=2
+xrr1sg1 r1rsg1 0 0 rppd w=2u l=3.6u
+xrr1cg2 r1dn r1csg2 0 rppd w=1u l=5.5u
+xqr1sg2 r1csg2 vcs r1rsg2 0 npn13G2 Nx=2
+xrr1sg2 r1rsg2 0 0 rppd w=2u l=3.6u
+xwr1g1 r1dp 0 cparasitic c=5f
+xwr1g2 r1dn 0 cparasitic c=5f
+xr1l vcc 0 r1op r1on vcs vbi bn2 bn1 r1lp r1ln ilfd2
+xr1d vcc 0 r1dp r1dn vcs vcso r1det detector
+rr1det r1det 0 1meg
+
+* RING 2
+xr2a vcc 0 r2ba1 r2ba2 r2a1 r2a2 r2bb1 r2bb2 r2ea bn2 bn1 ring2_half
+xr2b vcc 0 r2bb1 r2bb2 r2b1 r2b2 r2x1 r2x2 r2eb bn2 bn1 ring2_half
+xr2c vcc 0 r2x2 r2x1 r2c1 r2c2 r2n1 r2n2 r2ec bn2 bn1 ring2_half
+lr21 r2x1 r2ba2 1
+lr22 r2x2 r2ba1 1
+vr2t1 r2t1 0 dc 0 ac 0.5
+vr2t2 r2t2 0 dc 0 ac 0.5 180
+cr2t1 r2t1 r2ba1 1
+cr2t2 r2t2 r2ba2 1
+xqr2t0 r2et vcs r2rt0 0 npn13G2 Nx=6
+xrr2t0 r2rt0 0 0 rppd w=6u l=3.6u
+xqr2i1 r2ea vbi r2et 0 npn13G2 Nx=1
+xqr2i2 r2eb vbi r2et 0 npn13G2 Nx=1
+xqr2td0 r2etd vcs r2rtd0 0 npn13G2 Nx=6
+xrr2td0 r2rtd0 0 0 rppd w=6u l=3.6u
+xqr2id1 r2ec vbi r2etd 0 npn13G2 Nx=1
+xqr2id2 vcc vbi r2etd 0 npn13G2 Nx=1
+xqr2f1 vcc r2b1 r2op 0 npn13G2 Nx=1
+xqr2f2 vcc r2b2 r2on 0 npn13G2 Nx=1
+xrr2c1 r2op r2cs1 0 rppd w=1u l=5.5u
+xqr2s1 r2cs1 vcs r2rs1 0 npn13G2 Nx=2
+xrr2s1 r2rs1 0 0 rppd w=2u l=3.6u
+xrr2c2 r2on r2cs2 0 rppd w=1u l=5.5u
+xqr2s2 r2cs2 vcs r2rs2 0 npn13G2 Nx=2
+xrr2s2 r2rs2 0 0 rppd w=2u l=3.6u
+xwr21 r2op 0 cparasitic c=5f
+xwr22 r2on 0 cparasitic c=5f
+xr2l vcc 0 r2op r2on vcs vbi bn2 bn1 r2lp r2ln ilfd3
+
+* RING 3
+xr3a vcc 0 r3ba1 r3ba2 r3a1 r3a2 r3bb1 r3bb2 r3ea bn2 bn1 ring3_half
+xr3b vcc 0 r3bb1 r3bb2 r3b1 r3b2 r3x1 r3x2 r3eb bn2 bn1 ring3_half
+xr3c vcc 0 r3x2 r3x1 r3c1 r3c2 r3n1 r3n2 r3ec bn2 bn1 ring3_half
+lr31 r3x1 r3ba2 1
+lr32 r3x2 r3ba1 1
+vr3t1 r3t1 0 dc 0 ac 0.5
+vr3t2 r3t2 0 dc 0 ac 0.5 180
+cr3t1 r3t1 r3ba1 1
+cr3t2 r3t2 r3ba2 1
+xqr3t0 r3et vcs r3rt0 0 npn13G2 Nx=4
+xrr3t0 r3rt0 0 0 rppd w=4u l=3.6u
+xqr3i1 r3ea vbi r3et 0 npn13G2 Nx=1
+xqr3i2 r3eb vbi r3et 0 npn13G2 Nx=1
+xqr3td0 r3etd vcs r3rtd0 0 npn13G2 Nx=4
+xrr3td0 r3rtd0 0 0 rppd w=4u l=3.6u
+xqr3id1 r3ec vbi r3etd 0 npn13G2 Nx=1
+xqr3id2 vcc vbi r3etd 0 npn13G2 Nx=1
+xqr3f1 vcc r3b1 r3op 0 npn13G2 Nx=1
+xqr3f2 vcc r3b2 r3on 0 npn13G2 Nx=1
+xrr3c1 r3op r3cs1 0 rppd w=1u l=11.3u
+xqr3s1 r3cs1 vcs r3rs1 0 npn13G2 Nx=1
+xrr3s1 r3rs1 0 0 rppd w=1u l=3.6u
+xrr3c2 r3on r3cs2 0 rppd w=1u l=11.3u
+xqr3s2 r3cs2 vcs r3rs2 0 npn13G2 Nx=1
+xrr3s2 r3rs2 0 0 rppd w=1u l=3.6u
+xwr31 r3op 0 cparasitic c=5f
+xwr32 r3on 0 cparasitic c=5f
+xr3l vcc 0 r3op r3on vcs vbi bn2 bn1 r3lp r3ln ilfd4
+
+* RING 4
+xr4a vcc 0 r4ba1 r4ba2 r4a1 r4a2 r4bb1 r4bb2 r4ea bn2 bn1 ring4_half
+xr4b vcc 0 r4bb1 r4bb2 r4b1 r4b2 r4x1 r4x2 r4eb bn2 bn1 ring4_half
+xr4c vcc 0 r4x2 r4x1 r4c1 r4c2 r4n1 r4n2 r4ec bn2 bn1 ring4_half
+lr41 r4x1 r4ba2 1
+lr42 r4x2 r4ba1 1
+vr4t1 r4t1 0 dc 0 ac 0.5
+vr4t2 r4t2 0 dc 0 ac 0.5 180
+cr4t1 r4t1 r4ba1 1
+cr4t2 r4t2 r4ba2 1
+xqr4t0 r4et vcs r4rt0 0 npn13G2 Nx=2
+xrr4t0 r4rt0 0 0 rppd w=2u l=3.6u
+xqr4i1 r4ea vbi r4et 0 npn13G2 Nx=1
+xqr4i2 r4eb vbi r4et 0 npn13G2 Nx=1
+xqr4td0 r4etd vcs r4rtd0 0 npn13G2 Nx=2
+xrr4td0 r4rtd0 0 0 rppd w=2u l=3.6u
+xqr4id1 r4ec vbi r4etd 0 npn13G2 Nx=1
+xqr4id2 vcc vbi r4etd 0 npn13G2 Nx=1
+xqr4f1 vcc r4b1 r4op 0 npn13G2 Nx=1
+xqr4f2 vcc r4b2 r4on 0 npn13G2 Nx=1
+xrr4c1 r4op r4cs1 0 rppd w=1u l=11.3u
+xqr4s1 r4cs1 vcs r4rs1 0 npn13G2 Nx=1
+xrr4s1 r4rs1 0 0 rppd w=1u l=3.6u
+xrr4c2 r4on r4cs2 0 rppd w=1u l=11.3u
+xqr4s2 r4cs2 vcs r4rs2 0 npn13G2 Nx=1
+xrr4s2 r4rs2 0 0 rppd w=1u l=3.6u
+xwr41 r4op 0 cparasitic c=5f
+xwr42 r4on 0 cparasitic c=5f
+xr4l vcc 0 r4op r4on vcso r4lp r4ln predrv
+
+* BAND UNIT
+* ilfd1's FB0 unit alone, switch closed, across two collectors at their DC level.
+vup up 0 dc {vdd-0.26} ac 0.5
+vum um 0 dc {vdd-0.26} ac 0.5 180
+xcu1 up us1 cap_cmim w=1.75u l=1.75u
+xcu2 um us2 cap_cmim w=1.75u l=1.75u
+xnu us1 vcc us2 0 sg13_hv_nmos w=3.5u l=0.45u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u rfmode=1
+xdu1 us1 vcc 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xdu2 us2 vcc 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xwu1 us1 0 cparasitic c=0.3f
+xwu2 us2 0 cparasitic c=0.3f
+
+.option warn=1
+.control
+* CORNER'S CODE
+ac dec 100 1e8 2e11
+let t1 = (v(r1x2)-v(r1x1))/(v(r1ba1)-v(r1ba2))
+let ph1 = 180/pi*cph(t1)
+let mag1 = abs(t1)
+meas ac f1c when ph1=0 fall=1
+meas ac g1c find mag1 when ph1=0 fall=1
+echo "gain = $&g1c"
+let fg = f1c/1e9
+echo "f360_ring1_code_c_ghz = $&fg"
+let t2 = (v(r2x2)-v(r2x1))/(v(r2ba1)-v(r2ba2))
+let ph2 = 180/pi*cph(t2)
+let mag2 = abs(t2)
+meas ac f2c when ph2=0 fall=1
+meas ac g2c find mag2 when ph2=0 fall=1
+echo "gain = $&g2c"
+let fg = f2c/1e9
+echo "f360_ring2_code_c_ghz = $&fg"
+let t3 = (v(r3x2)-v(r3x1))/(v(r3ba1)-v(r3ba2))
+let ph3 = 180/pi*cph(t3)
+let mag3 = abs(t3)
+meas ac f3c when ph3=0 fall=1
+meas ac g3c find mag3 when ph3=0 fall=1
+echo "gain = $&g3c"
+let fg = f3c/1e9
+echo "f360_ring3_code_c_ghz = $&fg"
+let t4 = (v(r4x2)-v(r4x1))/(v(r4ba1)-v(r4ba2))
+let ph4 = 180/pi*cph(t4)
+let mag4 = abs(t4)
+meas ac f4c when ph4=0 fall=1
+meas ac g4c find mag4 when ph4=0 fall=1
+echo "gain = $&g4c"
+let fg = f4c/1e9
+echo "f360_ring4_code_c_ghz = $&fg"
+let y = -i(vup)/(v(up)-v(um))
+let qu = imag(y)/real(y)
+let cu = 2e15*imag(y)/(2*pi*frequency)
+meas ac bank_q find qu at=30e9
+meas ac bank_c_ff find cu at=30e9
+
+* SLOWEST CODE
+* Code 0, every bank switched in: the fast die's pick, where the loop gain is least.
+alterparam band=0
+reset
+ac dec 100 1e8 2e11
+let t1 = (v(r1x2)-v(r1x1))/(v(r1ba1)-v(r1ba2))
+let ph1 = 180/pi*cph(t1)
+let mag1 = abs(t1)
+meas ac f1s when ph1=0 fall=1
+meas ac g1s find mag1 when ph1=0 fall=1
+echo "gain = $&g1s"
+let fg = f1s/1e9
+echo "f360_ring1_code_s_ghz = $&fg"
+let t2 = (v(r2x2)-v(r2x1))/(v(r2ba1)-v(r2ba2))
+let ph2 = 180/pi*cph(t2)
+let mag2 = abs(t2)
+meas ac f2s when ph2=0 fall=1
+meas ac g2s find mag2 when ph2=0 fall=1
+echo "gain = $&g2s"
+let fg = f2s/1e9
+echo "f360_ring2_code_s_ghz = $&fg"
+let t3 = (v(r3x2)-v(r3x1))/(v(r3ba1)-v(r3ba2))
+let ph3 = 180/pi*cph(t3)
+let mag3 = abs(t3)
+meas ac f3s when ph3=0 fall=1
+meas ac g3s find mag3 when ph3=0 fall=1
+echo "gain = $&g3s"
+let fg = f3s/1e9
+echo "f360_ring3_code_s_ghz = $&fg"
+let t4 = (v(r4x2)-v(r4x1))/(v(r4ba1)-v(r4ba2))
+let ph4 = 180/pi*cph(t4)
+let mag4 = abs(t4)
+meas ac f4s when ph4=0 fall=1
+meas ac g4s find mag4 when ph4=0 fall=1
+echo "gain = $&g4s"
+let fg = f4s/1e9
+echo "f360_ring4_code_s_ghz = $&fg"
+.endc
+.end

@@ -29,65 +29,70 @@ ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells.
 
 ## Results
 
-The table below predates commit 17486b3, which mended ilfd2-4's input coupling (design
-note 51) and moved the benches to 1 ps steps (design note 50); it has not been re-run on the
-mended cells, and signoff/pending gives the figures seen since.
-
-Every figure below is from ngspice on the **schematic** of commit 8d0073e's cells and benches,
-except where the run column says L (`signoff run signoff/ilfd1.toml`, ilfd1 **extracted**,
-runs/layout) or M (runs/mismatch). None is from the model. S names the sign-off benches: the
-chain rows from `signoff run signoff/onard.toml` on a clean clone of commit 7d0aa36 (the same
-cells and benches; its table is left in build/signoff/onard/spec/), the other rows from
-`signoff sim signoff/onard.toml loopgain startup trim detector testmode` on the same cells. Every corner runs at its die's band
-code: tt 3, ss_hot and ss_cold 7, ff_cold 0. A miss is in bold; each stands in signoff/pending
-with its reason.
+Every figure below is from ngspice on the **schematic**, from the whole
+`signoff run signoff/onard.toml` on this commit's cells and benches (run S), except where the run
+column says L (`signoff run signoff/ilfd1.toml`, ilfd1 **extracted**, capacitance only) or M
+(runs/mismatch). None is from the model. Every corner runs at its die's band code: tt 3, ss_hot
+and ss_cold 7, ff_cold 0. A miss is in bold; each stands in signoff/pending with its reason.
 
 | row | tt | ss_hot | ss_cold | ff_cold | limit | run |
 |---|---|---|---|---|---|---|
-| div16: ratio at 57 / 60.5 / 64 GHz, 250 mVpp | 15.9998 at all three | 16.0005 / 16.0005 / 16.0006 | 16.0003 at all three | 15.9996 at all three | 15.99-16.01 | S |
-| lock_60g_150mv: ratio at 60 GHz, 150 mVpp | 15.9998 | 16.0006 | 16.0003 | 15.9996 | 15.99-16.01 | S |
-| lock_60g_150mv_mismatch: six samples at tt | 15.9997-16.0001 | | | | 15.99-16.01 | S |
-| hbt_vce_max_mismatch: same six samples, V | 1.440-1.468 | | | | <= 1.5 | S |
-| lock_54_66 (stretch): ratio at 54 and 66 GHz, 250 mVpp | 16.000 at both | | | | 15.99-16.01 | S |
-| vout_swing, mVpp into 100 ohm | 430.6-431.4 | 424.1-424.7 | 426.8-427.4 | 439.9-440.6 | >= 300 | S |
-| power at 60.5 GHz, mW | 50.6 | 48.2 | 37.9 | 55.1 | <= 60 at tt | S |
-| testmode_f16: open / terminated / DC-terminated, GHz | 59.14 / 59.90 / 59.91 | 54.04 / 54.65 / 54.65 | 59.63 / 61.39 / 61.39 | 66.55 / 67.47 / 67.47 | 48-72 | S |
-| testmode_chain_ratio | 7.9998-7.9999 | 7.9999-8.0002 | 8.0001 | 7.9995 | 7.99-8.01 | S |
-| detector_delta, mV | 353.0 | 326.3 | 321.2 | 363.2 | >= 100 | S |
+| div16: ratio at 57 / 60.5 / 64 GHz, 250 mVpp | 15.9976 / 15.9975 / 15.9974 | 15.9977 / 15.9976 / 15.9976 | 15.9960 / 15.9960 / 15.9957 | 15.9978 / 15.9977 / 15.9977 | 15.99-16.01 | S |
+| lock_60g_150mv: ratio at 60 GHz, 150 mVpp | 15.9974 | 15.9977 | 15.9958 | 15.9978 | 15.99-16.01 | S |
+| lock_60g_150mv_mismatch: six samples at tt | 15.9963-15.9976 | | | | 15.99-16.01 | S |
+| hbt_vce_max_mismatch: same six samples, V | 1.291-1.391 | | | | <= 1.5 | S |
+| lock_54_66 (stretch): ratio at 54 and 66 GHz, 250 mVpp | 15.9976 / 15.9975 | | | | 15.99-16.01 | S |
+| vout_swing, mVpp into 100 ohm | 431.4-432.2 | 425.1-425.8 | 427.8-428.4 | 440.4-440.9 | >= 300 | S |
+| power at 60.5 GHz, mW | 50.8 | 48.3 | 38.1 | 55.0 | <= 60 at tt | S |
+| testmode_f16: open / terminated / DC-terminated, GHz | 59.04 / 59.87 / 59.87 | 53.32 / 54.41 / 54.41 | 59.66 / 61.35 / 61.35 | 66.41 / 67.35 / 67.35 | 48-72 | S |
+| testmode_chain_ratio | 7.9964-7.9965 | 7.9972 | 7.9947-7.9948 | 7.9964-7.9965 | 7.99-8.01 | S |
+| detector_delta, mV | 353.1 | 326.8 | 321.3 | 363.3 | >= 100 | S |
+| detector_delta_mismatch: six samples at tt, mV | 297.3-405.8 | | | | >= 100 | S |
 | detector_delta, 30 samples at tt, mV | least 275.5, mean 346.7, sigma 23.6 | | | | >= 100 | M |
 | bias_settle, us | 0 | 0 | 0 | 0 | <= 2 | S |
-| ring_loop_gain at the corner's code, rings 1 / 2 / 3 / 4 | 2.01 / 1.63 / 1.91 / 2.09 | 2.26 / 1.59 / 1.87 / 1.91 | 2.16 / 1.64 / 1.96 / 2.05 | 2.06 / 1.69 / 1.98 / 2.20 | >= 1.5 | S |
-| ring_loop_gain at code 0, rings 1 / 2 / 3 / 4 | 1.73 / 1.58 / 1.86 / 2.06 | **1.39 / 1.37** / 1.61 / 1.77 | **1.47** / 1.58 / 1.89 / 2.12 | as above (code 0) | >= 1.5 | S |
-| hbt_vce_max, V | 1.458-1.460 | 1.284-1.295 | 1.414-1.426 | **1.512-1.513** | <= 1.5 | S |
-| source_vce_min, V | 0.429-0.437 | **0.247-0.266** | **0.242-0.249** | 0.537-0.538 | >= 0.3 | S |
+| ring_loop_gain at the corner's code, rings 1 / 2 / 3 / 4 | 2.00 / 1.93 / 1.91 / 2.09 | 2.26 / 1.94 / 1.87 / 1.91 | 2.16 / 1.98 / 1.97 / 2.05 | 2.05 / 1.99 / 1.98 / 2.19 | >= 1.5 | S |
+| ring_loop_gain at code 0, rings 1 / 2 / 3 / 4 | 1.73 / 1.85 / 1.86 / 2.06 | **1.39** / 1.61 / 1.61 / 1.77 | **1.47** / 1.87 / 1.89 / 2.13 | as above (code 0) | >= 1.5 | S |
+| hbt_vce_max at 57 / 60.5 / 64 GHz, V | 1.310-1.320 | 1.278-1.282 | 1.373-1.381 | 1.436-1.441 | <= 1.5 | S |
+| source_vce_min at 57 / 60.5 / 64 GHz, V | 0.501-0.502 | 0.484-0.486 | 0.345-0.346 | 0.488 | >= 0.3 | S |
 | trim_code: rule's code less the benches' | 0 | 0 | 0 | 0 | 0 | S |
-| stage1_div2: ilfd1 alone, ratio at 57 / 60.5 / 64 GHz | 2.0000 at all three | **not locked** | 2.0000 at all three | 2.0000 at all three | 1.999-2.001 | L |
+| stage1_div2: ilfd1 alone, ratio at 57 / 60.5 / 64 GHz | 2.0000 at all three | **no value / 2.650 / 2.823** | 2.0000 / 2.0000 / **no value** | 2.0000 at all three | 1.999-2.001 | L |
 
-The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 54.6 to 69.2 GHz for the typical die, 45.7 to
-58.8 GHz for the slow die and 66.5 to 82.9 GHz for the fast die (S), so the slow die keeps code
-7 and the fast die code 0, with no code in reserve (signoff/pending, trim_reserve). FB0 alone
-moves f16 by about 2.5 % at tt. Each band unit of ring 1 has a Q of 5.3 at tt and 3.5 at
-ss_hot at its frequency (loopgain bench, S).
+The division ratios read 15.996-15.998 rather than 16.000 since ilfd2-4's input coupling was
+mended (design note 51); the cause of the offset was not analysed further, and it leaves at
+least 0.0057 of the 0.01 margin. The detector_delta of a stopped first ring is not yet shown
+to be low at every corner (design note 59).
 
-![ONARD chain at tt dividing 60.5 GHz: pad input and output (S, schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
+The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 54.68 to 69.21 GHz
+for the typical die, 45.78 to 58.78 GHz for the slow die and 66.54 to 82.94 GHz for the fast die
+(S), so the slow die keeps code 7 and the fast die code 0, with no code in reserve
+(signoff/pending, trim_reserve). FB0 alone moves f16 by about 2.5 % at tt. Each band unit of
+ring 1 has a Q of 5.3 at tt and 3.5 at ss_hot at its frequency (loopgain bench, S).
+
+![ONARD chain at tt dividing 60.5 GHz: pad input and output (schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
 
 ilfd1 is drawn in 112.85 x 82.43 um (9302 um2) with 216.9 fF of extracted wiring, DRC clean
 and LVS matched (on a copy of the cells without their wire estimates, runs/layout). Extracted,
 it does not divide at ss_hot, so the whole-chip rows above still judge its schematic.
 
-CI runs `make test`. From the run above, `signoff run signoff/onard.toml` takes about 85
-minutes on 8 cores (a chain run now takes 12-20 CPU-minutes), with signoff/ilfd1.toml (about 10
-minutes) beside it. That is well over the 30 minutes and 180 CPU-minutes wanted, and
-a 2-core machine would not finish inside CI's 120 minutes (signoff/pending, ci_time).
+Two planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first ring,
+and detector_delta fails at ss_hot (82 mV). Ring 2's cross-over left uncrossed makes
+testmode_chain_ratio read 7.02-7.21 at three corners, but at ss_cold the faulty output gives
+too few periods to measure, so that fault is listed as not caught.
+
+CI runs `make test`. Run S (`signoff run signoff/onard.toml -j 6`, beside other jobs on this
+machine) took 21 minutes and 111 CPU-minutes, with signoff/ilfd1.toml (about 5 minutes) beside
+it. CI must stay at most 30 minutes on 8 cores and at most 180 CPU-minutes, so that a 2-core
+machine finishes inside CI's 120 minutes; a run on 8 free cores is not yet timed (signoff/pending,
+ci_time).
 
 ## Production trim
 
 At 27 C and 2.5 V, in test mode with the input terminated, the tester reads f16 (sixteen times
 the output frequency) at every code and keeps the code whose f16 lies inside the tester's window
 nearest its centre. The window is the acceptance window of 48-72 GHz narrowed by the largest
-drift from the tester's reading to any corner of the same die (0.920 down at ss_hot, 1.045 up
-at ss_cold, test-mode records on the schematic) and by 3 % margin: 53.74 to 66.89 GHz, centre
-60.32 GHz. The trim bench (`benches/trim.py`) runs this rule for each corner's die and checks
+drift from the tester's reading to any corner of the same die (0.907 down at ss_hot, 1.044 up
+at ss_cold, test-mode records on the schematic) and by 3 % margin: 54.51 to 66.96 GHz, centre
+60.73 GHz. The trim bench (`benches/trim.py`) runs this rule for each corner's die and checks
 that it picks the code that `benches/band.inc` gives the benches. A die also passes only if the
 f16 step between two codes that differ in FB0 alone is the first ring's step and DET shows the
 ring running, which together show that the first ring runs and every later ring follows it.
@@ -116,7 +121,7 @@ logic parts (self-checking bench, reset test, synthesis and timing flow) do not 
 
 - `cells/` the circuits, `layout/` the drawing script of ilfd1 and its picture script.
 - `benches/` the ngspice decks (`chain`, `stage1`, `testmode`, `detector`, `startup`,
-  `loopgain`, `ilfd1_alone`), the trim bench (`trim.py`, `trim.sp`), the shared fixtures
+  `loopgain`, `ilfd1_alone`, and `ptat`, the bias cell's operating point), the trim bench (`trim.py`, `trim.sp`), the shared fixtures
   (`input.inc`, `supply.inc`, `outload.inc`, `band.inc`), the measurement code `measure.py` and
   the generator of the chain's VCE probes `gen_vce.py` (its output `vce_chain.inc` is committed;
   `make vce` remakes it).

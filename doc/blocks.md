@@ -48,10 +48,14 @@ in benches/band.inc and is checked by the trim bench.
 
 | Port | Direction | Level | Load |
 |---|---|---|---|
-| VCC, GND | supply | 2.3-2.7 V | about 0.5 mA |
+| VCC, GND | supply | 2.3-2.7 V | 0.38-0.55 mA (runs/ptat) |
 | VCS | out | PTAT base line | every ring tail, follower sink and the detector's limiter |
 | VCSO | out | flat base line | predrv, outdrv and the detector's bias and rectifier tail |
 | VBI | out | about 1.48 V | injection base resistors of every ring |
+
+Its operating point at the four corners, with the chain's 82 unit loads on VCS and 114 on VCSO,
+is in runs/ptat/summary.md (benches/ptat.sp, `make runs-ptat`). At tt a unit carries 100.2 uA
+on VCS and 100.0 uA on VCSO, VBI is 1.475 V and ptat draws 473 uA.
 
 ## inbias
 

@@ -218,3 +218,43 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     its on capacitance. The collector's share of f0 is only about (15 fF + C)^-0.5, so the node's
     capacitance would have to change by about 2.7. The LV channel has 1.06 V of gate drive at
     2.3 V and is lossier than the HV switch when cold. Not kept. Open.
+54. **The chain's record ran out at ss_cold** (57 GHz, and one mismatch sample at tt, 150 mVpp):
+    32 output edges followed the settling time where 33 are counted. After ilfd2-4's coupling
+    was mended (note 51) the later rings pull in more slowly, and the rings settled at 4.4-4.8 ns
+    where the record allowed 4 ns. Fix: the record starts its 34 output periods after 6 ns.
+55. **ptat's CTAT follower QB had 0.28 V of VCE at ss/2.3 V/-40 C.** Its collector hangs from
+    the diode-connected HV PMOS MC, whose VSG reached 1.20 V there on two fingers, and its
+    emitter sits one VBE up. Fix: MC has four fingers and its mirror MD eight, so the ratio and
+    VCSO stay as they were. VSG falls to 1.07 V and QB keeps 0.42 V (operating point of ptat
+    with unit loads, ss_cold). The least source in the chain at ss_cold is then predrv's tail at
+    0.35 V (hand-run chain deck, 60.5 GHz).
+56. **The follower sinks of ilfd3 and ilfd4 reached 1.53 V of VCE at ff/2.7 V/-40 C.** At that
+    corner the sink carries only 86 uA, so the 3 kohm in its collector took 0.26 V, and the
+    follower's output rises to VCC - VBE when its side of the ring is off. Fix: 4.5 kohm. The
+    largest VCE at ff_cold is then ptat's QSH at 1.47 V; the sinks keep 0.9 V or more at
+    ss_cold (hand-run chain decks, 60.5 GHz, schematic).
+57. **ptat's shunt QSH reached 1.52 V of VCE in a mismatch sample at tt** (chain at 60 GHz,
+    150 mVpp, sample 4, schematic). Its collector sat on VBI itself, so its VCE was VBI, which
+    mismatch moves by a few tens of mV above its nominal 1.48 V. Fix: 10 kohm between VBI and
+    its collector. The shunt's current does not depend on its VCE, so VBI stays within 2 mV at
+    every corner, and QSH keeps 1.09-1.30 V (runs/ptat).
+58. **Ring 2's loop gain at code 0 read 1.37 at ss_hot** (loopgain bench), under 1.5, while
+    tt, ss_cold and ff_cold read 1.58-1.69. Cause: at ss_hot the bank's switch channel is
+    lossiest. Ring 2's FB2 unit reads Q = 4.1 at 12 GHz there against 7.0-11.2 at the other
+    corners, and a lossless bank would give 1.88 (scratch AC decks of ring 2's broken loop).
+    Wider switches trade the loss for off capacitance: twice the width gave 1.61 but slowed
+    code 6 by 8 %. A grounded switch on each plate sees the full channel instead of half and
+    did worse. Fix (runs/loopgain/attempt_1): loads from
+    1330 to 1740 ohm for more gm R, base resistors from 1000 to 840 ohm to hold the frequency.
+    Code 0 then reads 1.61 at ss_hot and 1.86-1.99 elsewhere. Ring 2 free-runs within 1.2 % of
+    its old frequency at every code, the tail is unchanged, and the chain at ss_hot, 60.5 GHz
+    still divides, its VCE figures within 2 mV of the old ones. The loop-gain bench's copy of
+    ring 2's half and the planted fault ring_uncrossed.patch changed with the cell.
+59. **A latched first ring still read 82-111 mV of DET difference** (detector bench with ilfd1's
+    cross-over left uncrossed, tests/faults/ilfd1_uncrossed.patch, four corners, schematic).
+    The ring showed 1 mV of swing, yet DET jumped from 1.305 to 1.473 V within 1 ns of the
+    start kick and then fell by only 14 mV a nanosecond. Cause: DET's 10 pF pad load against
+    the 10 kohm pull-down holds any peak for about 100 ns, and the bench reads DET at 5-6 ns.
+    A tester's DC reading comes long after that time constant, but a record that long was
+    not simulated. Open: the bench does not yet show that DET rejects a stopped ring at tt,
+    ss_cold and ff_cold (signoff/pending).
