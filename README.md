@@ -79,11 +79,10 @@ and detector_delta fails at ss_hot (82 mV). Ring 2's cross-over left uncrossed m
 testmode_chain_ratio read 7.02-7.21 at three corners, but at ss_cold the faulty output gives
 too few periods to measure, so that fault is listed as not caught.
 
-CI runs `make test`. Run S (`signoff run signoff/onard.toml -j 6`, beside other jobs on this
-machine) took 21 minutes and 111 CPU-minutes, with signoff/ilfd1.toml (about 5 minutes) beside
-it. CI must stay at most 30 minutes on 8 cores and at most 180 CPU-minutes, so that a 2-core
-machine finishes inside CI's 120 minutes; a run on 8 free cores is not yet timed (signoff/pending,
-ci_time).
+CI runs `make test`. On a clean clone of commit bd81017 with an empty HOME, `.ci/run` took 25.0
+minutes and 146 CPU-minutes (user time) on this machine's 8 cores, with two other ngspice jobs
+beside it. That is inside the 30 minutes on 8 cores and the 180 CPU-minutes that CI allows, so by
+estimate a 2-core machine needs about 75 minutes of CI's 120 (no 2-core run was made).
 
 ## Production trim
 

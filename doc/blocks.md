@@ -96,7 +96,7 @@ because benches/loopgain.sp builds broken rings from it.
 | BN2, BN1 (in) | switch gates 2 x 4 / 2 x 2 um | 2 x 2 / 2 x 1 um | 2 x 1.6 / 2 x 0.8 um |
 | OP, ON (out) | followers, 200 uA | followers, 100 uA | followers, 100 uA, to predrv |
 
-Per pair: ilfd2 300 uA into 1.35 kohm with 1 kohm base resistors; ilfd3 200 uA into 2 kohm with
+Per pair: ilfd2 300 uA into 1.74 kohm with 840 ohm base resistors; ilfd3 200 uA into 2 kohm with
 2 kohm and 5 fF of fixed MIM; ilfd4 100 uA into 4 kohm with 4.2 kohm and 3.6 fF.
 
 ## predrv
