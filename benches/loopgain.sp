@@ -244,16 +244,12 @@ xwr42 r4on 0 cparasitic c=5f
 xr4l vcc 0 r4op r4on vcso r4lp r4ln predrv
 
 * BAND UNIT
-* ilfd1's FB0 unit alone, switch closed, across two collectors at their DC level.
-vup up 0 dc {vdd-0.26} ac 0.5
-vum um 0 dc {vdd-0.26} ac 0.5 180
-xcu1 up us1 cap_cmim w=1.75u l=1.75u
-xcu2 um us2 cap_cmim w=1.75u l=1.75u
-xnu us1 vcc us2 0 sg13_hv_nmos w=3.5u l=0.45u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u rfmode=1
-xdu1 us1 vcc 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xdu2 us2 vcc 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xwu1 us1 0 cparasitic c=0.3f
-xwu2 us2 0 cparasitic c=0.3f
+* ilfd1's FB0 collector capacitors alone, inverted (bit net low), across two collectors at
+* their mean level (530 ohm x 0.75 mA under VCC).
+vup up 0 dc {vdd-0.4} ac 0.5
+vum um 0 dc {vdd-0.4} ac 0.5 180
+xmu1 0 up 0 0 sg13_hv_nmos w=1.25u l=0.45u ng=3 as=0.28p ad=0.28p ps=3.4u pd=3.4u rfmode=1
+xmu2 0 um 0 0 sg13_hv_nmos w=1.25u l=0.45u ng=3 as=0.28p ad=0.28p ps=3.4u pd=3.4u rfmode=1
 
 .option warn=1
 .control

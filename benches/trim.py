@@ -19,8 +19,8 @@ TESTER_VDD = 2.5
 # any corner of the same die (testmode records over this bench's f16 at the die's code,
 # schematic), and by 3 % margin for what those runs do not cover.
 ACCEPT_LOW, ACCEPT_HIGH = 48.0, 72.0
-DRIFT_DOWN = 0.907       # ss_hot, lowest record, over the slow die here (53.33 / 58.78 GHz)
-DRIFT_UP = 1.044         # ss_cold, highest record, over the slow die here (61.35 / 58.78); ff_cold 1.012
+DRIFT_DOWN = 0.932       # ss_hot, lowest record, over the slow die here (56.14 / 60.26 GHz)
+DRIFT_UP = 1.035         # ss_cold, highest record, over the slow die here (62.38 / 60.26); ff_cold 1.018
 MARGIN = 1.03
 WINDOW_LOW = ACCEPT_LOW / DRIFT_DOWN * MARGIN
 WINDOW_HIGH = ACCEPT_HIGH / DRIFT_UP / MARGIN

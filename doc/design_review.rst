@@ -137,9 +137,11 @@ Review of the first cut and of the revised plan
      - The rule already put the slow die at code 0 and the fast die at code 7, so the drawn
        first ring, which only adds capacitance, had no code left.
      - serious, fatal once drawn
-     - A larger bank, each code a MIM capacitor pair with an HV NMOS switch. Not closed: the
-       range is 1.27 from code 0 to code 7 at tt, so the slow die still trims to the fastest
-       code and the fast die to the slowest (trim bench, schematic).
+     - A larger bank: MIM capacitors with HV NMOS switches on rings 2 to 4, and on ring 1 HV
+       NMOS capacitors on the collectors and the bases (design note 60). The fast die now trims
+       to code 2. Not closed for the slow die, which still keeps code 7: the range is 1.56 from
+       code 0 to code 7 at tt where about 1.6 is needed, after three recorded attempts
+       (runs/ring1, trim bench, schematic).
      - Row trim_code (the rule's code equals the benches'); the reserve is listed open in
        signoff/pending (trim_reserve).
    * - R13
@@ -197,9 +199,9 @@ Review of the first cut and of the revised plan
      - The trim's range cannot give every die a code of reserve at both ends with 8 codes of
        5.5 %.
      - fatal
-     - Window from the drift after the trim (54.51-66.96 GHz, benches/trim.py) and a larger
-       bank. Not closed, as R12: the bank's loss at 30 GHz caps the range near 1.27
-       (design note 27).
+     - Window from the drift after the trim (benches/trim.py) and a larger bank. Not closed,
+       as R12: the best of three recorded attempts reached 1.59 with too little loop gain, and
+       the kept bank gives 1.56 (design notes 27, 52-53, 60-61).
      - trim_code; trim_reserve open in signoff/pending.
    * - R20
      - Loop gain falls toward the slow codes, and the quasi-static MOS model hides the bank's
@@ -208,8 +210,8 @@ Review of the first cut and of the revised plan
      - The bank's switches use the kit's RF model (rfmode=1); loopgain.sp prints each ring at
        the corner's code and at code 0, and one unit's Q (5.25 at tt, 3.51 at ss_hot).
      - ring_loop_gain (run S). Ring 2 at code 0 was 1.37 at ss_hot and reads 1.61 with larger
-       loads (design note 58); ring 1 at code 0 at ss_hot and ss_cold is still under 1.5 and
-       listed open.
+       loads (design note 58); ring 1 at code 0 was 1.39 at ss_hot and with the MOS-capacitor
+       bank reads 1.57 or more (design note 60).
    * - R21
      - A built-in offset large enough for 3 sigma exceeds the weak ring's rectified step.
      - serious

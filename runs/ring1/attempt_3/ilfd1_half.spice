@@ -1,0 +1,54 @@
+.subckt ilfd1_half VCC GND BP BM CP CM NP NM E BN2 BN1 BN0
+
+* LOADS
+xrl1 VCC CP GND rppd w=1u l=1.8u    ; 530 ohm: buys back the loop gain the band capacitors' loss takes
+xrl2 VCC CM GND rppd w=1u l=1.8u    ; matched to xrl1
+
+* PAIR
+xq1 CP BP E GND npn13G2 Nx=1        ; 1.5 mA, just past peak fT
+xq2 CM BM E GND npn13G2 Nx=1        ; matched to xq1
+
+* EXCESS PHASE
+xrb1 CP NP GND rppd w=3u l=0.5u     ; 67 ohm, the shortest rppd: the base capacitors give the phase
+xrb2 CM NM GND rppd w=3u l=0.5u     ; matched to xrb1
+
+* BAND BANK
+* Each bit is a set of HV NMOS capacitors, gates on both collectors and on both bases, with
+* sources and drains on one net per bit. That net is a virtual ground for the ring, so the
+* channel currents of the two sides cancel there. BNx high pulls the net low and inverts the
+* channels (capacitance in), so code 0 is the slowest and code 7 the fastest. With the net
+* high the gates sit 0.4 V under it and about a third of the capacitance remains. The bases
+* count more than the collectors (sensitivity 0.8 against 0.5), so each bit loads both alike.
+* Fingers of 0.33 um and devices of at most 2 um keep Q near 10 at 30 GHz with rfmode=1.
+xi01 t0 BN0 VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi02 t0 BN0 GND GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmc01 t0 CP t0 GND sg13_hv_nmos w=1u l=0.45u ng=3 as=0.24p ad=0.24p ps=2u pd=2u rfmode=1 ; FB0
+xmc02 t0 CM t0 GND sg13_hv_nmos w=1u l=0.45u ng=3 as=0.24p ad=0.24p ps=2u pd=2u rfmode=1
+xmb01 t0 BP t0 GND sg13_hv_nmos w=1u l=0.45u ng=3 as=0.24p ad=0.24p ps=2u pd=2u rfmode=1
+xmb02 t0 BM t0 GND sg13_hv_nmos w=1u l=0.45u ng=3 as=0.24p ad=0.24p ps=2u pd=2u rfmode=1
+xi11 t1 BN1 VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi12 t1 BN1 GND GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmc11 t1 CP t1 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1 ; FB1, twice FB0
+xmc12 t1 CM t1 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xmb11 t1 BP t1 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xmb12 t1 BM t1 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xi21 t2 BN2 VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi22 t2 BN2 GND GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmc21 t2 CP t2 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1 ; FB2, four times FB0
+xmc22 t2 CP t2 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xmc23 t2 CM t2 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xmc24 t2 CM t2 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xmb21 t2 BP t2 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xmb22 t2 BP t2 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xmb23 t2 BM t2 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xmb24 t2 BM t2 GND sg13_hv_nmos w=2u l=0.45u ng=6 as=0.46p ad=0.46p ps=3.4u pd=3.4u rfmode=1
+xw5 t0 GND cparasitic c=0.5f
+xw6 t1 GND cparasitic c=0.5f
+xw7 t2 GND cparasitic c=1f
+
+* WIRE LOADS
+xw1 CP GND cparasitic c=9f          ; collector wiring as drawn
+xw2 CM GND cparasitic c=9f
+xw3 BP GND cparasitic c=2f          ; base feed to the bank
+xw4 BM GND cparasitic c=2f
+.ends ilfd1_half

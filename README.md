@@ -6,7 +6,7 @@ differential CML output into 100 ohm, from one 2.3-2.7 V supply over -40 to 125 
 tail-injected two-pair npn13G2 ring dividers run in cascade. A delta-VBE PTAT generator biases
 every ring tail, so each ring keeps its loop gain gm*R flat over temperature. A TEST pin lets a
 production tester run the chain free with no millimetre-wave source, and a DET pin shows that
-the first ring oscillates. Three static band pins FB2..FB0 switch MIM capacitance onto the rings,
+the first ring oscillates. Three static band pins FB2..FB0 switch capacitance onto the rings,
 so one production trim per die centres every ring's free-running frequency. FB0 acts on the
 first ring alone, so the tester can see the chain follow the first ring.
 
@@ -23,7 +23,8 @@ first ring alone, so the tester can see the chain follow the first ring.
 Blocks, one hand-written ngspice subcircuit each under `cells/`, with their pin tables in
 `doc/blocks.md`: `ptat`, `inbias`, `ilfd1` (with its ring pair `ilfd1_half`), `ilfd2`,
 `ilfd3`, `ilfd4`, `predrv`, `outdrv`, `detector`. The top `cells/onard.spice` wires them.
-ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells.
+`layout/ilfd1.py` draws ilfd1 from the kit's PCells, still with its earlier band bank of MIM
+capacitors and switches; the MOS-capacitor bank of the present schematic is not drawn yet.
 
 ![ilfd1 as drawn by layout/ilfd1.py](doc/img/ilfd1_layout.png)
 
@@ -32,66 +33,72 @@ ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells.
 Every figure below is from ngspice on the **schematic**, from the whole
 `signoff run signoff/onard.toml` on this commit's cells and benches (run S), except where the run
 column says L (`signoff run signoff/ilfd1.toml`, ilfd1 **extracted**, capacitance only) or M
-(runs/mismatch). None is from the model. Every corner runs at its die's band code: tt 3, ss_hot
-and ss_cold 7, ff_cold 0. A miss is in bold; each stands in signoff/pending with its reason.
+(runs/mismatch). None is from the model. Every corner runs at its die's band code: tt 5, ss_hot
+and ss_cold 7, ff_cold 2. The tester's window in benches/trim.py was recomputed from S's own
+test-mode records after S; applied to S's f16 figures it keeps the same codes. A miss is in
+bold; each stands in signoff/pending with its reason.
 
 | row | tt | ss_hot | ss_cold | ff_cold | limit | run |
 |---|---|---|---|---|---|---|
-| div16: ratio at 57 / 60.5 / 64 GHz, 250 mVpp | 15.9976 / 15.9975 / 15.9974 | 15.9977 / 15.9976 / 15.9976 | 15.9960 / 15.9960 / 15.9957 | 15.9978 / 15.9977 / 15.9977 | 15.99-16.01 | S |
-| lock_60g_150mv: ratio at 60 GHz, 150 mVpp | 15.9974 | 15.9977 | 15.9958 | 15.9978 | 15.99-16.01 | S |
-| lock_60g_150mv_mismatch: six samples at tt | 15.9963-15.9976 | | | | 15.99-16.01 | S |
-| hbt_vce_max_mismatch: same six samples, V | 1.291-1.391 | | | | <= 1.5 | S |
-| lock_54_66 (stretch): ratio at 54 and 66 GHz, 250 mVpp | 15.9976 / 15.9975 | | | | 15.99-16.01 | S |
-| vout_swing, mVpp into 100 ohm | 431.4-432.2 | 425.1-425.8 | 427.8-428.4 | 440.4-440.9 | >= 300 | S |
+| div16: ratio at 57 / 60.5 / 64 GHz, 250 mVpp | 15.9976 / 15.9976 / 15.9975 | 15.9977 / 15.9976 / 15.9976 | 15.9962 / 15.9958 / 15.9958 | 15.9978 / 15.9978 / 15.9977 | 15.99-16.01 | S |
+| lock_60g_150mv: ratio at 60 GHz, 150 mVpp | 15.9976 | 15.9977 | 15.9959 | 15.9978 | 15.99-16.01 | S |
+| lock_60g_150mv_mismatch: six samples at tt | 15.9971-15.9985 | | | | 15.99-16.01 | S |
+| hbt_vce_max_mismatch: same six samples, V | 1.291-1.399 | | | | <= 1.5 | S |
+| lock_54_66 (stretch): ratio at 54 and 66 GHz, 250 mVpp | 15.9977 / 15.9975 | | | | 15.99-16.01 | S |
+| vout_swing, mVpp into 100 ohm | 431.7-432.0 | 425.1-425.8 | 427.8-428.3 | 440.1-441.0 | >= 300 | S |
 | power at 60.5 GHz, mW | 50.8 | 48.3 | 38.1 | 55.0 | <= 60 at tt | S |
-| testmode_f16: open / terminated / DC-terminated, GHz | 59.04 / 59.87 / 59.87 | 53.32 / 54.41 / 54.41 | 59.66 / 61.35 / 61.35 | 66.41 / 67.35 / 67.35 | 48-72 | S |
-| testmode_chain_ratio | 7.9964-7.9965 | 7.9972 | 7.9947-7.9948 | 7.9964-7.9965 | 7.99-8.01 | S |
-| detector_delta, mV | 353.1 | 326.8 | 321.3 | 363.3 | >= 100 | S |
-| detector_delta_mismatch: six samples at tt, mV | 297.3-405.8 | | | | >= 100 | S |
-| detector_delta, 30 samples at tt, mV | least 275.5, mean 346.7, sigma 23.6 | | | | >= 100 | M |
+| testmode_f16: open / terminated / DC-terminated, GHz | 60.49 / 61.31 / 61.31 | 56.14 / 57.26 / 57.26 | 61.42 / 62.38 / 62.38 | 60.79 / 60.82 / 60.82 | 48-72 | S |
+| testmode_chain_ratio | 7.9964-7.9965 | 7.9971-7.9972 | 7.9944 | 7.9962-7.9964 | 7.99-8.01 | S |
+| detector_delta, mV | 349.2 | 311.4 | 308.5 | 366.8 | >= 100 | S |
+| detector_delta_mismatch: six samples at tt, mV | 308.8-421.9 | | | | >= 100 | S |
+| detector_delta, 30 samples at tt, mV (detector with ring 1's earlier bank) | least 275.5, mean 346.7, sigma 23.6 | | | | >= 100 | M |
 | bias_settle, us | 0 | 0 | 0 | 0 | <= 2 | S |
-| ring_loop_gain at the corner's code, rings 1 / 2 / 3 / 4 | 2.00 / 1.93 / 1.91 / 2.09 | 2.26 / 1.94 / 1.87 / 1.91 | 2.16 / 1.98 / 1.97 / 2.05 | 2.05 / 1.99 / 1.98 / 2.19 | >= 1.5 | S |
-| ring_loop_gain at code 0, rings 1 / 2 / 3 / 4 | 1.73 / 1.85 / 1.86 / 2.06 | **1.39** / 1.61 / 1.61 / 1.77 | **1.47** / 1.87 / 1.89 / 2.13 | as above (code 0) | >= 1.5 | S |
-| hbt_vce_max at 57 / 60.5 / 64 GHz, V | 1.310-1.320 | 1.278-1.282 | 1.373-1.381 | 1.436-1.441 | <= 1.5 | S |
-| source_vce_min at 57 / 60.5 / 64 GHz, V | 0.501-0.502 | 0.484-0.486 | 0.345-0.346 | 0.488 | >= 0.3 | S |
+| ring_loop_gain at the corner's code, rings 1 / 2 / 3 / 4 | 1.85 / 1.99 / 1.96 / 2.10 | 1.76 / 1.94 / 1.87 / 1.91 | 1.61 / 1.98 / 1.97 / 2.05 | 1.84 / 2.04 / 2.01 / 2.21 | >= 1.5 | S |
+| ring_loop_gain at code 0, rings 1 / 2 / 3 / 4 | 1.77 / 1.86 / 1.86 / 2.06 | 1.66 / 1.61 / 1.61 / 1.77 | 1.57 / 1.87 / 1.89 / 2.13 | 1.89 / 1.99 / 1.98 / 2.19 | >= 1.5 | S |
+| hbt_vce_max at 57 / 60.5 / 64 GHz, V | 1.332-1.337 | 1.358-1.371 | 1.385-1.390 | 1.447-1.449 | <= 1.5 | S |
+| source_vce_min at 57 / 60.5 / 64 GHz, V | 0.502 | 0.466-0.470 | 0.345-0.346 | 0.488-0.489 | >= 0.3 | S |
 | trim_code: rule's code less the benches' | 0 | 0 | 0 | 0 | 0 | S |
-| stage1_div2: ilfd1 alone, ratio at 57 / 60.5 / 64 GHz | 2.0000 at all three | **no value / 2.650 / 2.823** | 2.0000 / 2.0000 / **no value** | 2.0000 at all three | 1.999-2.001 | L |
+| stage1_div2: ilfd1 alone, extracted | **no value: the drawing predates the present bank** | **no value** | **no value** | **no value** | 1.999-2.001 | L |
 
 The division ratios read 15.996-15.998 rather than 16.000 since ilfd2-4's input coupling was
 mended (design note 51); the cause of the offset was not analysed further, and it leaves at
-least 0.0057 of the 0.01 margin. The detector_delta of a stopped first ring is not yet shown
+least 0.0058 of the 0.01 margin. The detector_delta of a stopped first ring is not yet shown
 to be low at every corner (design note 59).
 
-The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 54.68 to 69.21 GHz
-for the typical die, 45.78 to 58.78 GHz for the slow die and 66.54 to 82.94 GHz for the fast die
-(S), so the slow die keeps code 7 and the fast die code 0, with no code in reserve
-(signoff/pending, trim_reserve). FB0 alone moves f16 by about 2.5 % at tt. Each band unit of
-ring 1 has a Q of 5.3 at tt and 3.5 at ss_hot at its frequency (loopgain bench, S).
+The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 45.35 to 70.70 GHz
+for the typical die, 39.67 to 60.26 GHz for the slow die and 52.55 to 84.42 GHz for the fast die
+(S), so the rule keeps codes 5, 7 and 2. The slow die still sits at the fastest code, with no
+code in reserve above it, after three recorded attempts at the range (runs/ring1,
+signoff/pending, trim_reserve). Ring 1's FB0 capacitor pair reads Q 11.7 at tt and 9.4 at
+ss_hot at 30 GHz (loopgain bench, S).
 
 ![ONARD chain at tt dividing 60.5 GHz: pad input and output (schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
 
-ilfd1 is drawn in 112.85 x 82.43 um (9302 um2) with 216.9 fF of extracted wiring, DRC clean
-and LVS matched (on a copy of the cells without their wire estimates, runs/layout). Extracted,
-it does not divide at ss_hot, so the whole-chip rows above still judge its schematic.
+The earlier ilfd1, with its MIM bank, was drawn in 112.85 x 82.43 um (9302 um2) with 216.9 fF
+of extracted wiring, DRC clean and LVS matched on a copy of the cells without their wire
+estimates (runs/layout). Extracted, it did not divide at ss_hot. The present bank is not drawn
+yet, so the whole-chip rows above judge ilfd1's schematic, which carries the 9 fF a collector
+that the drawing measured.
 
 Two planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first ring,
-and detector_delta fails at ss_hot (82 mV). Ring 2's cross-over left uncrossed makes
-testmode_chain_ratio read 7.02-7.21 at three corners, but at ss_cold the faulty output gives
-too few periods to measure, so that fault is listed as not caught.
+and detector_delta fails, so the fault is caught. Ring 2's cross-over left uncrossed makes
+testmode_chain_ratio miss at three corners, but at ss_cold the faulty output gives too few
+periods to measure, so that fault is listed as not caught.
 
 CI runs `make test`. On a clean clone of commit bd81017 with an empty HOME, `.ci/run` took 25.0
-minutes and 146 CPU-minutes (user time) on this machine's 8 cores, with two other ngspice jobs
-beside it. That is inside the 30 minutes on 8 cores and the 180 CPU-minutes that CI allows, so by
-estimate a 2-core machine needs about 75 minutes of CI's 120 (no 2-core run was made).
+minutes and 146 CPU-minutes (user time) on this machine's 8 cores. Ring 1's MOS-capacitor bank
+then raised `make signoff` to 28.2 minutes and 197 CPU-minutes, inside the 30 minutes on 8 cores
+but over the 180 CPU-minutes that CI allows, so by estimate a 2-core machine needs about 100
+minutes of CI's 120 (no 2-core run was made; signoff/pending, ci_time).
 
 ## Production trim
 
 At 27 C and 2.5 V, in test mode with the input terminated, the tester reads f16 (sixteen times
 the output frequency) at every code and keeps the code whose f16 lies inside the tester's window
 nearest its centre. The window is the acceptance window of 48-72 GHz narrowed by the largest
-drift from the tester's reading to any corner of the same die (0.907 down at ss_hot, 1.044 up
-at ss_cold, test-mode records on the schematic) and by 3 % margin: 54.51 to 66.96 GHz, centre
-60.73 GHz. The trim bench (`benches/trim.py`) runs this rule for each corner's die and checks
+drift from the tester's reading to any corner of the same die (0.932 down at ss_hot, 1.035 up
+at ss_cold, test-mode records on the schematic) and by 3 % margin: 53.05 to 67.54 GHz, centre
+60.29 GHz. The trim bench (`benches/trim.py`) runs this rule for each corner's die and checks
 that it picks the code that `benches/band.inc` gives the benches. A die also passes only if the
 f16 step between two codes that differ in FB0 alone is the first ring's step and DET shows the
 ring running, which together show that the first ring runs and every later ring follows it.

@@ -4,8 +4,10 @@ ONARD is one leaf cell a file under `cells/`. The top `cells/onard.spice` wires 
 signoff cell itself. Every cell uses the kit's devices only (npn13G2, rppd, cap_cmim, HV MOS with
 junction areas given, cparasitic for the wire estimates of undrawn cells) and no ideal or
 controlled source. No own subcircuit is instantiated with m=; instances are repeated instead.
-ilfd1 is drawn (layout/ilfd1.py). Its schematic still carries its wire estimates, because the
-whole-chip runs still simulate it as a schematic; they go once its extracted netlist takes over.
+layout/ilfd1.py draws ilfd1 with its earlier band bank (MIM capacitors and HV NMOS switches);
+the MOS-capacitor bank of the present schematic is not drawn yet. The schematic carries wire
+estimates, among them the 9 fF on each collector that the earlier drawing measured, because the
+whole-chip runs simulate it as a schematic.
 
 Currents and levels in the tables are from ngspice on the schematic: the chain, detector,
 test-mode and loop-gain benches of the README's run S and each block's own bench runs recorded in
@@ -27,8 +29,11 @@ doc/design-notes.md. Where a table says "about", the figure is a rounded bench r
 ## Band code
 
 FB2..FB0 form the code (FB2 the most significant bit). inbias inverts each pin into a band line
-BN2..BN0. A high band line closes an HV NMOS switch between two MIM capacitors on a ring's
-collectors, so code 0 puts all capacitance in and is the slowest, and code 7 is the fastest.
+BN2..BN0. A high band line puts capacitance in, so code 0 is the slowest and code 7 the
+fastest. On ilfd2 to ilfd4 it closes an HV NMOS switch between two MIM capacitors on the
+collectors. On ilfd1 it drives a small inverter whose output is the common source and drain net
+of HV NMOS capacitors on the collectors and the bases. That net is a virtual ground for the ring.
+Pulled low, it inverts the channels (capacitance in); high, about a third remains.
 FB2 and FB1 act on every ring with the same fraction of its node capacitance. FB0 acts on ilfd1
 alone, so a tester sees the first ring's own step. The production rule's code for each die is
 in benches/band.inc and is checked by the trim bench.
@@ -69,20 +74,20 @@ on VCS and 100.0 uA on VCSO, VBI is 1.475 V and ptat draws 473 uA.
 | FB2, FB1, FB0 | in | CMOS, static | 2 uA pull-down each |
 | BN2, BN1, BN0 | out | CMOS, static, high = capacitance in | switch and pull-down gates of every ring's bank (BN0 on ilfd1 only) |
 
-## ilfd1 (drawn)
+## ilfd1
 
 | Port | Direction | Level | Load |
 |---|---|---|---|
 | VCC, GND | supply | 2.3-2.7 V | about 4.2 mA at 27 C |
 | INP, INN | in | VBI from inbias, 57-64 GHz | Nx=2 injection bases |
 | VCS | in | PTAT base line | 42 unit bases |
-| BN2, BN1, BN0 | in | CMOS, static | HV NMOS switch gates (28, 14 and 7 um) and pull-downs |
+| BN2, BN1, BN0 | in | CMOS, static | the bank's inverters, 1 um HV PMOS and 0.5 um HV NMOS gates, one in each half |
 | OP, ON | out | followers at 400 uA, about VCC - 1.2 V | ilfd2's 100 fF coupling capacitors and the route |
 | DP, DN | out | followers at 200 uA | the detector's 75 fF coupling capacitors and the route |
 
 ilfd1_half is one ring pair with its loads, excess-phase resistors and band bank: BP and BM are
-the pair's bases, CP and CM its collectors (460 ohm to VCC), NP and NM the outputs through 270 ohm
-to the next pair's bases, E the 1.5 mA tail node, BN2..BN0 the bank's gates. It is its own cell
+the pair's bases, CP and CM its collectors (530 ohm to VCC), NP and NM the outputs through 80 ohm
+to the next pair's bases, E the 1.5 mA tail node, BN2..BN0 the band lines of its inverters. It is its own cell
 because benches/loopgain.sp builds broken rings from it.
 
 ## ilfd2, ilfd3, ilfd4

@@ -258,3 +258,24 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     A tester's DC reading comes long after that time constant, but a record that long was
     not simulated. Open: the bench does not yet show that DET rejects a stopped ring at tt,
     ss_cold and ff_cold (signoff/pending).
+60. **An HV NMOS capacitor bank on collectors and bases kept ring 1's gain but not its range**
+    (runs/ring1/attempt_2, schematic, 9 fF of drawn wiring on each collector). Each bit had HV
+    NMOS capacitors with gates on both collectors and both bases, and their sources and drains
+    on one net, a virtual ground for the ring, driven by an inverter on the band line. Base
+    resistors were 80 ohm and loads 530 ohm. One unit of 4 um reads 10.9 fF inverted and 3.0 fF
+    off at Q 7.5 (30 GHz, tt), about twice the figure of the MIM and switch unit, and the bases
+    take as much of the bank as the collectors because their sensitivity is 0.8. Ring 1's gain
+    read 1.57-1.89 at code 0 and at every rule's code, and the chain divided 60.5 GHz at ss_hot.
+    But f16 at tt moved by only 1.56 from code 0 to code 7, and the slow die's codes 6 and 7
+    met at 58.2 GHz, 4.4 % under the window's centre, so it still trims to code 7. Cause: the
+    off capacitance and the loss of the units still cost speed at code 7 and gain at code 0.
+    Kept in cells/ilfd1_half.spice, because it meets ring 1's loop gain at code 0 where the MIM
+    bank could not, and gives the fast die two codes in reserve. The band codes of the dies
+    became 7, 5 and 2 (benches/band.inc). The range stays open (trim_reserve), and
+    layout/ilfd1.py still draws the MIM bank.
+61. **The same bank traded for speed and range lost ring 1's gain at ss_cold** (runs/ring1/
+    attempt_3, schematic). 67 ohm base resistors and 2 um, 6-finger units raised the range at
+    tt to 1.59 and the slow die's band by 2.3 %, still 2.1 % under the centre, while ring 1's
+    gain fell to 1.46 at ss_cold, code 0. Cause: along this element's frontier 3.6 % of speed
+    and 1.8 % of range cost 7 % of gain (scratch AC decks of ring 1's broken loop). Not kept.
+    Open.

@@ -15,4 +15,4 @@ kept. Every figure is from ngspice on the schematic unless a summary says otherw
 | lock/chain_* | runs/chain_edges.py | the chain's lock edges at each corner to 0.5 GHz | script ready, not yet run |
 | ptat/ | `make runs-ptat` (runs/ptat_op.py) | ptat's operating point with the chain's unit loads at the four corners | current ptat |
 | loopgain/ | commands in each attempt folder | ring 2's loop gain at code 0: the attempt that the project took over (design note 58) | attempt_1 is in cells/ilfd2.spice |
-| ring1/ | commands in each attempt folder | attempts at ring 1's band range, centre and loop gain at code 0 | none met; cells/ilfd1*.spice unchanged |
+| ring1/ | commands in each attempt folder | three attempts at ring 1's band range, centre and loop gain at code 0 | none reached the range; attempt_2 is in cells/ilfd1_half.spice |

@@ -1,5 +1,8 @@
 # ilfd1 drawn: DRC, LVS, extraction and the row on ilfd1 alone
 
+This record is of ring 1's earlier band bank (MIM capacitors and HV NMOS switches). The
+schematic has since taken the HV NMOS capacitor bank of design note 60, which is not drawn yet.
+
 Made by `make layout` and `signoff run signoff/ilfd1.toml` (log.txt holds what signoff printed).
 The ratio figures are from ngspice on the extracted netlist (capacitance only).
 
