@@ -21,8 +21,8 @@ xrb2 CM NM GND rppd w=2.5u l=0.5u  ; matched to xrb1
 * about a third. The base capacitors count more than the collector ones (sensitivity 0.8
 * against 0.5), so the bank works on both nodes. Fingers of about 0.4 um keep Q at 7-10 at
 * 30 GHz with rfmode=1.
-xi01 t0 BN0 VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xi02 t0 BN0 GND GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi01 t0 BN0 VCC VCC sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter: the bit net is a virtual ground for the ring, so a small one holds it
+xi02 t0 BN0 GND GND sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls the bit net low: capacitance in
 xmc01 t0 CP t0 GND sg13_hv_nmos w=1.25u l=0.45u ng=3 as=0.28p ad=0.28p ps=3.4u pd=3.4u rfmode=1 ; FB0
 xmc02 t0 CM t0 GND sg13_hv_nmos w=1.25u l=0.45u ng=3 as=0.28p ad=0.28p ps=3.4u pd=3.4u rfmode=1
 xmb01 t0 BP t0 GND sg13_hv_nmos w=0.75u l=0.45u ng=2 as=0.19p ad=0.19p ps=2.6u pd=2.6u rfmode=1
@@ -39,7 +39,7 @@ xmc21 t2 CP t2 GND sg13_hv_nmos w=5u l=0.45u ng=12 as=0.93p ad=0.93p ps=11.3u pd
 xmc22 t2 CM t2 GND sg13_hv_nmos w=5u l=0.45u ng=12 as=0.93p ad=0.93p ps=11.3u pd=11.3u rfmode=1
 xmb21 t2 BP t2 GND sg13_hv_nmos w=3u l=0.45u ng=8 as=0.58p ad=0.58p ps=8u pd=8u rfmode=1
 xmb22 t2 BM t2 GND sg13_hv_nmos w=3u l=0.45u ng=8 as=0.58p ad=0.58p ps=8u pd=8u rfmode=1
-xw5 t0 GND cparasitic c=0.5f
+xw5 t0 GND cparasitic c=0.5f       ; bit nets
 xw6 t1 GND cparasitic c=0.5f
 xw7 t2 GND cparasitic c=1f
 

@@ -81,15 +81,17 @@ yet, so the whole-chip rows above judge ilfd1's schematic, which carries the 9 f
 that the drawing measured.
 
 Two planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first ring,
-and detector_delta fails, so the fault is caught. Ring 2's cross-over left uncrossed makes
+and detector_delta fails at ss_hot (83.6 mV), so the fault is caught; at the other corners the
+latched ring still reads 109-124 mV (design note 59). Ring 2's cross-over left uncrossed makes
 testmode_chain_ratio miss at three corners, but at ss_cold the faulty output gives too few
 periods to measure, so that fault is listed as not caught.
 
-CI runs `make test`. On a clean clone of commit bd81017 with an empty HOME, `.ci/run` took 25.0
-minutes and 146 CPU-minutes (user time) on this machine's 8 cores. Ring 1's MOS-capacitor bank
-then raised `make signoff` to 28.2 minutes and 197 CPU-minutes, inside the 30 minutes on 8 cores
-but over the 180 CPU-minutes that CI allows, so by estimate a 2-core machine needs about 100
-minutes of CI's 120 (no 2-core run was made; signoff/pending, ci_time).
+CI runs `make test`. On a clean clone of commit 8fd13a0 with a copy of the shared documents
+beside it and an empty HOME, `.ci/run` took 25.6 minutes and 172 CPU-minutes (user time) on this
+machine's 8 cores, inside the 30 minutes on 8 cores and the 180 CPU-minutes that CI allows. By
+estimate a 2-core machine needs about 90 minutes of CI's 120 (no 2-core run was made). Ring 1's
+MOS-capacitor bank, simulated in the kit's RF model, costs most of the rise from 146 CPU-minutes
+before it; the margin is under 5 % (signoff/pending, ci_time).
 
 ## Production trim
 
