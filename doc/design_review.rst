@@ -177,7 +177,7 @@ Review of the first cut and of the revised plan
        VCC - 1.25 V at every corner. The generated probe then found ilfd3-4's follower sinks
        and ptat's shunt near 1.5 V; each was given a collector resistor (design notes 56, 57).
      - hbt_vce_max at every corner and hbt_vce_max_mismatch in six samples (run S); the
-       crossings run (not yet run).
+       crossings run (runs/crossings, largest 1.441 V).
    * - R17
      - Test mode counted only the output: with a later ring dead or free-running, 16 fout can
        still read about 60 GHz.

@@ -12,24 +12,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from sweep_lib import FIG, parallel, sim  # noqa: E402
-from pathlib import Path  # noqa: E402
+from sweep_lib import figures_in, parallel, sim  # noqa: E402
 import trim  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_tester", "ff_tester"]
 TESTER = {"slow": "ss_tester", "typical": "tt", "fast": "ff_tester"}
 RING_CODES = [0, 2, 4, 6]          # FB0 moves the first ring alone
-
-
-def command_figures(out, bench):
-    """{name: [values]} printed by a command bench (its command.log)."""
-    figs = {}
-    for path in sorted((Path(out) / "spec" / bench).glob("*/command.log")):
-        for line in path.read_text(errors="replace").splitlines():
-            m = FIG.match(line)
-            if m:
-                figs.setdefault(m[1], []).append(m[2])
-    return figs
 
 
 def main():
@@ -46,7 +34,7 @@ def main():
     for corner in CORNERS:
         out = f"build/runs/band/f16_{corner}"
         _, cmd, text = sim("runs/band.toml", "f16_code", corner, {}, out)
-        figs = command_figures(out, "f16_code")
+        figs = figures_in(out, "f16_code")
         log.write(f"$ {cmd}\n{text}\n")
         for code in range(8):
             values = figs.get(f"f16_code{code}_ghz", [])

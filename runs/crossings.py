@@ -44,13 +44,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--out", required=True)
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--collect", action="store_true",
+                        help="judge the output folders of an earlier run again, simulating nothing")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     log = open(os.path.join(args.out, "log.txt"), "w")
 
     def run(job):
         corner, bench, at = job
-        return job, sim(CONFIG, bench, corner, at, f"build/runs/crossings/{corner}_{bench}")
+        return job, sim(CONFIG, bench, corner, at, f"build/runs/crossings/{corner}_{bench}",
+                        collect_only=args.collect)
 
     codes = {}
     for (corner, _, _), (figs, cmd, text) in parallel(

@@ -11,9 +11,11 @@ import csv
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
-FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+sys.path.insert(0, os.path.dirname(__file__))
+from sweep_lib import FIG  # noqa: E402
 
 
 def sample_figures(folder):

@@ -5,18 +5,20 @@ import subprocess
 from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
-FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# "name = value", also as ngspice's meas prints it ("name = value at= time")
+FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s+at=\s*\S+)?\s*$")
 
 
 def figures_in(out, bench):
     """{name: [values]} printed by the nominal run(s) of a bench in a `signoff sim` output
-    folder: the post-script's output (post.log) and the deck's own "name = value" lines."""
+    folder: a command bench's output (command.log), the post-script's output (post.log) and the
+    deck's own "name = value" lines."""
     figs = {}
     base = Path(out) / "spec" / bench
     for run in sorted(base.glob("*")):
         if "_sample_" in run.name:
             continue
-        for name in ("run.log", "post.log"):
+        for name in ("command.log", "run.log", "post.log"):
             path = run / name
             if not path.exists():
                 continue

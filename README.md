@@ -60,6 +60,10 @@ bold; each stands in signoff/pending with its reason.
 | trim_code: rule's code less the benches' | 0 | 0 | 0 | 0 | 0 | S |
 | stage1_div2: ilfd1 alone, extracted | **no value: the drawing predates the present bank** | **no value** | **no value** | **no value** | 1.999-2.001 | L |
 
+At the four crossings of runs/crossings (ss at 2.7 V and -40 C, ff at 2.3 V and 125 C, and
+passives against HBTs in both directions at their own trim codes) every bench's 80 figures are
+met on the schematic, with the largest HBT VCE 1.441 V and the least source VCE 0.426 V.
+
 The division ratios read 15.996-15.998 rather than 16.000 since ilfd2-4's input coupling was
 mended (design note 51); the cause of the offset was not analysed further, and it leaves at
 least 0.0058 of the 0.01 margin. The detector_delta of a stopped first ring is not yet shown

@@ -279,3 +279,10 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     gain fell to 1.46 at ss_cold, code 0. Cause: along this element's frontier 3.6 % of speed
     and 1.8 % of range cost 7 % of gain (scratch AC decks of ring 1's broken loop). Not kept.
     Open.
+62. **The crossings run skipped both passive/transistor crossings** (runs/crossings.py): the trim
+    bench had picked codes 4 and 5 on them, but the script read rule_code from run.log and
+    post.log, while a command bench prints into command.log, so it saw no code and ran none
+    of their benches. It also judged no VCE figure, because its pattern did not allow the
+    "at=" that meas prints after a value. Fix: runs/sweep_lib.py reads command.log too and
+    accepts that tail; runs/band_sweep.py and runs/lock_mismatch.py use its reader instead of
+    their own copies.

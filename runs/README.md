@@ -10,7 +10,7 @@ kept. Every figure is from ngspice on the schematic unless a summary says otherw
 | band/ | `make runs-band` (runs/band_sweep.py, runs/band.toml) | f16 in test mode at every band code and each ring's own free-running frequency, at the four corners and the tester's conditions | holds the first cut's figures (HV PMOS bank on ring 1 only, code 0 fastest); not yet re-run on the trimmed rings |
 | lock/250mv, lock/150mv | runs/lock_edges.py | lock-range edges at tt, band code 4, first stage and chain | first cut's figures; superseded by chain_edges.py, not yet run |
 | mismatch/ | `python3 runs/mismatch/detector_samples.py` | the detector's DET difference in 30 fixed-seed samples at tt | current detector |
-| crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | script ready, not yet run |
+| crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | run on feae3c5's cells: 80 figures, all met |
 | lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | script ready, not yet run |
 | lock/chain_* | runs/chain_edges.py | the chain's lock edges at each corner to 0.5 GHz | script ready, not yet run |
 | ptat/ | `make runs-ptat` (runs/ptat_op.py) | ptat's operating point with the chain's unit loads at the four corners | current ptat |
