@@ -90,12 +90,14 @@ latched ring still reads 109-124 mV (design note 59). Ring 2's cross-over left u
 testmode_chain_ratio miss at three corners, but at ss_cold the faulty output gives too few
 periods to measure, so that fault is listed as not caught.
 
-CI runs `make test`. On a clean clone of commit 8fd13a0 with a copy of the shared documents
-beside it and an empty HOME, `.ci/run` took 25.6 minutes and 172 CPU-minutes (user time) on this
-machine's 8 cores, inside the 30 minutes on 8 cores and the 180 CPU-minutes that CI allows. By
-estimate a 2-core machine needs about 90 minutes of CI's 120 (no 2-core run was made). Ring 1's
-MOS-capacitor bank, simulated in the kit's RF model, costs most of the rise from 146 CPU-minutes
-before it; the margin is under 5 % (signoff/pending, ci_time).
+CI runs `make test`. On clean clones with a copy of the shared documents beside them and an
+empty HOME, `.ci/run` took 25.6 minutes and 172 CPU-minutes (user time) for commit 8fd13a0 and
+21.0 minutes and 143 CPU-minutes for 8523ce3 (the same cells) on this machine's 8 cores, inside
+the 30 minutes on 8 cores and the 180 CPU-minutes that CI allows. By estimate a 2-core machine
+needs about 90 minutes of CI's 120 (no 2-core run was made). Ring 1's MOS-capacitor bank,
+simulated in the kit's RF model, costs most of the rise from 146 CPU-minutes before it, and one
+run in the working tree beside other work read 197, so the margin is thin (signoff/pending,
+ci_time).
 
 ## Production trim
 
