@@ -27,6 +27,19 @@ xrc2 vcc cl2 0 rppd w=1u l=15.2u
 xlt el vcs rl 0 npn13G2 Nx=2
 xrll rl 0 0 rppd w=2u l=3.6u
 
+* DET PIN LOAD
+* The pin's 10 pF is switched onto DET at 2 ns, charged to DET's operating point (the stopped
+* ring's level). A tester reads DET long after the pin settles, but 10 pF against the 10 kohm
+* pull-down holds a start transient's peak for about 100 ns, far beyond the record, and a
+* latched ring then reads as running. Connected after the start, the pin is charged only by a
+* ring that keeps running.
+rdet det 0 1meg
+cdet detpad 0 10p
+spad det detpad padon 0 padswitch
+vpadon padon 0 pwl(0 0 {tpad} 0 {tpad+10p} 1)
+.model padswitch sw vt=0.5 vh=0.1 ron=1 roff=1e9
+.param tpad=2n
+
 * RING START
 * The rings are started by a 5 ps current kick, not by .ic: an .ic on ilfd1's collectors made
 * the operating point fail at ff_cold, and releasing it in the tail-off run stepped the
@@ -37,10 +50,10 @@ ik2 x2.a1 x2.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
 .option warn=1 maxwarns=20
 .save v(det) v(d1p) v(d1n)
 .control
-tran 1p 6n
-meas tran det_run avg v(det) from=5n to=6n
+tran 1p 8n
+meas tran det_run avg v(det) from=7n to=8n
 let vd1 = v(d1p)-v(d1n)
-meas tran swing_run pp vd1 from=5n to=6n
+meas tran swing_run pp vd1 from=7n to=8n
 * keep the first run's figures as strings: the next run starts a new plot
 set det_run_s = "$&det_run"
 set ring_pp_s = "$&swing_run"
@@ -48,8 +61,8 @@ alterparam rlink = 1e12
 alterparam rtoff = 1
 alterparam kick = 0
 reset
-tran 1p 6n
-meas tran det_off avg v(det) from=5n to=6n
+tran 1p 8n
+meas tran det_off avg v(det) from=7n to=8n
 let delta_mv = 1000*($det_run_s - det_off)
 let ring_pp_mv = 1000*$ring_pp_s
 echo "ring_pp_mv = $&ring_pp_mv"

@@ -1,7 +1,6 @@
 * ONARD bench fixtures shared by the whole-chip decks (bench only, not part of the IP).
 * Supply: {vdd} through 0.5 ohm and 1 nH (bond wire and package). TEST and FB2..FB0 are CMOS
 * levels through 1 kohm; the band bits come from {band}, TEST from {test} (0 or 1).
-* DET load: 1 Mohm in parallel with 10 pF.
 vsup vsup 0 {vdd}
 rsup vsup vl 0.5
 lsup vl vcc 1n
@@ -13,5 +12,3 @@ vfb1 f1src 0 {(floor(band/2)-2*floor(band/4))*vdd}
 rfb1 f1src fb1 1k
 vfb0 f0src 0 {(band-2*floor(band/2))*vdd}
 rfb0 f0src fb0 1k
-rdet det 0 1meg
-cdet det 0 10p

@@ -4,6 +4,7 @@
 .include cells/onard.spice
 .include benches/input.inc
 .include benches/supply.inc
+.include benches/detload.inc
 .include benches/outload.inc
 xdut vcc 0 inp inn outp outn test fb2 fb1 fb0 det onard
 xin inp inn padp padn input_net

@@ -184,9 +184,10 @@ Review of the first cut and of the revised plan
      - serious
      - measure.py testmode also prints chain_ratio, the first ring's edges over the output's
        periods in the last half of each record.
-     - Project row testmode_chain_ratio 7.99-8.01 (run S); the planted fault
-       ring_uncrossed (ring 2 left uncrossed) makes it read 7.01-7.93 at every corner and is
-       caught by the faults check; tests/test_measure.py.
+     - Project row testmode_chain_ratio 7.99-8.01 (run S); tests/test_measure.py. The planted
+       fault ring_uncrossed (ring 2 left uncrossed) makes it read 7.02-7.21 at tt, ss_hot and
+       ff_cold, but at ss_cold the faulty output never settles and gives too few periods, so
+       the row errors there and the fault is listed as not caught (signoff/pending).
    * - R18
      - Pads DC-terminated in 50 ohm to ground pull 1.4 mA through the base resistors and
        collapse VBI.
@@ -222,4 +223,4 @@ Review of the first cut and of the revised plan
      - serious
      - FB0 acts on ring 1 alone (about 2.5 % of f16 at tt, trim bench); the production test
        reads f16 at two codes that differ in FB0 only, and the chain ratio.
-     - testmode_chain_ratio; the planted fault ring_uncrossed (caught, run S).
+     - testmode_chain_ratio (run S); the planted fault ring_uncrossed is not caught (R17).

@@ -256,8 +256,8 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     start kick and then fell by only 14 mV a nanosecond. Cause: DET's 10 pF pad load against
     the 10 kohm pull-down holds any peak for about 100 ns, and the bench reads DET at 5-6 ns.
     A tester's DC reading comes long after that time constant, but a record that long was
-    not simulated. Open: the bench does not yet show that DET rejects a stopped ring at tt,
-    ss_cold and ff_cold (signoff/pending).
+    not simulated. The bench then did not show that DET rejects a stopped ring at tt,
+    ss_cold and ff_cold. Fixed by note 63.
 60. **An HV NMOS capacitor bank on collectors and bases kept ring 1's gain but not its range**
     (runs/ring1/attempt_2, schematic, 9 fF of drawn wiring on each collector). Each bit had HV
     NMOS capacitors with gates on both collectors and both bases, and their sources and drains
@@ -286,3 +286,14 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     "at=" that meas prints after a value. Fix: runs/sweep_lib.py reads command.log too and
     accepts that tail; runs/band_sweep.py and runs/lock_mismatch.py use its reader instead of
     their own copies.
+63. **The detector bench read start transients, not DET's level** (benches/detector.sp,
+    schematic). With the pin's 10 pF on DET from the start, a start kick left its peak on the
+    pin for about 100 ns, in the running record and in the tail-off record alike, so the old
+    figures held 30-45 mV of pumping (ff_cold read 367 mV, off level 1.824 V against 1.452 V
+    settled). Fix: the bench switches the pin's 10 pF onto DET at 2 ns, charged to DET's
+    operating point, after the start transients on DET's own 10 kohm and 20 fF have died
+    away. The latched ring of tests/faults/ilfd1_uncrossed.patch now reads -1.4 to 5.4 mV at
+    the four corners and the good ring 293-364 mV (signoff sim, detector bench, schematic,
+    read at 5-6 ns). The follower charges the pin ever more slowly as it nears its level, so
+    at ss_hot DET still rose by 22 mV from 5-6 ns to 7-8 ns (1.486 to 1.508 V). The record
+    was lengthened to 8 ns and DET is read at 7-8 ns; the figure still errs a little low.

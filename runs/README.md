@@ -7,7 +7,7 @@ kept. Every figure is from ngspice on the schematic unless a summary says otherw
 
 | folder | command | what | state |
 |---|---|---|---|
-| band/ | `make runs-band` (runs/band_sweep.py, runs/band.toml) | f16 in test mode at every band code and each ring's own free-running frequency, at the four corners and the tester's conditions | holds the first cut's figures (HV PMOS bank on ring 1 only, code 0 fastest); not yet re-run on the trimmed rings |
+| band/ | `make runs-band` (runs/band_sweep.py, runs/band.toml) | f16 in test mode at every band code and each ring's own free-running frequency, at the four corners and the tester's conditions | run on the trimmed rings with ring 1's MOS-capacitor bank (schematic, wire estimates in the cells): the rule keeps codes 7, 5 and 2 |
 | lock/250mv, lock/150mv | runs/lock_edges.py | lock-range edges at tt, band code 4, first stage and chain | first cut's figures; superseded by chain_edges.py, not yet run |
 | mismatch/ | `python3 runs/mismatch/detector_samples.py` | the detector's DET difference in 30 fixed-seed samples at tt | current detector |
 | crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | run on feae3c5's cells: 80 figures, all met |
