@@ -3,6 +3,7 @@
 # make test   measurement tests, then signoff run on every configuration in signoff/, then the
 #             pending list
 # make runs   the recorded sweeps under runs/ (outside CI; minutes to an hour)
+# make results  README's results table from the last `make test`
 
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -21,7 +22,7 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat vce clean
 
 demo:
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -43,6 +44,9 @@ signoff: layout
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+results:
+	$(PYTHON) doc/results_table.py
 
 runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat
 

@@ -3,13 +3,14 @@ import pya
 
 # DEVICE SIZES (cells/ilfd1.spice, cells/ilfd1_half.spice)
 RING_NX = 1
-LOAD_R = ("1u", "1.5u")
-PHASE_R = ("1u", "0.77u")
-BAND_MIM = {2: 3.5, 1: 2.47, 0: 1.75}          # um squares, binary by area
-BAND_SWITCH = {2: ("14u", 4), 1: ("7u", 2), 0: ("3.5u", 1)}   # 3.5 um fingers
-BAND_FINGER = 3.5
-BAND_HOLD_W = "0.3u"
-BAND_L = "0.45u"
+LOAD_R = ("1u", "1.8u")
+PHASE_R = ("2.5u", "0.5u")
+BANK_L = "0.45u"
+# bank rows as (width, fingers); FB2's 12 and 8 fingers are drawn as two rows each
+COLLECTOR_CAP = {2: ("2.5u", 6), 1: ("2.5u", 6), 0: ("1.25u", 3)}
+BASE_CAP = {2: ("1.5u", 4), 1: ("1.5u", 4), 0: ("0.75u", 2)}
+INVERTER_P = "1u"
+INVERTER_N = "0.5u"
 INJECTION_NX = 2
 TAIL_NX = 10                          # one each side
 TAIL_R = ("10u", "3.6u")
@@ -26,7 +27,7 @@ DET_SINK_R = ("2u", "3.6u")
 GDS = os.environ.get("ILFD1_GDS", "build/layout/ilfd1.gds")
 
 # LAYERS
-GATPOLY, CONT, THICKOX = (5, 0), (6, 0), (44, 0)
+GATPOLY, CONT, THICKOX, NWELL = (5, 0), (6, 0), (44, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOP_VIA, TOP_METAL = (125, 0), (126, 0)
@@ -123,23 +124,51 @@ RING_Y = 0.0
 INJECTION_Y = -13.11
 TAIL_Y = -20.22
 EMITTER_R_Y = -28.1
-LOAD_Y = 4.89
-VCC_RAIL = (8.12, 9.6)
-GND_RAIL = (-31.0, -29.6)
-FEED_Y = 11.0
-BAND_GND_Y = 12.2                     # lowest GND line of the bank
-ROW_PITCH = 12.9                      # one A row and one B row
-ROW_REACH = 4.7                       # switch active to its BN line
-HOLD_X = -3.54                        # left pull-down, clear of the widest switch
-COLUMN = {"a": -6.5, "b": -11.0}      # collector feeds, 1.64 um TopMetal1 apart at the widest plate
 CROSS_Y = -2.0
 PHASE_R_Y = -6.05
 SPLIT_R_Y = -15.49
 COLLECTOR_TAP_Y = 2.2
 B_TRACK_Y = -7.6
 A_TRACK_Y = -10.5
-JOG_Y = 9.2
 EMITTER_TAP_Y = -11.2
+
+# BANK STACK
+# From the bottom: base rows, then collector rows, alike in both columns. A number is a bit line
+# on Metal1 and a pair a row of capacitors. Two adjacent rows share their gate contacts, and a
+# bit line between two rows serves both.
+BANK_Y = 4.3                          # clear of the pair's pSD
+BANK_STACK = [1, ("b", 1), ("b", 2), 2, ("b", 2), ("b", 0), 0,
+              ("c", 0), ("c", 2), 2, ("c", 2), ("c", 1), 1]
+GATE_GAP = 0.72                       # gate contacts 0.28 from either row's active
+INNER_LINE = 0.6                      # clears the fingers' end caps on both sides
+
+
+def finger_width(size):
+    width, fingers = size
+    return int(length(width) / fingers / 0.005 + 1e-6) * 0.005
+
+
+bit_lines, bank_rows, gate_bars = [], [], []
+y = BANK_Y
+for i, item in enumerate(BANK_STACK):
+    if isinstance(item, int):
+        height = 0.3 if i in (0, len(BANK_STACK) - 1) else INNER_LINE
+        bit_lines.append((item, y, y + height))
+        y += height
+        continue
+    kind, bit = item
+    size = (COLLECTOR_CAP if kind == "c" else BASE_CAP)[bit]
+    flipped = not isinstance(BANK_STACK[i - 1], int)
+    if flipped:
+        gate_bars.append((kind, y + GATE_GAP / 2, len(bank_rows) - 1, len(bank_rows)))
+        y += GATE_GAP
+    bank_rows.append({"kind": kind, "bit": bit, "size": size, "y": y, "w": finger_width(size),
+                      "flipped": flipped})
+    y += finger_width(size)
+BANK_TOP = y
+LOAD_Y = BANK_TOP + 1.2
+VCC_RAIL = (LOAD_Y + 3.23, LOAD_Y + 4.71)
+GND_RAIL = (-31.0, -29.6)
 
 # RING PAIRS, INJECTION, FOLLOWERS
 # Followers are flipped (base up). The output follower sits beside pair B, the detector follower
@@ -171,25 +200,21 @@ rh = rppd(DET_SINK_R, qh["x"], EMITTER_R_Y)
 
 # COLLECTOR WIRING
 # The ring collectors leave their bars on Metal2 at once, through flat pads that clear the
-# emitter's Metal1 and Metal2. Above the VCC rail each climbs to a TopMetal1 column that
-# carries the top plates of its pair's MIMs.
+# emitter's Metal1 and Metal2, and climb straight through their bank column to the load.
 FLAT = {1: (0.3, 0.105), 2: (0.3, 0.145)}
 
 
-def collector_riser(q, load, column_x):
+def collector_riser(q, load):
     x = q["x"]
     load_y = sum(load["bottom_box"][1::2]) / 2
     via(half, x, q["cy"], 1, 2, pads=FLAT)
-    box(half, METAL[2], x - 0.3, q["cy"] - 0.145, x + 0.3, load_y)          # load current
+    box(half, METAL[2], x - 0.3, q["cy"] - 0.145, x + 0.3, load_y)
     via(half, x, load_y, 1, 2, columns=2)
-    wire(half, 2, [(x, load_y), (x, JOG_Y), (column_x, JOG_Y), (column_x, FEED_Y)], width=0.3)
-    via(half, column_x, FEED_Y, 2, 5, pads={5: (0.4, 0.4)})
-    box(half, TOP_VIA, column_x - 0.21, FEED_Y - 0.21, column_x + 0.21, FEED_Y + 0.21)
 
 
 # COLLECTOR A: load, band bank, detector follower, phase resistor
 xa = qa["x"]
-collector_riser(qa, rla, COLUMN["a"])
+collector_riser(qa, rla)
 via(half, xa, COLLECTOR_TAP_Y, 2, 3)
 DROP_A = qb["right"]
 wire(half, 3, [(xa, COLLECTOR_TAP_Y), (DROP_A, COLLECTOR_TAP_Y)])
@@ -203,7 +228,7 @@ box(half, METAL[1], rba["bottom_box"][0], rba["bottom_box"][1], DROP_A, rba["bot
 
 # COLLECTOR B: load, band bank, output follower, phase resistor
 xb = qb["x"]
-collector_riser(qb, rlb, COLUMN["b"])
+collector_riser(qb, rlb)
 box(half, METAL[2], xb, qb["cy"] - 0.13, qf["x"], qb["cy"] + 0.14)
 via(half, qf["x"], qf["by"] + 0.01, 1, 2, pads=FLAT)
 DROP_B = xb - 1.2
@@ -226,67 +251,80 @@ for r in (rla, rlb):
     box(half, METAL[1], r["top_box"][0], r["top_box"][1], r["top_box"][2], VCC_RAIL[0] + 0.2)
 
 # BAND BANK
-# Six rows on the axis, from the bottom A2, B2, A1, B1, A0, B0, each with one bit of one pair:
-# the switch centred on the axis, a pull-down either side, then the MIM under its collector's
-# column. Rows A and B of a bit face each other across their BN line, which takes both gates,
-# and row B of one bit shares its GND line with row A of the next. In row coordinates the
-# switch's active starts at 0 and its BN line is at ROW_REACH.
-HOLD_S = HOLD_X + 0.98                # pull-down strip on the plate
-HOLD_GND = HOLD_X + 0.15
-HOLD_GATE = HOLD_X + 0.34
-HOLD_LOW = 3.2
-PLATE_BAR = -0.35                     # left plate's bar and the MIM's drop
-RIGHT_BAR = -1.05                     # right plate's bar, below the left one
-GND_BAR = -1.75
+# One column over each transistor: the collector climbs through it on Metal2 and takes the
+# collector rows' gates, the base comes up on Metal4 beside it from the base bar. Pair A's
+# bit lines run on Metal1 to the axis; pair B's turn up to Metal3 between the columns and cross
+# over pair A's column.
+BASE_SPINE = 1.45                     # off the collector; its mirror clears eb's Metal4 by 0.4 um
+B_TURN = qb["right"]
+GATE_M1 = (0.2, 0.13)                 # via pad within the gates' Metal1 strip
 
 
-def bn_line(bit):
-    return BAND_GND_Y + ROW_PITCH * (2 - bit) + ROW_PITCH / 2
+def row_span(size):
+    return 0.3 + 0.83 * size[1]
 
 
-def row_y(line, sign, local):
-    return line + sign * (local - ROW_REACH)
+def bank_column(q, turn):
+    xc = q["x"]
+    widest = max(row_span(row["size"]) for row in bank_rows)
+
+    for row in bank_rows:
+        fingers = row["size"][1]
+        left = xc - row_span(row["size"]) / 2 - 0.415 * (fingers % 2)
+        row["fingers"] = [left + 0.565 + 0.83 * k for k in range(fingers)]
+        origin_y = row["y"] + row["w"] if row["flipped"] else row["y"]
+        pcell(half, "nmosHV", {"w": row["size"][0], "l": BANK_L, "ng": str(fingers)},
+              left, origin_y, row["flipped"])
+        # source and drain strips onto the bit line
+        edge = row["y"] + row["w"] if row["flipped"] else row["y"]
+        for k in range(fingers + 1):
+            x = left + 0.07 + 0.83 * k
+            box(half, METAL[1], x, edge - 0.1, x + 0.16, edge + 0.1)
+
+    # Gates: the fingers of two facing rows run on into one another (odd rows are set half a
+    # pitch aside to line up) and take a contact each in the middle; no poly bar, which would
+    # add its area and edges to the node.
+    for kind, yg, lower, upper in gate_bars:
+        below, above = bank_rows[lower], bank_rows[upper]
+        for x in below["fingers"]:
+            box(half, GATPOLY, x - 0.225, below["y"] + below["w"], x + 0.225, yg + 0.15)
+        for x in above["fingers"]:
+            box(half, GATPOLY, x - 0.225, yg - 0.15, x + 0.225, above["y"])
+        centres = sorted(set(round(x, 3) for x in below["fingers"] + above["fingers"]))
+        for x in centres:
+            box(half, CONT, x - 0.08, yg - 0.08, x + 0.08, yg + 0.08)
+        right = centres[-1] + 0.13
+        if kind == "b":
+            right = max(right, xc + BASE_SPINE + 0.15)
+            via(half, xc + BASE_SPINE, yg, 1, 4, pads={1: GATE_M1})
+        else:
+            box(half, VIA[1], xc - 0.095, yg - 0.095, xc + 0.095, yg + 0.095)
+        box(half, METAL[1], centres[0] - 0.13, yg - 0.13, right, yg + 0.13)
+
+    # base spine from the base bar
+    by = q["by"]
+    top_gate = max(yg for kind, yg, _, _ in gate_bars if kind == "b")
+    box(half, METAL[1], q["b"][2] - 0.1, q["b"][1], xc + BASE_SPINE + 0.3, q["b"][3])
+    via(half, xc + BASE_SPINE, by, 1, 4, pads=FLAT)
+    box(half, METAL[4], xc + BASE_SPINE - 0.15, by, xc + BASE_SPINE + 0.15, top_gate)
+
+    # bit lines
+    for bit, y1, y2 in bit_lines:
+        if turn is None:
+            box(half, METAL[1], xc - widest / 2, y1, 0, y2)
+        else:
+            y = (y1 + y2) / 2
+            box(half, METAL[1], xc - widest / 2, y1, turn + 0.2, y2)
+            via(half, turn, y, 1, 3)
+            box(half, METAL[3], turn, y - 0.15, 0, y + 0.15)
+
+    return xc - widest / 2 - 0.27
 
 
-def row_box(cell, layer, line, sign, x1, local1, x2, local2):
-    box(cell, layer, x1, row_y(line, sign, local1), x2, row_y(line, sign, local2))
-
-
-def row_pcell(cell, name, params, x, line, sign, local):
-    pcell(cell, name, params, x, row_y(line, sign, local), flip=sign < 0)
-
-
-def bank_side(bit, sign, column):
-    line = bn_line(bit)
-    size = BAND_MIM[bit]
-    low = min(row_y(line, sign, 0), row_y(line, sign, size))
-    pcell(half, "cmim", {"w": "%gu" % size, "l": "%gu" % size}, column - size / 2, low)
-    via(half, column, row_y(line, sign, PLATE_BAR), 2, 5)
-    row_box(half, METAL[2], line, sign, column, PLATE_BAR - 0.15, HOLD_S, PLATE_BAR + 0.15)
-
-    row_pcell(half, "nmosHV", {"w": BAND_HOLD_W, "l": BAND_L, "ng": "1"}, HOLD_X, line, sign, HOLD_LOW)
-    row_box(half, METAL[1], line, sign, HOLD_S - 0.08, RIGHT_BAR, HOLD_S + 0.08, HOLD_LOW + 0.1)
-    for local in (PLATE_BAR, RIGHT_BAR):
-        via(half, HOLD_S, row_y(line, sign, local), 1, 2)
-    row_box(half, METAL[1], line, sign, HOLD_GND - 0.08, GND_BAR, HOLD_GND + 0.08, HOLD_LOW + 0.1)
-    via(half, HOLD_GND, row_y(line, sign, GND_BAR), 1, 2)
-    row_box(half, GATPOLY, line, sign, HOLD_GATE, HOLD_LOW + 0.4, HOLD_GATE + 0.45, 4.45)
-
-
-for bit in (2, 1, 0):
-    bank_side(bit, 1, COLUMN["a"])
-    bank_side(bit, -1, COLUMN["b"])
-
-# TopMetal1 columns over the whole of the last plate: a column ending on the narrow FB0 plate
-# leaves a step under the 1.64 um minimum width
-ends = {"a": row_y(bn_line(0), 1, BAND_MIM[0]), "b": row_y(bn_line(0), -1, 0)}
-for row, column in COLUMN.items():
-    box(half, TOP_METAL, column - 0.82, FEED_Y - 0.82, column + 0.82, ends[row])
-
-# substrate ties on the bank's GND lines
-for k in range(4):
-    pcell(half, "ptap1", {"w": "1u", "l": "1u"}, HOLD_X - 1.66, BAND_GND_Y + ROW_PITCH * k - 0.5)
-    via(half, HOLD_X - 1.16, BAND_GND_Y + ROW_PITCH * k, 1, 2)
+bank_column(qa, None)
+bank_left = bank_column(qb, B_TURN)
+first, last = bank_rows[0], bank_rows[-1]
+box(half, THICKOX, bank_left, first["y"] - 0.52, 0, last["y"] + last["w"] + 0.52)
 
 # FOLLOWER COLLECTORS TO VCC
 for q, x in ((qf, qf["left"]), (qg, qg["left"] - 0.25)):
@@ -366,58 +404,83 @@ via(top, -rbb["x"], rise, 1, 3, columns=2)
 wire(top, 3, [(-rbb["x"], rise), (-rbb["x"], CROSS_Y), (xa, CROSS_Y)])
 via(top, xa, CROSS_Y, 1, 3)
 
-# BAND SWITCHES ON THE AXIS
-# Even strips belong to the left plate and join on Metal2 at PLATE_BAR, odd strips run on down
-# to RIGHT_BAR. The gate bar reaches the pull-downs' fingers on both sides.
-def bank_switch(bit, sign):
-    line = bn_line(bit)
-    width, fingers = BAND_SWITCH[bit]
-    half_width = (0.3 + 0.83 * fingers) / 2
-    row_pcell(top, "nmosHV", {"w": width, "l": BAND_L, "ng": str(fingers)}, -half_width, line, sign, 0)
-    strips = [-half_width + 0.15 + 0.83 * k for k in range(fingers + 1)]
-    for k, x in enumerate(strips):
-        end = PLATE_BAR if k % 2 == 0 else RIGHT_BAR
-        row_box(top, METAL[1], line, sign, x - 0.08, end, x + 0.08, 0.1)
-        via(top, x, row_y(line, sign, end), 1, 2)
-    last_even = strips[fingers - fingers % 2]
-    row_box(top, METAL[2], line, sign, HOLD_S, PLATE_BAR - 0.15, last_even, PLATE_BAR + 0.15)
-    row_box(top, METAL[2], line, sign, strips[1], RIGHT_BAR - 0.15, -HOLD_S, RIGHT_BAR + 0.15)
-
-    for k in range(fingers):
-        finger = -half_width + 0.34 + 0.83 * k
-        row_box(top, GATPOLY, line, sign, finger, BAND_FINGER, finger + 0.45, 4.45)
-    row_box(top, GATPOLY, line, sign, HOLD_GATE, 3.95, -HOLD_GATE, 4.45)
-    row_box(top, CONT, line, sign, -0.08, 4.12, 0.08, 4.28)
-    row_box(top, METAL[1], line, sign, -0.18, 4.02, 0.18, 4.38)
-    via(top, 0, row_y(line, sign, 4.2), 1, 2)
-    row_box(top, METAL[2], line, sign, -0.2, 4.2, 0.2, ROW_REACH)
-    via(top, 0, line, 2, 3)
-    row_box(top, THICKOX, line, sign, HOLD_X - 0.27, -0.52, 0.27 - HOLD_X, ROW_REACH)
+# BIT LINE TAPS
+# Each bit net has one Metal2 riser near the axis, tapping all of its lines (Metal1 for pair A,
+# Metal3 for pair B), up over the VCC rail to a Metal3 track that leads to its inverter.
+# Bare vias: the lines and risers carry the end caps.
+TAP_X = {("a", 1): -1.3, ("a", 2): -0.8, ("a", 0): -0.3, ("b", 0): 0.3, ("b", 2): 0.8, ("b", 1): 1.3}
+TRACK = {1: VCC_RAIL[1] + 0.6, 2: VCC_RAIL[1] + 1.2, 0: VCC_RAIL[1] + 1.8}
+INVERTER_X = {("a", 1): -3.4, ("a", 2): -6.0, ("a", 0): -8.6,
+              ("b", 1): 2.27, ("b", 2): 4.87, ("b", 0): 7.47}
+INVERTER_Y = VCC_RAIL[1] + 2.4        # PMOS active; NMOS 2.7 um above
+GND_LINE = (INVERTER_Y + 3.5, INVERTER_Y + 4.0)
+BN_LINE = {2: INVERTER_Y + 4.65, 1: INVERTER_Y + 5.25, 0: INVERTER_Y + 5.85}
 
 
-for bit in (2, 1, 0):
-    bank_switch(bit, 1)
-    bank_switch(bit, -1)
+def bare_via(level, x, y):
+    box(top, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+for (pair, bit), x in TAP_X.items():
+    taps = [(y1 + y2) / 2 for b, y1, y2 in bit_lines if b == bit]
+    box(top, METAL[2], x - 0.1, min(taps) - 0.15, x + 0.1, TRACK[bit] + 0.15)
+    for y in taps:
+        bare_via(1 if pair == "a" else 2, x, y)
+    bare_via(2, x, TRACK[bit])
+    drain = INVERTER_X[(pair, bit)] + 1.08
+    box(top, METAL[3], min(x, drain) - 0.15, TRACK[bit] - 0.15, max(x, drain) + 0.15, TRACK[bit] + 0.15)
+
+# BAND INVERTERS
+# PMOS on the VCC side, NMOS above it on one poly finger; the gate contact sits between them.
+for (pair, bit), xo in INVERTER_X.items():
+    yp, yn = INVERTER_Y, INVERTER_Y + 2.7
+    pcell(top, "pmosHV", {"w": INVERTER_P, "l": BANK_L, "ng": "1"}, xo, yp)
+    pcell(top, "nmosHV", {"w": INVERTER_N, "l": BANK_L, "ng": "1"}, xo, yn)
+    box(top, GATPOLY, xo + 0.34, yp + 1.0, xo + 0.79, yn)
+    box(top, CONT, xo + 0.485, yp + 1.77, xo + 0.645, yp + 1.93)
+    box(top, METAL[1], xo + 0.435, yp + 1.65, xo + 0.695, yp + 2.05)
+    bare_via(1, xo + 0.565, yp + 1.85)
+    box(top, METAL[2], xo + 0.365, yp + 1.65, xo + 0.765, yp + 2.05)
+    box(top, METAL[2], xo + 0.465, yp + 1.85, xo + 0.665, BN_LINE[bit] + 0.15)
+    bare_via(2, xo + 0.565, BN_LINE[bit])
+
+    # drain: both strips joined, down to the bit net's track
+    box(top, METAL[1], xo + 0.9, yp, xo + 1.06, yn + 0.5)
+    via(top, xo + 1.08, yp + 1.2, 1, 2)
+    box(top, METAL[2], xo + 0.98, TRACK[bit] - 0.15, xo + 1.18, yp + 1.2)
+    bare_via(2, xo + 1.08, TRACK[bit])
+
+    # sources to the rails
+    box(top, METAL[1], xo + 0.07, VCC_RAIL[1] - 0.1, xo + 0.23, yp + 0.1)
+    box(top, METAL[1], xo + 0.07, yn + 0.4, xo + 0.23, GND_LINE[0] + 0.1)
+    pcell(top, "ptap1", {"w": "1u", "l": "1u"}, xo + 0.07, GND_LINE[0] + 0.35)     # pSD 0.4 from the NMOS gate
+
+for pair, sign in (("a", -1), ("b", 1)):
+    xs = [INVERTER_X[(pair, bit)] for bit in (0, 1, 2)]
+    tap = min(xs) - 2.2 if sign < 0 else max(xs) + 2.33
+    pcell(top, "ntap1", {"w": "1u", "l": "1u"}, tap, INVERTER_Y)
+    box(top, METAL[1], tap + 0.08, VCC_RAIL[1] - 0.1, tap + 0.92, INVERTER_Y + 0.5)
+    left = min(min(xs) - 0.62, tap - 0.62)
+    right = max(max(xs) + 1.75, tap + 1.62)
+    box(top, NWELL, left, INVERTER_Y - 0.62, right, INVERTER_Y + 1.62)
+    box(top, THICKOX, left, INVERTER_Y - 0.62, right, GND_LINE[0] + 1.65)
 
 # RAILS AND LINES
 box(top, METAL[1], -HALF_WIDTH, VCC_RAIL[0], HALF_WIDTH, VCC_RAIL[1])
 box(top, METAL[1], -HALF_WIDTH, GND_RAIL[0], HALF_WIDTH, GND_RAIL[1])
+box(top, METAL[1], -HALF_WIDTH, GND_LINE[0], HALF_WIDTH, GND_LINE[1])
 VCS_LINE = (qt["b"][1], qt["b"][3])
 box(top, METAL[1], qh["b"][0], VCS_LINE[0], -qh["b"][0], VCS_LINE[1])
-LINE_END = HALF_WIDTH - 1.0
+LINE_END = 12.5
 for bit in (2, 1, 0):
-    wire(top, 3, [(-LINE_END, bn_line(bit)), (LINE_END, bn_line(bit))])
+    box(top, METAL[3], -LINE_END, BN_LINE[bit] - 0.15, LINE_END, BN_LINE[bit] + 0.15)
 
-# bank GND lines, tied to the GND rail by Metal4 at both edges
+# inverters' GND line, tied to the GND rail by Metal4 at both edges
 RISER = HALF_WIDTH - 0.4
-for k in range(4):
-    y = BAND_GND_Y + ROW_PITCH * k
-    wire(top, 2, [(-RISER, y), (RISER, y)])
-    for x in (-RISER, RISER):
-        via(top, x, y, 2, 4)
 for x in (-RISER, RISER):
     via(top, x, sum(GND_RAIL) / 2, 1, 4)
-    wire(top, 4, [(x, sum(GND_RAIL) / 2), (x, BAND_GND_Y + ROW_PITCH * 3)])
+    via(top, x, sum(GND_LINE) / 2, 1, 4)
+    wire(top, 4, [(x, sum(GND_RAIL) / 2), (x, sum(GND_LINE) / 2)])
 
 # PORTS
 label(1, "VCC", -HALF_WIDTH + 1, sum(VCC_RAIL) / 2)
@@ -426,7 +489,7 @@ label(1, "INP", qi["x"], qi["by"], h=0.2)
 label(1, "INN", -qi["x"], qi["by"], h=0.2)
 label(1, "VCS", qh["b"][0] + 0.5, sum(VCS_LINE) / 2, h=0.2)
 for bit in (2, 1, 0):
-    label(3, "BN%d" % bit, -LINE_END + 0.3, bn_line(bit))
+    label(3, "BN%d" % bit, -LINE_END + 0.3, BN_LINE[bit])
 label(2, "OP", qf["x"], -6.0)
 label(2, "ON", -qf["x"], -6.0)
 label(3, "DP", -24.0, INJECTION_Y)
