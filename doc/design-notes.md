@@ -297,3 +297,8 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     read at 5-6 ns). The follower charges the pin ever more slowly as it nears its level, so
     at ss_hot DET still rose by 22 mV from 5-6 ns to 7-8 ns (1.486 to 1.508 V). The record
     was lengthened to 8 ns and DET is read at 7-8 ns; the figure still errs a little low.
+64. **The chain's mismatch record read no sample** (runs/lock_mismatch.py). signoff names each
+    sample's folder by its own seed (110001 to 110030 for --seed 11), and the script looked for
+    folders 1 to 30, so its first table listed 30 samples with no value. Fix: the samples are
+    numbered in the order of their seeds, the seed is kept in the table, and --collect-only
+    reads the folders of a finished run again.

@@ -11,7 +11,7 @@ kept. Every figure is from ngspice on the schematic unless a summary says otherw
 | lock/250mv, lock/150mv | runs/lock_edges.py | lock-range edges at tt, band code 4, first stage and chain | first cut's figures; superseded by chain_edges.py, not yet run |
 | mismatch/ | `python3 runs/mismatch/detector_samples.py` | the detector's DET difference in 30 fixed-seed samples at tt | current detector |
 | crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | run on feae3c5's cells: 80 figures, all met |
-| lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | script ready, not yet run |
+| lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | run on de34646's cells (ilfd1 as its schematic with wire estimates): 30 of 30 locked, largest VCE 1.406 V |
 | lock/chain_* | runs/chain_edges.py | the chain's lock edges at each corner to 0.5 GHz | script ready, not yet run |
 | ptat/ | `make runs-ptat` (runs/ptat_op.py) | ptat's operating point with the chain's unit loads at the four corners | current ptat |
 | loopgain/ | commands in each attempt folder | ring 2's loop gain at code 0: the attempt that the project took over (design note 58) | attempt_1 is in cells/ilfd2.spice |
