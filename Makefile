@@ -51,7 +51,7 @@ results:
 runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat
 
 runs-band:
-	$(PYTHON) runs/band_sweep.py --out runs/band
+	$(PYTHON) runs/band_sweep.py --out runs/band/extracted
 
 runs-lock:
 	$(PYTHON) runs/chain_edges.py --out runs/lock/chain_250mv --vpad 0.25

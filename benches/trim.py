@@ -17,10 +17,10 @@ TESTER_VDD = 2.5
 # TESTER'S WINDOW
 # The acceptance window of testmode_f16, shrunk by the largest drift from the tester's reading to
 # any corner of the same die (testmode records over this bench's f16 at the die's code,
-# schematic), and by 3 % margin for what those runs do not cover.
+# ilfd1 extracted), and by 3 % margin for what those runs do not cover.
 ACCEPT_LOW, ACCEPT_HIGH = 48.0, 72.0
-DRIFT_DOWN = 0.932       # ss_hot, lowest record, over the slow die here (56.14 / 60.26 GHz)
-DRIFT_UP = 1.035         # ss_cold, highest record, over the slow die here (62.38 / 60.26); ff_cold 1.018
+DRIFT_DOWN = 0.920       # ss_hot, lowest record, over the slow die here (52.50 / 57.04 GHz)
+DRIFT_UP = 1.017         # ss_cold, highest record, over the slow die here (57.98 / 57.04); ff_cold 1.010
 MARGIN = 1.03
 WINDOW_LOW = ACCEPT_LOW / DRIFT_DOWN * MARGIN
 WINDOW_HIGH = ACCEPT_HIGH / DRIFT_UP / MARGIN

@@ -33,10 +33,4 @@ xrh1 rh1 GND GND rppd w=2u l=3.6u
 xrd2 DN ch2 GND rppd w=1u l=5.5u
 xqh2 ch2 VCS rh2 GND npn13G2 Nx=2
 xrh2 rh2 GND GND rppd w=2u l=3.6u
-
-* WIRE LOADS
-xw5 OP GND cparasitic c=10f         ; ~80 um to ilfd2
-xw6 ON GND cparasitic c=10f
-xw7 DP GND cparasitic c=5f          ; ~40 um to the detector
-xw8 DN GND cparasitic c=5f
 .ends ilfd1

@@ -39,13 +39,4 @@ xmc21 t2 CP t2 GND sg13_hv_nmos w=5u l=0.45u ng=12 as=0.93p ad=0.93p ps=11.3u pd
 xmc22 t2 CM t2 GND sg13_hv_nmos w=5u l=0.45u ng=12 as=0.93p ad=0.93p ps=11.3u pd=11.3u rfmode=1
 xmb21 t2 BP t2 GND sg13_hv_nmos w=3u l=0.45u ng=8 as=0.58p ad=0.58p ps=8u pd=8u rfmode=1
 xmb22 t2 BM t2 GND sg13_hv_nmos w=3u l=0.45u ng=8 as=0.58p ad=0.58p ps=8u pd=8u rfmode=1
-xw5 t0 GND cparasitic c=0.5f       ; bit nets
-xw6 t1 GND cparasitic c=0.5f
-xw7 t2 GND cparasitic c=1f
-
-* WIRE LOADS
-xw1 CP GND cparasitic c=9f          ; collector wiring as drawn
-xw2 CM GND cparasitic c=9f
-xw3 BP GND cparasitic c=2f          ; base feed to the bank
-xw4 BM GND cparasitic c=2f
 .ends ilfd1_half

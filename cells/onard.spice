@@ -28,6 +28,13 @@ xod VCC GND p1p p1n VCSO VBI OUTP OUTN outdrv
 * DETECTOR
 xdet VCC GND d1p d1n VCS VCSO DET detector
 
+* ROUTES BETWEEN BLOCKS
+* Estimates until the top is drawn; ilfd1 itself is drawn and extracted.
+xw1 o1p GND cparasitic c=10f        ; ~80 um from ilfd1 to ilfd2
+xw2 o1n GND cparasitic c=10f
+xw3 d1p GND cparasitic c=5f         ; ~40 um from ilfd1 to the detector
+xw4 d1n GND cparasitic c=5f
+
 * SUPPLY DECOUPLING
 * Ten 30 x 30 um MIM, about 13 pF, resonate with the 1 nH bond wire near 1.4 GHz, well below
 * the output band and damped by the core's current.

@@ -131,19 +131,23 @@ Review of the first cut and of the revised plan
      - Band capacitance on every ring: FB2 and FB1 switch MIM capacitors on rings 1 to 4 by
        about the same fraction, FB0 on ring 1 alone. Each corner runs at its die's code
        (benches/band.inc).
-     - Rows div16 and lock_60g_150mv at every corner (run S); the chain's lock edges at every
-       corner (runs/chain_edges.py, not yet run).
+     - Rows div16 and lock_60g_150mv at every corner, ilfd1 extracted (run S); the chain's
+       lock edges at every corner on the schematic with wire estimates
+       (runs/lock/chain_250mv_schematic). The edges with ilfd1 extracted are not run yet
+       (signoff/pending, runs_lock).
    * - R12
      - The rule already put the slow die at code 0 and the fast die at code 7, so the drawn
        first ring, which only adds capacitance, had no code left.
      - serious, fatal once drawn
      - A larger bank: MIM capacitors with HV NMOS switches on rings 2 to 4, and on ring 1 HV
-       NMOS capacitors on the collectors and the bases (design note 60). The fast die now trims
-       to code 2. Not closed for the slow die, which still keeps code 7: the range is 1.56 from
-       code 0 to code 7 at tt where about 1.6 is needed, after three recorded attempts
-       (runs/ring1, trim bench, schematic).
-     - Row trim_code (the rule's code equals the benches'); the reserve is listed open in
-       signoff/pending (trim_reserve).
+       NMOS capacitors on the collectors and the bases (design note 60). With ilfd1 drawn and
+       extracted the rule keeps codes 7, 6 and 4 (design note 69), so the fast die has three
+       codes in reserve either side. Not closed for the slow die, which keeps code 7: the range
+       is 1.52 from code 0 to code 7 at tt extracted (1.56 on the schematic) where about 1.6 is
+       needed, after three recorded attempts (runs/ring1, trim bench).
+     - Row trim_code with ilfd1 extracted (run S); runs/band on the schematic with wire
+       estimates. The reserve is listed open in signoff/pending (trim_reserve), and runs/band
+       with ilfd1 extracted is not run yet (runs_band).
    * - R13
      - ss_cold: VCE 0.27-0.32 V in the tails of ilfd2, outdrv and predrv, because a follower
        that feeds a pair's base stacks two VBE on its tail; the chain reported only the
@@ -169,7 +173,8 @@ Review of the first cut and of the revised plan
        replica. Budget in the cell: 44 mV rectified at ss_cold against 4.3 mV of 3 sigma
        offset plus 32 mV wanted over a gain of 9.5.
      - Rows detector_delta and detector_delta_mismatch (run S); runs/mismatch: 30 samples at
-       tt, least 275.5 mV, none under 100 mV.
+       tt, least 310.3 mV, none under 100 mV (schematic with wire estimates). The planted fault
+       ilfd1_uncrossed (a latched first ring) fails detector_delta at every corner.
    * - R16
      - 125 C: DET near 0.55-0.75 V put its follower at 1.52-1.57 V.
      - serious
@@ -202,17 +207,19 @@ Review of the first cut and of the revised plan
      - fatal
      - Window from the drift after the trim (benches/trim.py) and a larger bank. Not closed,
        as R12: the best of three recorded attempts reached 1.59 with too little loop gain, and
-       the kept bank gives 1.56 (design notes 27, 52-53, 60-61).
+       the kept bank gives 1.56 on the schematic and 1.52 with ilfd1 extracted (design notes
+       27, 52-53, 60-61, 69).
      - trim_code; trim_reserve open in signoff/pending.
    * - R20
      - Loop gain falls toward the slow codes, and the quasi-static MOS model hides the bank's
        channel loss.
      - serious
-     - The bank's switches use the kit's RF model (rfmode=1); loopgain.sp prints each ring at
-       the corner's code and at code 0, and one unit's Q (5.25 at tt, 3.51 at ss_hot).
+     - The bank's devices use the kit's RF model (rfmode=1); loopgain.sp prints each ring at
+       the corner's code and at code 0, and the Q of ring 1's FB0 capacitor pair at 30 GHz
+       (11.7 at tt, 9.4 at ss_hot).
      - ring_loop_gain (run S). Ring 2 at code 0 was 1.37 at ss_hot and reads 1.61 with larger
        loads (design note 58); ring 1 at code 0 was 1.39 at ss_hot and with the MOS-capacitor
-       bank reads 1.57 or more (design note 60).
+       bank and the extracted wiring reads 1.59 or more (design notes 60, 67).
    * - R21
      - A built-in offset large enough for 3 sigma exceeds the weak ring's rectified step.
      - serious

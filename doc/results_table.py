@@ -18,7 +18,6 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CONFIGS = ["onard", "ilfd1"]
 BEGIN = "<!-- results table: made by doc/results_table.py from the last signoff run; do not edit -->"
 END = "<!-- end of results table -->"
-VIEW = {"schematic": "schematic", "extracted": "extracted"}
 
 
 def rows_of(name):
@@ -37,7 +36,7 @@ def rows_of(name):
 
 
 def values_of(name):
-    """{row: [(corner, where, value, view)]} from the configuration's values.csv."""
+    """{row: [(corner, where, value, netlist)]} from the configuration's values.csv."""
     path = ROOT / "build" / "signoff" / name / "spec" / "values.csv"
     if not path.exists():
         sys.exit(f"results_table: {path} is missing; run `make test` first")
@@ -97,14 +96,14 @@ def limit_text(low, high, unit):
 
 
 def table_lines():
-    lines = ["| configuration: row | tt | ss_hot | ss_cold | ff_cold | limit | margin | ilfd1 as |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| configuration: row | tt | ss_hot | ss_cold | ff_cold | limit | margin |",
+             "|---|---|---|---|---|---|---|"]
     for name in CONFIGS:
         values = values_of(name)
         for row, low, high, unit in rows_of(name):
             found = values.get(row, [])
             if not found:
-                lines.append(f"| {name}: {row} | | | | | {limit_text(low, high, unit)} | no value | |")
+                lines.append(f"| {name}: {row} | | | | | {limit_text(low, high, unit)} | no value |")
                 continue
             places = decimals(low, high)
             cells = []
@@ -115,9 +114,8 @@ def table_lines():
             left = margin(all_values, low, high)
             shown = "" if left is None else number(left, places)
             shown = f"**{shown}**" if left is not None and left < 0 else shown
-            views = sorted({VIEW.get(view, view) for _, _, _, view in found})
             lines.append(f"| {name}: {row} | " + " | ".join(cells)
-                         + f" | {limit_text(low, high, unit)} | {shown} | {', '.join(views)} |")
+                         + f" | {limit_text(low, high, unit)} | {shown} |")
     return lines
 
 

@@ -82,6 +82,10 @@ def pcell(cell, name, params, x, y, flip=False):
 
 def label(level, name, x, y, w=0.3, h=0.3):
     box(top, PIN[level], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    name_net(level, name, x, y)
+
+
+def name_net(level, name, x, y):
     top.shapes(layout.layer(*TEXT[level])).insert(pya.Text(name, pya.Trans(um(x), um(y))))
 
 
@@ -494,6 +498,13 @@ label(2, "OP", qf["x"], -6.0)
 label(2, "ON", -qf["x"], -6.0)
 label(3, "DP", -24.0, INJECTION_Y)
 label(3, "DN", 24.0, INJECTION_Y)
+
+# INNER NETS
+# The three tail branches are alike, so LVS cannot tell their emitter nets apart and the
+# extraction would name them at random; the benches' VCE probes need the schematic's names.
+name_net(2, "rt1", rt["x"], sum(rt["top_box"][1::2]) / 2)
+name_net(2, "rt2", -rt["x"], sum(rt["top_box"][1::2]) / 2)
+name_net(2, "rt3", 0, sum(rt3["top_box"][1::2]) / 2)
 
 os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
 layout.write(GDS)

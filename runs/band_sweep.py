@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Recorded run: f16 at every band code and the free-running frequencies of rings 2 to 4, at the
-four corners and at the tester's conditions, schematic.
+four corners and at the tester's conditions, on the netlists that signoff simulates (drawn
+blocks extracted).
 
 Usage: python3 runs/band_sweep.py --out runs/band [--jobs 3]
 Writes OUT/f16_by_code.csv, OUT/rings_by_code.csv, OUT/summary.md and OUT/log.txt.
@@ -12,7 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from sweep_lib import figures_in, parallel, sim  # noqa: E402
+from sweep_lib import figures_in, parallel, sim, view_of  # noqa: E402
 import trim  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_tester", "ff_tester"]
@@ -77,7 +78,7 @@ def main():
     def cell(value):
         return f"{value:.1f}" if value else "failed"
 
-    lines = ["# Band codes, schematic", "",
+    lines = [f"# Band codes ({view_of('runs/band.toml')})", "",
              "Made by `make runs-band` (runs/band_sweep.py). The first ring's f16 is read as the "
              "trim bench reads it (input terminated, rings 3 and 4 left out), at each corner's "
              "own temperature and supply.", "",

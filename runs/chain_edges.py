@@ -20,7 +20,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(__file__))
-from sweep_lib import sim  # noqa: E402
+from sweep_lib import sim, view_of  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 INSIDE = {"lower": 55e9, "upper": 66e9}
@@ -41,7 +41,7 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     log = open(os.path.join(args.out, "log.txt"), "w")
     points = []
-    view = "schematic" if args.schematic else "as configured"
+    view = view_of("signoff/onard.toml", args.schematic)
 
     def locked(corner, frequency):
         tag = f"{corner}_{int(args.vpad * 1e3)}mv_{frequency / 1e9:.3f}" + ("_sch" if args.schematic else "")

@@ -2,11 +2,29 @@
 figures. Each run gets its own output folder; runs go in parallel, one ngspice thread each."""
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 # "name = value", also as ngspice's meas prints it ("name = value at= time")
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s+at=\s*\S+)?\s*$")
+
+
+def drawn_cells(config):
+    """Cells that a configuration (with its includes) gives a layout, so its benches simulate
+    their extracted netlists."""
+    data = tomllib.loads(Path(config).read_text())
+    included = data.get("include", [])
+    cells = []
+    for path in [included] if isinstance(included, str) else included:
+        cells += drawn_cells(path)
+    return cells + [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def view_of(config, schematic=False):
+    """How the sweep's netlists were made, for its record."""
+    drawn = [] if schematic else drawn_cells(config)
+    return "schematic" if not drawn else "schematic, " + ", ".join(drawn) + " extracted"
 
 
 def figures_in(out, bench):

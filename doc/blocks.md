@@ -4,12 +4,12 @@ ONARD is one leaf cell a file under `cells/`. The top `cells/onard.spice` wires 
 signoff cell itself. Every cell uses the kit's devices only (npn13G2, rppd, cap_cmim, HV MOS with
 junction areas given, cparasitic for the wire estimates of undrawn cells) and no ideal or
 controlled source. No own subcircuit is instantiated with m=; instances are repeated instead.
-layout/ilfd1.py draws ilfd1 with its earlier band bank (MIM capacitors and HV NMOS switches);
-the MOS-capacitor bank of the present schematic is not drawn yet. The schematic carries wire
-estimates, among them the 9 fF on each collector that the earlier drawing measured, because the
-whole-chip runs simulate it as a schematic.
+ilfd1 is drawn (layout/ilfd1.py, 112.85 x 58.05 um) and every whole-chip bench simulates its
+extracted netlist, so its schematic carries no wire estimates. The routes between blocks are
+estimated in cells/onard.spice until the top is drawn.
 
-Currents and levels in the tables are from ngspice on the schematic: the chain, detector,
+Currents and levels in the tables are from ngspice on the schematic (ilfd1 as drawn where a
+table says so): the chain, detector,
 test-mode and loop-gain benches of the README's run S and each block's own bench runs recorded in
 doc/design-notes.md. Where a table says "about", the figure is a rounded bench reading at 27 C.
 

@@ -302,3 +302,45 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     folders 1 to 30, so its first table listed 30 samples with no value. Fix: the samples are
     numbered in the order of their seeds, the seed is kept in the table, and --collect-only
     reads the folders of a finished run again.
+
+## Layout of ilfd1 with the MOS-capacitor bank
+
+65. **DRC NW.e1 and TGO.a at the inverters' ntap.** An ntap inside the thick-oxide box needs
+    0.62 um of NWell and 0.27 um of ThickGateOx around it. Fix: both boxes reach 0.62 um past
+    the ntap.
+66. **DRC pSD.j1.** The ptaps on the inverters' GND line had their pSD 0.19 um from the NMOS
+    gate poly, where the rule asks for 0.40 um inside thick oxide. Fix: the ptaps moved
+    0.25 um up.
+67. **The drawn bank carries more fixed capacitance than the schematic's estimates**
+    (signoff extract, capacitance only). Each base reads 4.9-6.1 fF against 2 fF, and each
+    bit net 8-15 fF against 0.5-1 fF, while the collectors read 9.2 fF against 9 fF. A copy
+    with the bank's transistors removed and every wire kept put about 1.8 fF a base and
+    2.7 fF a collector on the transistors themselves (poly beyond the active area and fringe
+    to the source and drain strips, which Magic counts as wiring); the base risers and gate
+    strips add about 2.2 fF over the earlier base routing. Dropping the poly gate bars, so
+    that facing rows' fingers meet with one contact each, saved only 0.2-0.3 fF a node and
+    was not kept. The loop-gain bench now loads ring 1's half cells with the extracted
+    figures (9.3 fF a collector, 6.1 and 4.9 fF on the bases of pairs A and B).
+68. **Magic lumps a bit net's diffusion onto one finger**, at 3.4-5.4 times the drawn area
+    (xa_t2: 23.6 against 7.0 pm2); every other finger gets none. The junction sits on the
+    bit net, a virtual ground, so it loads only the common mode. Not mended; the extracted
+    ilfd1 divides at every corner with it.
+69. **The extracted first ring runs about 8 % slower than its schematic with estimates**
+    (trim bench at the tester's conditions: the fast die's code 2 read 59.8 GHz on the
+    schematic and 55.0 GHz extracted, the typical die's code 5 60.9 against 57.4 GHz, the
+    slow die's code 7 60.3 against 57.0 GHz). The base wiring of note 67 is one cause; the
+    other is that signoff simulates the extracted RF MOS capacitors finger by finger, with
+    up to 20 % more gate capacitance than one device of ng fingers. The two were not
+    separated by a run. Fix: the rule's codes on the extracted view are 7, 6 and 4
+    (benches/band.inc), and the tester's window follows the extracted test-mode records
+    (benches/trim.py). The range from code 0 to code 7 at tt fell from 1.559 to 1.519, so the
+    slow die keeps code 7 with no code above it (trim_reserve).
+70. **The schematic fault was no longer caught once ilfd1 was extracted** (whole run in a work
+    copy, faults check). tests/faults/ilfd1_uncrossed.patch uncrosses ilfd1's schematic, but
+    every whole-chip bench now simulates the extracted layout, so the faulty copy read the
+    same detector_delta as the clean one; the same run gave no chain figures at all, because
+    the VCE probes name the tail emitter nets rt1-rt3, which the extraction had named at
+    random (the three tail branches are alike, so LVS cannot tell them apart). Fix: the patch
+    also takes ilfd1's layout key out of the copy's configuration, so the benches simulate the
+    patched schematic, and layout/ilfd1.py labels rt1-rt3 in the top cell.
+

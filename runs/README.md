@@ -3,16 +3,20 @@
 Sweeps too long for CI are run once with the command named and kept here with their results,
 failures included. Each folder holds a summary.md, the figures as CSV and log.txt with every
 command and what signoff printed for it. The simulators' own run folders (build/runs/) are not
-kept. Every figure is from ngspice on the schematic unless a summary says otherwise.
+kept. Every figure is from ngspice; each row says which view it ran on. Records made before
+ilfd1 was extracted in the whole-chip runs (commit 0cd4f41 and earlier) ran on ilfd1's schematic
+with its wire estimates.
 
 | folder | command | what | state |
 |---|---|---|---|
-| band/ | `make runs-band` (runs/band_sweep.py, runs/band.toml) | f16 in test mode at every band code and each ring's own free-running frequency, at the four corners and the tester's conditions | run on the trimmed rings with ring 1's MOS-capacitor bank (schematic, wire estimates in the cells): the rule keeps codes 7, 5 and 2 |
+| band/ | runs/band_sweep.py with runs/band.toml, on d9bd597 | f16 in test mode at every band code and each ring's own free-running frequency, at the four corners and the tester's conditions | run on the trimmed rings with ring 1's MOS-capacitor bank (schematic, wire estimates in the cells): the rule keeps codes 7, 5 and 2 |
 | lock/250mv, lock/150mv | runs/lock_edges.py | lock-range edges at tt, band code 4, first stage and chain | first cut's figures; superseded by chain_edges.py, not yet run |
-| mismatch/ | `python3 runs/mismatch/detector_samples.py` | the detector's DET difference in 30 fixed-seed samples at tt | current detector |
+| mismatch/ | `python3 runs/mismatch/detector_samples.py` | the detector's DET difference in 30 fixed-seed samples at tt | run on d9bd597 (schematic with wire estimates, the bench's late pin load): least 310.3 mV |
 | crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | run on feae3c5's cells: 80 figures, all met |
 | lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | run on de34646's cells (ilfd1 as its schematic with wire estimates): 30 of 30 locked, largest VCE 1.406 V |
-| lock/chain_* | runs/chain_edges.py | the chain's lock edges at each corner to 0.5 GHz | script ready, not yet run |
+| lock/chain_250mv_schematic | `python3 runs/chain_edges.py --out runs/lock/chain_250mv_schematic --vpad 0.25 --jobs 8` on d9bd597 | the chain's lock edges at each corner to 0.5 GHz, 250 mVpp, schematic with wire estimates | CHAIN_EDGES_STATE |
+| lock/chain_250mv, lock/chain_150mv_tt | `make runs-lock` (runs/chain_edges.py) | the same with ilfd1 extracted, and at 150 mVpp at tt | not yet run |
+| band/extracted/ | `make runs-band` | f16 and rings 2 to 4 against code with ilfd1 extracted | not yet run |
 | ptat/ | `make runs-ptat` (runs/ptat_op.py) | ptat's operating point with the chain's unit loads at the four corners | current ptat |
 | loopgain/ | commands in each attempt folder | ring 2's loop gain at code 0: the attempt that the project took over (design note 58) | attempt_1 is in cells/ilfd2.spice |
 | ring1/ | commands in each attempt folder | three attempts at ring 1's band range, centre and loop gain at code 0 | none reached the range; attempt_2 is in cells/ilfd1_half.spice |
