@@ -40,6 +40,27 @@ and each stands in signoff/pending with its reason. `make results` writes the ta
 run's values.
 
 <!-- results table: made by doc/results_table.py from the last signoff run; do not edit -->
+| configuration: row | tt | ss_hot | ss_cold | ff_cold | limit | margin |
+|---|---|---|---|---|---|---|
+| onard: function_tt | 15.9977 |  |  |  | 15.99 to 16.01 | 0.0077 |
+| onard: div16 | 15.9976 to 15.9977 | 15.9975 to 15.9977 | 15.9957 to 15.9961 | 15.9978 to 15.9979 | 15.99 to 16.01 | 0.0057 |
+| onard: lock_60g_150mv | 15.9976 | 15.9977 | 15.9961 | 15.9978 | 15.99 to 16.01 | 0.0061 |
+| onard: lock_60g_150mv_mismatch | 15.9973 to 15.9985 |  |  |  | 15.99 to 16.01 | 0.0073 |
+| onard: testmode_f16 | 59.73 to 60.88 | 52.50 to 53.18 | 57.21 to 57.98 | 62.01 to 62.85 | 48 to 72 GHz | 4.50 |
+| onard: detector_delta | 349.91 | 325.61 | 321.61 | 365.64 | >= 100 mV | 221.61 |
+| onard: detector_delta_mismatch | 279.88 to 410.10 |  |  |  | >= 100 mV | 179.88 |
+| onard: vout_swing | 432.25 to 432.35 | 425.15 to 425.76 | 427.76 to 428.32 | 440.81 to 441.68 | >= 300 mV | 125.15 |
+| onard: power | 50.81 |  |  |  | <= 60 mW | 9.19 |
+| onard: bias_settle | 0.00 | 0.00 | 0.00 | 0.00 | <= 2 us | 2.00 |
+| onard: model_agreement | | | | | <= 1.5 GHz | no value |
+| onard: lock_54_66 | 15.9975 to 15.9976 |  |  |  | 15.99 to 16.01 | 0.0075 |
+| onard: ring_loop_gain | 1.805 to 2.060 | 1.607 to 1.936 | 1.589 to 2.125 | 1.939 to 2.194 | >= 1.5 | 0.089 |
+| onard: hbt_vce_max | 1.348 to 1.355 | 1.349 to 1.359 | 1.382 to 1.386 | 1.450 to 1.453 | <= 1.5 V | 0.047 |
+| onard: hbt_vce_max_mismatch | 1.328 to 1.364 |  |  |  | <= 1.5 V | 0.136 |
+| onard: source_vce_min | 0.502 to 0.503 | 0.471 to 0.472 | 0.345 to 0.346 | 0.489 | >= 0.3 V | 0.045 |
+| onard: trim_code | 0.00 | 0.00 | 0.00 | 0.00 | = 0 | 0.00 |
+| onard: testmode_chain_ratio | 7.9966 | 7.9971 to 7.9972 | 7.9948 | 7.9963 to 7.9964 | 7.99 to 8.01 | 0.0048 |
+| ilfd1: stage1_div2 | 1.99997 to 2.00001 | 2.00003 to 2.00004 | 2.00000 to 2.00005 | 1.99990 to 1.99995 | 1.999 to 2.001 | 0.00090 |
 <!-- end of results table -->
 
 Loop gain is judged on broken rings built from half cells. Ring 1's are ilfd1_half's schematic
@@ -54,7 +75,9 @@ the schematic with ilfd1's wire estimates, before ilfd1 was extracted, they read
   largest HBT VCE 1.406 V.
 - Crossings of supply, temperature and process (runs/crossings): 80 figures, all met.
 - f16 against code and rings 2 to 4 against code (runs/band).
-- The chain's lock edges at 250 mVpp (runs/lock/chain_250mv_schematic).
+- The chain's lock edges at 250 mVpp (runs/lock/chain_250mv_schematic): lower edges at
+  22.2-38.4 GHz and upper edges at 69.9-85.0 GHz over the four corners, so every corner divides
+  55-66 GHz.
 
 The division ratios read 15.996-15.998 rather than 16.000 since ilfd2-4's input coupling was
 mended (design note 51). The cause of the offset was not analysed further, and it leaves at
@@ -73,12 +96,20 @@ base and 8-15 fF on each bit net (runs/layout). It divides 57, 60.5 and 64 GHz b
 at every corner (stage1_div2 in the table).
 
 Three planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first
-ring, and detector_delta fails at every corner (design note 63). A cross-over wire swapped in
+ring, and detector_delta reads -1.5 to 1.7 mV, so it fails at every corner (design notes 63
+and 70). A cross-over wire swapped in
 layout/ilfd1.py makes LVS fail. Ring 2's cross-over left uncrossed makes
 testmode_chain_ratio miss at three corners, but at ss_cold the faulty output never settles and
 gives too few periods to measure, so that fault is listed as not caught.
 
-CI runs `make test`. CI_TIME_TEXT
+CI runs `make test`. On a clean clone of 2bbb0e7 with a copy of the shared documents beside it
+and an empty HOME, `.ci/run` passed in 78.9 minutes and 527 CPU-minutes (user time) on this
+machine's 8 cores. That is far over the 30 minutes on 8 cores and the 180 CPU-minutes that CI
+allows, so a 2-core machine would not finish inside CI's 120 minutes (signoff/pending,
+ci_time). The extracted ilfd1 is the cause: signoff simulates its RF MOS capacitors finger by
+finger, about five times as many devices as the schematic has, and a chain run at 60 GHz and
+150 mVpp took 10-16 CPU-minutes where it took about 7 on the schematic. Before ilfd1 was extracted, 8523ce3 took
+21.0 minutes and 143 CPU-minutes.
 
 ![ONARD chain at tt dividing 60.5 GHz: pad input and output (ilfd1 extracted, other blocks schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
 

@@ -90,6 +90,10 @@ the pair's bases, CP and CM its collectors (530 ohm to VCC), NP and NM the outpu
 to the next pair's bases, E the 1.5 mA tail node, BN2..BN0 the band lines of its inverters. It is its own cell
 because benches/loopgain.sp builds broken rings from it.
 
+As drawn, ilfd1 takes 112.85 x 58.05 um (6551 um2). Extracted, it carries 212.7 fF of wiring:
+9.2 fF on each collector, 6.1 fF on each base of pair A, 4.9 fF on each base of pair B and
+8-15 fF on each bit net (signoff extract, capacitance only; runs/layout).
+
 ## ilfd2, ilfd3, ilfd4
 
 | Port | ilfd2 | ilfd3 | ilfd4 |

@@ -343,4 +343,12 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     random (the three tail branches are alike, so LVS cannot tell them apart). Fix: the patch
     also takes ilfd1's layout key out of the copy's configuration, so the benches simulate the
     patched schematic, and layout/ilfd1.py labels rt1-rt3 in the top cell.
+71. **CI took 79 minutes and 527 CPU-minutes once ilfd1 was extracted** (.ci/run on a clean
+    clone of 2bbb0e7, 8 cores), against 21 minutes and 143 CPU-minutes with ilfd1 as its
+    schematic. Cause: signoff simulates the extracted RF MOS capacitors finger by finger, 146
+    HV NMOS devices where the schematic has 30, so each chain run costs about twice as much;
+    13 of the 22 chain runs also repeated their whole record to correct the pad amplitude,
+    and each trim bench runs four ngspice at once. Open (signoff/pending, ci_time): fewer,
+    wider bank fingers, a pad calibration that needs no second record, and fewer trim workers
+    are the candidates, each to be checked against the rows it touches.
 

@@ -14,7 +14,7 @@ with its wire estimates.
 | mismatch/ | `python3 runs/mismatch/detector_samples.py` | the detector's DET difference in 30 fixed-seed samples at tt | run on d9bd597 (schematic with wire estimates, the bench's late pin load): least 310.3 mV |
 | crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | run on feae3c5's cells: 80 figures, all met |
 | lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | run on de34646's cells (ilfd1 as its schematic with wire estimates): 30 of 30 locked, largest VCE 1.406 V |
-| lock/chain_250mv_schematic | `python3 runs/chain_edges.py --out runs/lock/chain_250mv_schematic --vpad 0.25 --jobs 8` on d9bd597 | the chain's lock edges at each corner to 0.5 GHz, 250 mVpp, schematic with wire estimates | CHAIN_EDGES_STATE |
+| lock/chain_250mv_schematic | `python3 runs/chain_edges.py --out runs/lock/chain_250mv_schematic --vpad 0.25 --jobs 8` on d9bd597 | the chain's lock edges at each corner to 0.5 GHz, 250 mVpp, schematic with wire estimates | done; its summary's "as configured" was ilfd1's schematic with wire estimates. Lower edges 22.2-38.4 GHz, upper 69.9-85.0 GHz, so 55-66 GHz divides at every corner |
 | lock/chain_250mv, lock/chain_150mv_tt | `make runs-lock` (runs/chain_edges.py) | the same with ilfd1 extracted, and at 150 mVpp at tt | not yet run |
 | band/extracted/ | `make runs-band` | f16 and rings 2 to 4 against code with ilfd1 extracted | not yet run |
 | ptat/ | `make runs-ptat` (runs/ptat_op.py) | ptat's operating point with the chain's unit loads at the four corners | current ptat |
