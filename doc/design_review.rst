@@ -216,7 +216,7 @@ Review of the first cut and of the revised plan
      - serious
      - The bank's devices use the kit's RF model (rfmode=1); loopgain.sp prints each ring at
        the corner's code and at code 0, and the Q of ring 1's FB0 capacitor pair at 30 GHz
-       (11.7 at tt, 9.4 at ss_hot).
+       (11.7 at tt, 9.4 at ss_hot, run S).
      - ring_loop_gain (run S). Ring 2 at code 0 was 1.37 at ss_hot and reads 1.61 with larger
        loads (design note 58); ring 1 at code 0 was 1.39 at ss_hot and with the MOS-capacitor
        bank and the extracted wiring reads 1.59 or more (design notes 60, 67).

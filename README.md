@@ -84,7 +84,7 @@ mended (design note 51). The cause of the offset was not analysed further, and i
 least 0.005 of the 0.01 margin.
 
 The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 43.45 to 65.98 GHz
-for the typical die, 38.74 to 57.04 GHz for the slow die and 49.26 to 77.85 GHz for the fast
+for the typical die, 38.74 to 57.05 GHz for the slow die and 49.26 to 77.85 GHz for the fast
 die (S, ilfd1 extracted), so the rule keeps codes 6, 7 and 4. The slow die sits at the fastest
 code, with no code in reserve above it, after three recorded attempts at the range (runs/ring1,
 signoff/pending, trim_reserve). Extracted, the first ring runs about 8 % slower than its
