@@ -3,88 +3,6 @@
 .include benches/band.inc
 .include cells/onard.spice
 
-* HALVES OF RINGS 2 TO 4
-* Copies of one pair of each ring cell with its loads, excess-phase resistors and bank.
-
-.subckt ring2_half VCC GND BP BM CP CM NP NM E BN2 BN1
-xra1 VCC CP GND rppd w=1u l=6.5u
-xra2 VCC CM GND rppd w=1u l=6.5u
-xqa1 CP BP E GND npn13G2 Nx=1
-xqa2 CM BM E GND npn13G2 Nx=1
-xr1 CP NP GND rppd w=1u l=3.0u
-xr2 CM NM GND rppd w=1u l=3.0u
-xca1p CP sa1p cap_cmim w=1.75u l=1.75u
-xca1m CM sa1m cap_cmim w=1.75u l=1.75u
-xna1 sa1p BN1 sa1m GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=1
-xda1p sa1p BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xda1m sa1m BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xwa1p sa1p GND cparasitic c=0.3f
-xwa1m sa1m GND cparasitic c=0.3f
-xca2p CP sa2p cap_cmim w=2.47u l=2.47u
-xca2m CM sa2m cap_cmim w=2.47u l=2.47u
-xna2 sa2p BN2 sa2m GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u rfmode=1
-xda2p sa2p BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xda2m sa2m BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xwa2p sa2p GND cparasitic c=0.6f
-xwa2m sa2m GND cparasitic c=0.6f
-xw1 CP GND cparasitic c=2f
-xw2 CM GND cparasitic c=2f
-.ends ring2_half
-
-.subckt ring3_half VCC GND BP BM CP CM NP NM E BN2 BN1
-xra1 VCC CP GND rppd w=1u l=7.5u
-xra2 VCC CM GND rppd w=1u l=7.5u
-xqa1 CP BP E GND npn13G2 Nx=1
-xqa2 CM BM E GND npn13G2 Nx=1
-xr1 CP NP GND rppd w=1u l=7.4u
-xr2 CM NM GND rppd w=1u l=7.4u
-xm1 CP GND cap_cmim w=1.75u l=1.75u
-xm2 CM GND cap_cmim w=1.75u l=1.75u
-xca1p CP sa1p cap_cmim w=1.75u l=1.75u
-xca1m CM sa1m cap_cmim w=1.75u l=1.75u
-xna1 sa1p BN1 sa1m GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u rfmode=1
-xda1p sa1p BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xda1m sa1m BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xwa1p sa1p GND cparasitic c=0.3f
-xwa1m sa1m GND cparasitic c=0.3f
-xca2p CP sa2p cap_cmim w=2.47u l=2.47u
-xca2m CM sa2m cap_cmim w=2.47u l=2.47u
-xna2 sa2p BN2 sa2m GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=1
-xda2p sa2p BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xda2m sa2m BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xwa2p sa2p GND cparasitic c=0.6f
-xwa2m sa2m GND cparasitic c=0.6f
-xw1 CP GND cparasitic c=2f
-xw2 CM GND cparasitic c=2f
-.ends ring3_half
-
-.subckt ring4_half VCC GND BP BM CP CM NP NM E BN2 BN1
-xra1 VCC CP GND rppd w=1u l=15u
-xra2 VCC CM GND rppd w=1u l=15u
-xqa1 CP BP E GND npn13G2 Nx=1
-xqa2 CM BM E GND npn13G2 Nx=1
-xr1 CP NP GND rppd w=1u l=16u
-xr2 CM NM GND rppd w=1u l=16u
-xm1 CP GND cap_cmim w=1.5u l=1.5u
-xm2 CM GND cap_cmim w=1.5u l=1.5u
-xca1p CP sa1p cap_cmim w=2u l=2u
-xca1m CM sa1m cap_cmim w=2u l=2u
-xna1 sa1p BN1 sa1m GND sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u rfmode=1
-xda1p sa1p BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xda1m sa1m BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xwa1p sa1p GND cparasitic c=0.4f
-xwa1m sa1m GND cparasitic c=0.4f
-xca2p CP sa2p cap_cmim w=2.83u l=2.83u
-xca2m CM sa2m cap_cmim w=2.83u l=2.83u
-xna2 sa2p BN2 sa2m GND sg13_hv_nmos w=1.6u l=0.45u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u rfmode=1
-xda2p sa2p BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xda2m sa2m BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xwa2p sa2p GND cparasitic c=0.7f
-xwa2m sa2m GND cparasitic c=0.7f
-xw1 CP GND cparasitic c=2f
-xw2 CM GND cparasitic c=2f
-.ends ring4_half
-
 * SUPPLY, BIAS AND BAND LINES
 * An ideal supply keeps the four broken loops apart.
 vsup vcc 0 {vdd}
@@ -102,6 +20,8 @@ rinn inn 0 50
 * closes it at DC, a 1 F capacitor injects the test signal, and a third half loads pair B's
 * outputs as pair A's bases would. Each pair gets half its ring's tail through an injection
 * device on VBI, as in test mode. Followers and the next stage load pair B as in the chain.
+* Each ring is built from its ring cell's half. The tails, followers and sinks below are copied
+* from the ring cells and must be changed with them.
 
 * RING 1
 xr1a vcc 0 r1ba1 r1ba2 r1a1 r1a2 r1bb1 r1bb2 r1ea bn2 bn1 bn0 ilfd1_half
@@ -167,9 +87,9 @@ xr1d vcc 0 r1dp r1dn vcs vcso r1det detector
 rr1det r1det 0 1meg
 
 * RING 2
-xr2a vcc 0 r2ba1 r2ba2 r2a1 r2a2 r2bb1 r2bb2 r2ea bn2 bn1 ring2_half
-xr2b vcc 0 r2bb1 r2bb2 r2b1 r2b2 r2x1 r2x2 r2eb bn2 bn1 ring2_half
-xr2c vcc 0 r2x2 r2x1 r2c1 r2c2 r2n1 r2n2 r2ec bn2 bn1 ring2_half
+xr2a vcc 0 r2ba1 r2ba2 r2a1 r2a2 r2bb1 r2bb2 r2ea bn2 bn1 ilfd2_half
+xr2b vcc 0 r2bb1 r2bb2 r2b1 r2b2 r2x1 r2x2 r2eb bn2 bn1 ilfd2_half
+xr2c vcc 0 r2x2 r2x1 r2c1 r2c2 r2n1 r2n2 r2ec bn2 bn1 ilfd2_half
 lr21 r2x1 r2ba2 1
 lr22 r2x2 r2ba1 1
 vr2t1 r2t1 0 dc 0 ac 0.5
@@ -197,9 +117,9 @@ xwr22 r2on 0 cparasitic c=5f
 xr2l vcc 0 r2op r2on vcs vbi bn2 bn1 r2lp r2ln ilfd3
 
 * RING 3
-xr3a vcc 0 r3ba1 r3ba2 r3a1 r3a2 r3bb1 r3bb2 r3ea bn2 bn1 ring3_half
-xr3b vcc 0 r3bb1 r3bb2 r3b1 r3b2 r3x1 r3x2 r3eb bn2 bn1 ring3_half
-xr3c vcc 0 r3x2 r3x1 r3c1 r3c2 r3n1 r3n2 r3ec bn2 bn1 ring3_half
+xr3a vcc 0 r3ba1 r3ba2 r3a1 r3a2 r3bb1 r3bb2 r3ea bn2 bn1 ilfd3_half
+xr3b vcc 0 r3bb1 r3bb2 r3b1 r3b2 r3x1 r3x2 r3eb bn2 bn1 ilfd3_half
+xr3c vcc 0 r3x2 r3x1 r3c1 r3c2 r3n1 r3n2 r3ec bn2 bn1 ilfd3_half
 lr31 r3x1 r3ba2 1
 lr32 r3x2 r3ba1 1
 vr3t1 r3t1 0 dc 0 ac 0.5
@@ -216,10 +136,10 @@ xqr3id1 r3ec vbi r3etd 0 npn13G2 Nx=1
 xqr3id2 vcc vbi r3etd 0 npn13G2 Nx=1
 xqr3f1 vcc r3b1 r3op 0 npn13G2 Nx=1
 xqr3f2 vcc r3b2 r3on 0 npn13G2 Nx=1
-xrr3c1 r3op r3cs1 0 rppd w=1u l=11.3u
+xrr3c1 r3op r3cs1 0 rppd w=1u l=17u
 xqr3s1 r3cs1 vcs r3rs1 0 npn13G2 Nx=1
 xrr3s1 r3rs1 0 0 rppd w=1u l=3.6u
-xrr3c2 r3on r3cs2 0 rppd w=1u l=11.3u
+xrr3c2 r3on r3cs2 0 rppd w=1u l=17u
 xqr3s2 r3cs2 vcs r3rs2 0 npn13G2 Nx=1
 xrr3s2 r3rs2 0 0 rppd w=1u l=3.6u
 xwr31 r3op 0 cparasitic c=5f
@@ -227,9 +147,9 @@ xwr32 r3on 0 cparasitic c=5f
 xr3l vcc 0 r3op r3on vcs vbi bn2 bn1 r3lp r3ln ilfd4
 
 * RING 4
-xr4a vcc 0 r4ba1 r4ba2 r4a1 r4a2 r4bb1 r4bb2 r4ea bn2 bn1 ring4_half
-xr4b vcc 0 r4bb1 r4bb2 r4b1 r4b2 r4x1 r4x2 r4eb bn2 bn1 ring4_half
-xr4c vcc 0 r4x2 r4x1 r4c1 r4c2 r4n1 r4n2 r4ec bn2 bn1 ring4_half
+xr4a vcc 0 r4ba1 r4ba2 r4a1 r4a2 r4bb1 r4bb2 r4ea bn2 bn1 ilfd4_half
+xr4b vcc 0 r4bb1 r4bb2 r4b1 r4b2 r4x1 r4x2 r4eb bn2 bn1 ilfd4_half
+xr4c vcc 0 r4x2 r4x1 r4c1 r4c2 r4n1 r4n2 r4ec bn2 bn1 ilfd4_half
 lr41 r4x1 r4ba2 1
 lr42 r4x2 r4ba1 1
 vr4t1 r4t1 0 dc 0 ac 0.5
@@ -246,10 +166,10 @@ xqr4id1 r4ec vbi r4etd 0 npn13G2 Nx=1
 xqr4id2 vcc vbi r4etd 0 npn13G2 Nx=1
 xqr4f1 vcc r4b1 r4op 0 npn13G2 Nx=1
 xqr4f2 vcc r4b2 r4on 0 npn13G2 Nx=1
-xrr4c1 r4op r4cs1 0 rppd w=1u l=11.3u
+xrr4c1 r4op r4cs1 0 rppd w=1u l=17u
 xqr4s1 r4cs1 vcs r4rs1 0 npn13G2 Nx=1
 xrr4s1 r4rs1 0 0 rppd w=1u l=3.6u
-xrr4c2 r4on r4cs2 0 rppd w=1u l=11.3u
+xrr4c2 r4on r4cs2 0 rppd w=1u l=17u
 xqr4s2 r4cs2 vcs r4rs2 0 npn13G2 Nx=1
 xrr4s2 r4rs2 0 0 rppd w=1u l=3.6u
 xwr41 r4op 0 cparasitic c=5f
@@ -307,7 +227,7 @@ meas ac bank_q find qu at=30e9
 meas ac bank_c_ff find cu at=30e9
 
 * SLOWEST CODE
-* Code 0, every bank switched in: the fast die's pick, where the loop gain is least.
+* Code 0, every bank switched in, where the loop gain is least.
 alterparam band=0
 reset
 ac dec 100 1e8 2e11

@@ -70,13 +70,13 @@ let vce_all = 0.5*(vce_all+(v(vcc)-v(xdut.d1n))+abs(vce_all-(v(vcc)-v(xdut.d1n))
 let vce_all = 0.5*(vce_all+(v(xdut.x1.ch1)-v(xdut.x1.rh1))+abs(vce_all-(v(xdut.x1.ch1)-v(xdut.x1.rh1))))
 * xdut.x1.xqh2
 let vce_all = 0.5*(vce_all+(v(xdut.x1.ch2)-v(xdut.x1.rh2))+abs(vce_all-(v(xdut.x1.ch2)-v(xdut.x1.rh2))))
-* xdut.x2.xqa1
+* xdut.x2.xa.xq1
 let vce_all = 0.5*(vce_all+(v(xdut.x2.a1)-v(xdut.x2.ea))+abs(vce_all-(v(xdut.x2.a1)-v(xdut.x2.ea))))
-* xdut.x2.xqa2
+* xdut.x2.xa.xq2
 let vce_all = 0.5*(vce_all+(v(xdut.x2.a2)-v(xdut.x2.ea))+abs(vce_all-(v(xdut.x2.a2)-v(xdut.x2.ea))))
-* xdut.x2.xqb1
+* xdut.x2.xb.xq1
 let vce_all = 0.5*(vce_all+(v(xdut.x2.b1)-v(xdut.x2.eb))+abs(vce_all-(v(xdut.x2.b1)-v(xdut.x2.eb))))
-* xdut.x2.xqb2
+* xdut.x2.xb.xq2
 let vce_all = 0.5*(vce_all+(v(xdut.x2.b2)-v(xdut.x2.eb))+abs(vce_all-(v(xdut.x2.b2)-v(xdut.x2.eb))))
 * xdut.x2.xqi1
 let vce_all = 0.5*(vce_all+(v(xdut.x2.ea)-v(xdut.x2.et))+abs(vce_all-(v(xdut.x2.ea)-v(xdut.x2.et))))
@@ -92,13 +92,13 @@ let vce_all = 0.5*(vce_all+(v(vcc)-v(xdut.o2n))+abs(vce_all-(v(vcc)-v(xdut.o2n))
 let vce_all = 0.5*(vce_all+(v(xdut.x2.cs1)-v(xdut.x2.rs1))+abs(vce_all-(v(xdut.x2.cs1)-v(xdut.x2.rs1))))
 * xdut.x2.xqs2
 let vce_all = 0.5*(vce_all+(v(xdut.x2.cs2)-v(xdut.x2.rs2))+abs(vce_all-(v(xdut.x2.cs2)-v(xdut.x2.rs2))))
-* xdut.x3.xqa1
+* xdut.x3.xa.xq1
 let vce_all = 0.5*(vce_all+(v(xdut.x3.a1)-v(xdut.x3.ea))+abs(vce_all-(v(xdut.x3.a1)-v(xdut.x3.ea))))
-* xdut.x3.xqa2
+* xdut.x3.xa.xq2
 let vce_all = 0.5*(vce_all+(v(xdut.x3.a2)-v(xdut.x3.ea))+abs(vce_all-(v(xdut.x3.a2)-v(xdut.x3.ea))))
-* xdut.x3.xqb1
+* xdut.x3.xb.xq1
 let vce_all = 0.5*(vce_all+(v(xdut.x3.b1)-v(xdut.x3.eb))+abs(vce_all-(v(xdut.x3.b1)-v(xdut.x3.eb))))
-* xdut.x3.xqb2
+* xdut.x3.xb.xq2
 let vce_all = 0.5*(vce_all+(v(xdut.x3.b2)-v(xdut.x3.eb))+abs(vce_all-(v(xdut.x3.b2)-v(xdut.x3.eb))))
 * xdut.x3.xqi1
 let vce_all = 0.5*(vce_all+(v(xdut.x3.ea)-v(xdut.x3.et))+abs(vce_all-(v(xdut.x3.ea)-v(xdut.x3.et))))
@@ -114,13 +114,13 @@ let vce_all = 0.5*(vce_all+(v(vcc)-v(xdut.o3n))+abs(vce_all-(v(vcc)-v(xdut.o3n))
 let vce_all = 0.5*(vce_all+(v(xdut.x3.cs1)-v(xdut.x3.rs1))+abs(vce_all-(v(xdut.x3.cs1)-v(xdut.x3.rs1))))
 * xdut.x3.xqs2
 let vce_all = 0.5*(vce_all+(v(xdut.x3.cs2)-v(xdut.x3.rs2))+abs(vce_all-(v(xdut.x3.cs2)-v(xdut.x3.rs2))))
-* xdut.x4.xqa1
+* xdut.x4.xa.xq1
 let vce_all = 0.5*(vce_all+(v(xdut.x4.a1)-v(xdut.x4.ea))+abs(vce_all-(v(xdut.x4.a1)-v(xdut.x4.ea))))
-* xdut.x4.xqa2
+* xdut.x4.xa.xq2
 let vce_all = 0.5*(vce_all+(v(xdut.x4.a2)-v(xdut.x4.ea))+abs(vce_all-(v(xdut.x4.a2)-v(xdut.x4.ea))))
-* xdut.x4.xqb1
+* xdut.x4.xb.xq1
 let vce_all = 0.5*(vce_all+(v(xdut.x4.b1)-v(xdut.x4.eb))+abs(vce_all-(v(xdut.x4.b1)-v(xdut.x4.eb))))
-* xdut.x4.xqb2
+* xdut.x4.xb.xq2
 let vce_all = 0.5*(vce_all+(v(xdut.x4.b2)-v(xdut.x4.eb))+abs(vce_all-(v(xdut.x4.b2)-v(xdut.x4.eb))))
 * xdut.x4.xqi1
 let vce_all = 0.5*(vce_all+(v(xdut.x4.ea)-v(xdut.x4.et))+abs(vce_all-(v(xdut.x4.ea)-v(xdut.x4.et))))

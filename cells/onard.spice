@@ -2,8 +2,11 @@
 .include inbias.spice
 .include ilfd1_half.spice
 .include ilfd1.spice
+.include ilfd2_half.spice
 .include ilfd2.spice
+.include ilfd3_half.spice
 .include ilfd3.spice
+.include ilfd4_half.spice
 .include ilfd4.spice
 .include predrv.spice
 .include outdrv.spice

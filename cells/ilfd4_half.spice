@@ -1,0 +1,41 @@
+.subckt ilfd4_half VCC GND BP BM CP CM NP NM E BN2 BN1
+
+* LOADS
+xrl1 VCC CP GND rppd w=1u l=15u   ; 4000 x 100 uA = 0.40 V full steering
+xrl2 VCC CM GND rppd w=1u l=15u   ; matched to xrl1
+
+* PAIR
+xq1 CP BP E GND npn13G2 Nx=1        ; smallest device at 100 uA
+xq2 CM BM E GND npn13G2 Nx=1        ; matched to xq1
+
+* EXCESS PHASE
+xrb1 CP NP GND rppd w=1u l=16u    ; 4200 ohm into the next base, as in ilfd1
+xrb2 CM NM GND rppd w=1u l=16u    ; matched to xrb1
+
+* NODE CAPACITANCE
+xm1 CP GND cap_cmim w=1.5u l=1.5u   ; ~3.6 fF sets the band with the load
+xm2 CM GND cap_cmim w=1.5u l=1.5u
+
+* BAND BANK
+* As in ilfd1: a MIM capacitor on either collector of a pair, an HV NMOS switch between their
+* lower plates, closed when BNx is high. FB2 has twice the area of FB1.
+* The switches narrow with frequency, as in ilfd2.
+xc1p CP s1p cap_cmim w=2u l=2u ; FB1, ~6 fF
+xc1m CM s1m cap_cmim w=2u l=2u
+xn1 s1p BN1 s1m GND sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u rfmode=1
+xd1p s1p BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xd1m s1m BN1 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xw1p s1p GND cparasitic c=0.4f
+xw1m s1m GND cparasitic c=0.4f
+xc2p CP s2p cap_cmim w=2.83u l=2.83u ; FB2, ~12 fF
+xc2m CM s2m cap_cmim w=2.83u l=2.83u
+xn2 s2p BN2 s2m GND sg13_hv_nmos w=1.6u l=0.45u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u rfmode=1
+xd2p s2p BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xd2m s2m BN2 GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xw2p s2p GND cparasitic c=0.7f
+xw2m s2m GND cparasitic c=0.7f
+
+* WIRE LOADS
+xw1 CP GND cparasitic c=2f
+xw2 CM GND cparasitic c=2f
+.ends ilfd4_half

@@ -1,0 +1,63 @@
+"""Benches instantiate the cells and never carry a copy of a circuit of the IP."""
+
+import pathlib
+import re
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+BENCHES = sorted(path for path in (ROOT / "benches").rglob("*")
+                 if path.is_file() and "__pycache__" not in path.parts)
+
+# Replica loads: unit current sources that stand for the chain's load on the bias lines.
+FIXTURES = {("benches/ptat.sp", "units"), ("benches/startup.sp", "unit1"),
+            ("benches/startup.sp", "unit10")}
+
+HBT = re.compile(r"(?<![\w.])npn13g2\w*(?![\w.])", re.IGNORECASE)
+
+
+def subcircuits(path):
+    """{name: holds an HBT} for every subcircuit defined in a file."""
+    found, name = {}, None
+    for raw in path.read_text(errors="replace").splitlines():
+        text = re.split(r";|\s\$\s|//", raw.strip(), maxsplit=1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        words = text.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            name = words[1]
+            found[name] = False
+        elif head == ".ends":
+            name = None
+        elif name is not None and HBT.search(text):
+            found[name] = True
+    return found
+
+
+def copies(path):
+    """Subcircuits of a file that hold an HBT and are no known replica load."""
+    where = str(path.relative_to(ROOT))
+    return sorted(name for name, hbt in subcircuits(path).items()
+                  if hbt and (where, name) not in FIXTURES)
+
+
+@pytest.mark.parametrize("path", BENCHES, ids=[str(path.relative_to(ROOT)) for path in BENCHES])
+def test_bench_defines_no_circuit_of_the_ip(path):
+    assert copies(path) == []
+
+
+def test_fixture_without_transistor_is_allowed():
+    assert subcircuits(ROOT / "benches" / "input.inc") == {"input_net": False}
+
+
+@pytest.mark.parametrize("where, name", sorted(FIXTURES))
+def test_replica_load_is_still_there(where, name):
+    assert subcircuits(ROOT / where).get(name) is True
+
+
+def test_ring_copy_is_found():
+    path = CASES / "bench_ring_copy.sp"
+    assert subcircuits(path) == {"ring2_copy": True, "choke": False}
+    assert copies(path) == ["ring2_copy"]

@@ -21,8 +21,8 @@ first ring alone, so the tester can see the chain follow the first ring.
 ```
 
 Blocks, one hand-written ngspice subcircuit each under `cells/`, with their pin tables in
-`doc/blocks.md`: `ptat`, `inbias`, `ilfd1` (with its ring pair `ilfd1_half`), `ilfd2`,
-`ilfd3`, `ilfd4`, `predrv`, `outdrv`, `detector`. The top `cells/onard.spice` wires them.
+`doc/blocks.md`: `ptat`, `inbias`, `ilfd1` to `ilfd4` (each with its ring pair, `ilfd1_half` to
+`ilfd4_half`), `predrv`, `outdrv`, `detector`. The top `cells/onard.spice` wires them.
 ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells in 112.85 x 58.05 um (6551 um2), DRC
 clean and LVS matched, and every whole-chip bench simulates its extracted netlist
 (capacitance only). The other blocks are simulated as their schematics, with wire estimates.

@@ -108,6 +108,21 @@ As drawn, ilfd1 takes 112.85 x 58.05 um (6551 um2). Extracted, it carries 212.7 
 Per pair: ilfd2 300 uA into 1.74 kohm with 840 ohm base resistors; ilfd3 200 uA into 2 kohm with
 2 kohm and 5 fF of fixed MIM; ilfd4 100 uA into 4 kohm with 4.2 kohm and 3.6 fF.
 
+Each ring cell wires two half cells, ilfd2_half to ilfd4_half, as ilfd1 does: pair A drives pair
+B straight and pair B drives pair A crossed. The ring cell keeps the input coupling, injection,
+tail, followers and output routes. A half is one pair with its loads, excess-phase resistors,
+node capacitance (ilfd3 and ilfd4), its share of the band bank and its collector wire loads.
+They are their own cells because benches/loopgain.sp builds broken rings from them.
+
+| Port | ilfd2_half | ilfd3_half | ilfd4_half |
+|---|---|---|---|
+| VCC, GND | supply | supply | supply |
+| BP, BM (in) | the pair's bases | the pair's bases | the pair's bases |
+| CP, CM (out) | collectors, 1.74 kohm to VCC | collectors, 2 kohm to VCC, 5 fF MIM | collectors, 4 kohm to VCC, 3.6 fF MIM |
+| NP, NM (out) | through 840 ohm to the next pair's bases | through 2 kohm | through 4.2 kohm |
+| E | 300 uA tail node | 200 uA tail node | 100 uA tail node |
+| BN2, BN1 (in) | switch gates 4 / 2 um and two 0.3 um pull-downs each | 2 / 1 um and pull-downs | 1.6 / 0.8 um and pull-downs |
+
 ## predrv
 
 | Port | Direction | Level | Load |

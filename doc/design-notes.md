@@ -352,3 +352,17 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     wider bank fingers, a pad calibration that needs no second record, and fewer trim workers
     are the candidates, each to be checked against the rows it touches.
 
+72. **The loop-gain bench judged rings 2 to 4 on copies of their cells.** benches/loopgain.sp
+    wrote its own ring2_half to ring4_half and its own followers, and the follower sinks of
+    rings 3 and 4 still carried the 3 kohm that note 56 had replaced by 4.5 kohm, so a change
+    to a ring cell did not reach ring_loop_gain. Fix: ilfd2 to ilfd4 are each split into a half
+    cell (one pair with its loads, excess-phase resistors, node capacitance, bank share and
+    collector wire loads) and the ring cell that wires two halves, as ilfd1 is. The bench builds
+    every broken ring from the half cells, and its follower sinks are mended to 4.5 kohm. A
+    test in tests/ fails when a bench defines a subcircuit that holds an npn13G2, apart from the
+    unit-source replica loads of the ptat and startup benches. The split leaves every netlist
+    the same, and the test-mode bench at tt reads the same f16 (59.73-60.88 GHz) and chain ratio
+    (7.9966) as before. With the 4.5 kohm sinks, ring 3's loop gain falls by up to 0.0024 and
+    ring 4's moves by less than 0.0005 at tt and ss_cold, and ring 2's does not move. The
+    followers, sinks and tails of the broken loops are still written out in the bench and must
+    be changed with the ring cells.
