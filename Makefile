@@ -22,9 +22,9 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending results runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle vce clean
 
-demo:
+demo: layout
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
 	$(PYTHON) benches/plot_demo.py build/demo build/demo/demo.png
 
@@ -48,7 +48,7 @@ pending:
 results:
 	$(PYTHON) doc/results_table.py
 
-runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle
 
 runs-band:
 	$(PYTHON) runs/band_sweep.py --out runs/band/extracted
@@ -59,6 +59,9 @@ runs-lock:
 
 runs-crossings:
 	$(PYTHON) runs/crossings.py --out runs/crossings --jobs 3
+
+runs-settle:
+	$(PYTHON) runs/settle.py --out runs/settle
 
 runs-ptat:
 	$(PYTHON) runs/ptat_op.py --out runs/ptat

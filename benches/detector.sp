@@ -1,5 +1,5 @@
 * ONARD detector: DET with the first ring running in test mode, less DET with its tail off
-.param test=1 vsrc=0 fin=60e9 rsrc=50 rlink=1 rtoff=1e12 kick=1
+.param test=1 vsrc=0 fin=60e9 rsrc=50 rlink=1 rtoff=1e12 kick=1 tstep=2p
 .include benches/band.inc
 .include cells/onard.spice
 .include benches/input.inc
@@ -48,9 +48,15 @@ ik1 x1.a1 x1.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
 ik2 x2.a1 x2.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
 
 .option warn=1 maxwarns=20
-.save v(det) v(d1p) v(d1n)
+vpr_tstep pr_tstep 0 {tstep}
+.save v(det) v(d1p) v(d1n) v(pr_tstep)
 .control
-tran 1p 8n
+op
+let tstep = v(pr_tstep)
+set tstep_s = "$&tstep"
+
+* RING RUNNING
+tran $tstep_s 8n
 meas tran det_run avg v(det) from=7n to=8n
 let vd1 = v(d1p)-v(d1n)
 meas tran swing_run pp vd1 from=7n to=8n
@@ -61,8 +67,11 @@ alterparam rlink = 1e12
 alterparam rtoff = 1
 alterparam kick = 0
 reset
-tran 1p 8n
-meas tran det_off avg v(det) from=7n to=8n
+
+* TAIL OFF
+* DET sits at its level from the start here, so a shorter record serves.
+tran $tstep_s 4n
+meas tran det_off avg v(det) from=3n to=4n
 let delta_mv = 1000*($det_run_s - det_off)
 let ring_pp_mv = 1000*$ring_pp_s
 echo "ring_pp_mv = $&ring_pp_mv"

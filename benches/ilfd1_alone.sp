@@ -1,5 +1,5 @@
 * ilfd1 alone: does the first stage divide {fin} by 2 at {vpad}?
-.param fin=60.5e9 vpad=0.25 test=0 vsrc=0.5 rsrc=50
+.param fin=60.5e9 vpad=0.25 test=0 vsrc={1.25*vpad} rsrc=50 kick=1 tlead=2n tstep=1.5p
 .include benches/band.inc
 .include cells/ptat.spice
 .include cells/inbias.spice
@@ -17,10 +17,10 @@ xdut vcc 0 ijp ijn vcs bn2 bn1 bn0 o1p o1n d1p d1n ilfd1
 * NEXT STAGE'S INPUT ON OP/ON
 * ilfd2's coupling capacitors, base bias from VBI and injection pair. The pair's collectors sit one
 * VBE under VCC on diodes, where ilfd2's ring emitters would hold them.
-xnc1 nb1 o1p cap_cmim w=8u l=8u
-xnc2 nb2 o1n cap_cmim w=8u l=8u
-xnv1 vbi nb1 0 rppd w=0.5u l=19u
-xnv2 vbi nb2 0 rppd w=0.5u l=19u
+xnc1 nb1 o1p cap_cmim w=5.8u l=5.8u
+xnc2 nb2 o1n cap_cmim w=5.8u l=5.8u
+xnv1 vbi nb1 0 rppd w=1u l=4.0u
+xnv2 vbi nb2 0 rppd w=1u l=4.0u
 xnq1 nc1 nb1 nt 0 npn13G2 Nx=1
 xnq2 nc2 nb2 nt 0 npn13G2 Nx=1
 xnd1 vcc vcc nc1 0 npn13G2 Nx=1
@@ -46,38 +46,26 @@ xdw2 d1n 0 cparasitic c=9f
 * PROBES AND START
 vpr_fin pr_fin 0 {fin}
 vpr_vpad pr_vpad 0 {vpad}
-.ic v(xdut.a1)={vdd-0.19} v(xdut.a2)={vdd-0.21}
+vpr_tlead pr_tlead 0 {tlead}
+vpr_tstep pr_tstep 0 {tstep}
+vpr_vsrc pr_vsrc 0 {vsrc}
+* A 5 ps current kick starts the ring from its operating point.
+ik1 xdut.a1 xdut.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
 .option warn=1 maxwarns=20
-.save v(padp) v(padn) v(o1p) v(o1n) v(pr_fin) v(pr_vpad)
+.save v(padp) v(padn) v(o1p) v(o1n) v(pr_fin) v(pr_vpad) v(pr_tlead) v(pr_tstep) v(pr_vsrc)
 
-* SOURCE CALIBRATION, THEN THE RECORD (as benches/stage1.sp)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 1n
-let fin = v(pr_fin)[0]
-let vpad = v(pr_vpad)[0]
-let vpd_try = v(padp)-v(padn)
-meas tran vpp_try pp vpd_try from=0.6n to=1n
-let vsrc_new = 0.5*0.985*vpad/vpp_try
-alterparam vsrc = $&vsrc_new
-reset
-let tstop = 2n + 36*2/fin
-set vsrc_s = "$&vsrc_new"
-set tstop_s = "$&tstop"
-tran 1p $tstop_s
-let vpad = v(pr_vpad)[0]
-let fin = v(pr_fin)[0]
-let t0 = $tstop_s - 32*2/fin
-let vpd_rec = v(padp)-v(padn)
-meas tran vpp_rec pp vpd_rec from=$&t0 to=$tstop_s
-let pad_ratio = vpp_rec/vpad
-if pad_ratio > 0.995 or pad_ratio < 0.975
-  let vsrc_new = $vsrc_s*0.985/pad_ratio
-  alterparam vsrc = $&vsrc_new
-  reset
-  tran 1p $tstop_s
-end
+
+* PRE-RUN AND RECORD
+* 36 first-stage periods after the lead-in, the pad read over the last 32
+set span = 72
+set window = 64
+.endc
+.include benches/record.inc
+.control
+
 let vpad = v(padp)-v(padn)
 let s1 = v(o1p)-v(o1n)
 wrdata stage1.dat vpad s1

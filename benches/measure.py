@@ -39,7 +39,7 @@ Definitions (all times are the record's own, interpolated where a crossing falls
   least 33 vout edges must follow the settling time. (The last periods, not the first after
   settling: an injection-locked stage reaches its swing well before its phase has pulled in.) The count is interpolated: whole pad periods between the two output edges plus
   the fractions at both ends (from the pad edges on either side). A locked /16 reads 16 to about
-  1e-4, whatever the output's delay; a plain integer count would read 15.97 or 16.03 at random
+  1e-4 once settled, whatever the output's delay; a plain integer count would read 15.97 or 16.03 at random
   when an output edge falls on a pad edge. Fewer than 33 vout edges after settling fails the run.
 - vout_pp_mv, vpad_pp_mv: peak-to-peak of the record's rows inside that counting window.
 - p_mw: vdd times the time-weighted mean of ivcc over the counting window.
@@ -50,6 +50,12 @@ Definitions (all times are the record's own, interpolated where a crossing falls
 - chain_ratio: the first stage's rising edges over those vout periods (interpolated as the pad
   count is), divided by their number: 8 when rings 2 to 4 follow the first ring, whatever their
   own free-running frequencies; a ring that runs free reads as a ratio off 8.
+- Steady state: every counted ratio (ratio, ratio1, chain_ratio) is also counted over the first
+  and the second half of its window. When the two differ by more than 2e-4 the record has not
+  settled (an output that still drifts against its reference) and the run fails. A difference
+  over 1e-2, or a ratio more than 1e-2 from a whole number, is no settling drift of a divider
+  but an output that slips against its reference (a ring that runs free): the record holds no
+  steady ratio, and the half farther from a whole number is given, with a note on stderr.
 
 Any missing file or column, unparsable line, NaN, too-short record or figure that cannot be
 computed ends the run with a message on stderr and exit status 1, and no figure on stdout.
@@ -74,6 +80,8 @@ ENVELOPE_PERIODS = 2    # envelope window, in periods of the stage
 MIN_ROWS = 16
 PAD_OVER_V = 0.0        # the pad amplitude may not exceed vpad at all (V)
 PAD_UNDER = 0.97        # and be as low as this fraction of vpad
+STEADY = 2e-4           # largest difference of a ratio between the halves of its window
+SLIP = 1e-2             # a larger difference is an output that does not follow its reference
 
 CHAIN_COLUMNS = ("time", "vpad", "s1", "s2", "s3", "s4", "vout", "ivcc")
 STAGE1_COLUMNS = ("time", "vpad", "s1")
@@ -251,13 +259,15 @@ def chain(path, vdd, vpad):
                            "(not locked, not settled or too short a record)")
     start, stop = counted[-COUNT_PERIODS - 1], counted[-1]
     count, vpad_pp = pad_count(path, time, record["vpad"], start, stop, vpad)
+    ratio = steady(path, "ratio", edges_of(time, record["vpad"], "vpad"),
+                   counted[-COUNT_PERIODS - 1:], count / COUNT_PERIODS)
     inside = (time >= start) & (time <= stop)
     vout_pp = float(np.ptp(record["vout"][inside]))
     current = window_mean(time, record["ivcc"], start, stop)
     if not current > 0:
         raise MeasureError(f"{path}: mean ivcc over the counting window is {current:.4g} A; "
                            "ivcc must be the current drawn from the supply, positive")
-    return [("ratio", count / COUNT_PERIODS),
+    return [("ratio", ratio),
             ("vout_pp_mv", vout_pp * 1e3),
             ("p_mw", vdd * current * 1e3),
             ("vpad_pp_mv", vpad_pp * 1e3),
@@ -295,6 +305,28 @@ def count_between(reference, start, stop):
     return float(np.diff(np.interp([start, stop], reference, np.arange(reference.size)))[0])
 
 
+def steady(path, name, reference, edges, whole):
+    """The ratio to give for a count over the output periods `edges` (one more edge than
+    periods) of the reference's edges, `whole` being the count over all of them. The counts over
+    the first and the second half must agree within STEADY. When they are more than SLIP apart,
+    or the whole count is more than SLIP from a whole number (no divider reads that), the output
+    slips, and the half farther from a whole number is given."""
+    half = (edges.size - 1) // 2
+    first = count_between(reference, edges[0], edges[half]) / half
+    second = count_between(reference, edges[-1 - half], edges[-1]) / half
+    apart = abs(first - second)
+    if apart <= STEADY:
+        return whole
+    if apart <= SLIP and abs(whole - round(whole)) <= SLIP:
+        raise MeasureError(f"{path}: {name} has not settled: {first:.6f} over the first "
+                           f"{half} counted periods and {second:.6f} over the last {half}, "
+                           f"{apart:.2g} apart (at most {STEADY:g})")
+    worse = max((first, second), key=lambda ratio: abs(ratio - round(ratio)))
+    print(f"measure.py: {path}: {name} slips: {first:.6f} over the first {half} counted periods "
+          f"and {second:.6f} over the last {half}; {worse:.6f} is given", file=sys.stderr)
+    return worse
+
+
 def stage1(path, vpad):
     """[(name, value)] of the first-stage bench: ratio1 and vpad_pp_mv; raises MeasureError."""
     if vpad is None or not vpad > 0:
@@ -309,7 +341,9 @@ def stage1(path, vpad):
                            f"{settle * 1e9:.4g} ns, fewer than the {COUNT_PERIODS + 1} needed")
     start, stop = counted[-COUNT_PERIODS - 1], counted[-1]
     count, vpad_pp = pad_count(path, time, record["vpad"], start, stop, vpad)
-    return [("ratio1", count / COUNT_PERIODS), ("vpad_pp_mv", vpad_pp * 1e3)]
+    ratio = steady(path, "ratio1", edges_of(time, record["vpad"], "vpad"),
+                   counted[-COUNT_PERIODS - 1:], count / COUNT_PERIODS)
+    return [("ratio1", ratio), ("vpad_pp_mv", vpad_pp * 1e3)]
 
 
 def testmode(path):
@@ -328,7 +362,8 @@ def testmode(path):
         raise MeasureError(f"{path}: {max(periods, 0)} full vout periods after "
                            f"{start * 1e9:.4g} ns, fewer than {MIN_TESTMODE_PERIODS}")
     frequency = periods / (edges[-1] - edges[0])
-    ratio = count_between(s1_edges, edges[0], edges[-1]) / periods
+    ratio = steady(path, "chain_ratio", s1_edges, edges,
+                   count_between(s1_edges, edges[0], edges[-1]) / periods)
     return [("f16_ghz", 16 * frequency / 1e9), ("chain_ratio", ratio)]
 
 

@@ -1,8 +1,5 @@
-* ONARD first stage: does ilfd1 divide {fin} by 2 at {vpad}? The whole chip runs (the later
-* stages are ilfd1's real load), but only 2 ns of start-up plus 36 first-stage periods are
-* simulated. The source is calibrated as in chain.sp (1 ns pre-run). benches/measure.py stage1 (post) prints
-* ratio1. Used for the lock-range edges (runs/lock_edges.py) and the model's agreement.
-.param fin=60.5e9 vpad=0.25 test=0 vsrc=0.5 rsrc=50
+* ONARD first stage in the whole chip: does ilfd1 divide {fin} by 2 at {vpad}?
+.param fin=60.5e9 vpad=0.25 test=0 vsrc={1.25*vpad} rsrc=50 kick=1 tlead=2n tstep=1.5p
 .include benches/band.inc
 .include cells/onard.spice
 .include benches/input.inc
@@ -11,41 +8,36 @@
 .include benches/outload.inc
 xdut vcc 0 inp inn outp outn test fb2 fb1 fb0 det onard
 xin inp inn padp padn input_net
+
+* CONTROL PROBES
 vpr_fin pr_fin 0 {fin}
 vpr_vpad pr_vpad 0 {vpad}
-.ic v(xdut.x1.a1)={vdd-0.19} v(xdut.x1.a2)={vdd-0.21} v(xdut.x2.a1)={vdd-0.19} v(xdut.x2.a2)={vdd-0.21}
-+ v(xdut.x3.a1)={vdd-0.19} v(xdut.x3.a2)={vdd-0.21} v(xdut.x4.a1)={vdd-0.19} v(xdut.x4.a2)={vdd-0.21}
+vpr_tlead pr_tlead 0 {tlead}
+vpr_tstep pr_tstep 0 {tstep}
+vpr_vsrc pr_vsrc 0 {vsrc}
+
+* RING START
+* Each ring starts from its operating point with a 5 ps current kick across its first pair,
+* because a noiseless transient stays balanced.
+ik1 xdut.x1.a1 xdut.x1.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
+ik2 xdut.x2.a1 xdut.x2.a2 pulse(0 {kick*100u} 0 1p 1p 5p)
+ik3 xdut.x3.a1 xdut.x3.a2 pulse(0 {kick*50u} 0 1p 1p 5p)
+ik4 xdut.x4.a1 xdut.x4.a2 pulse(0 {kick*50u} 0 1p 1p 5p)
+
 .option warn=1 maxwarns=20
-.save v(padp) v(padn) v(xdut.o1p) v(xdut.o1n) v(pr_fin) v(pr_vpad)
+.save v(padp) v(padn) v(xdut.o1p) v(xdut.o1n) v(pr_fin) v(pr_vpad) v(pr_tlead) v(pr_tstep) v(pr_vsrc)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 1n
-let fin = v(pr_fin)[0]
-let vpad = v(pr_vpad)[0]
-let vpd_try = v(padp)-v(padn)
-meas tran vpp_try pp vpd_try from=0.6n to=1n
-let vsrc_new = 0.5*0.985*vpad/vpp_try
-alterparam vsrc = $&vsrc_new
-reset
-let tstop = 2n + 36*2/fin
-set vsrc_s = "$&vsrc_new"
-set tstop_s = "$&tstop"
-tran 1p $tstop_s
-* pass 3, only when the record's pad amplitude over its last 32 first-stage periods is outside
-* 97.5-99.5 % of vpad: rescale from the record itself and simulate it again
-let vpad = v(pr_vpad)[0]
-let fin = v(pr_fin)[0]
-let t0 = $tstop_s - 32*2/fin
-let vpd_rec = v(padp)-v(padn)
-meas tran vpp_rec pp vpd_rec from=$&t0 to=$tstop_s
-let pad_ratio = vpp_rec/vpad
-if pad_ratio > 0.995 or pad_ratio < 0.975
-  let vsrc_new = $vsrc_s*0.985/pad_ratio
-  alterparam vsrc = $&vsrc_new
-  reset
-  tran 1p $tstop_s
-end
+
+* PRE-RUN AND RECORD
+* 36 first-stage periods after the lead-in, the pad read over the last 32
+set span = 72
+set window = 64
+.endc
+.include benches/record.inc
+.control
+
 let vpad = v(padp)-v(padn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata stage1.dat vpad s1

@@ -1,5 +1,5 @@
 * ONARD test mode: the chain free-running with TEST high and no input signal
-.param test=1 vsrc=0 fin=60e9 rsrc=1e12 rdct=1e12
+.param test=1 vsrc=0 fin=60e9 rsrc=1e12 rdct=1e12 kick=1 trec=6n tstep=1p
 .include benches/band.inc
 .include cells/onard.spice
 .include benches/input.inc
@@ -14,18 +14,29 @@ xin inp inn padp padn input_net
 rdtp padp 0 {rdct}
 rdtn padn 0 {rdct}
 
-* RING SEEDS
-* A noiseless transient stays balanced, so every ring starts 20 mV apart.
-.ic v(xdut.x1.a1)={vdd-0.19} v(xdut.x1.a2)={vdd-0.21} v(xdut.x2.a1)={vdd-0.19} v(xdut.x2.a2)={vdd-0.21}
-+ v(xdut.x3.a1)={vdd-0.19} v(xdut.x3.a2)={vdd-0.21} v(xdut.x4.a1)={vdd-0.19} v(xdut.x4.a2)={vdd-0.21}
+* RING START
+* Each ring starts from its operating point with a 5 ps current kick across its first pair,
+* because a noiseless transient stays balanced.
+ik1 xdut.x1.a1 xdut.x1.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
+ik2 xdut.x2.a1 xdut.x2.a2 pulse(0 {kick*100u} 0 1p 1p 5p)
+ik3 xdut.x3.a1 xdut.x3.a2 pulse(0 {kick*50u} 0 1p 1p 5p)
+ik4 xdut.x4.a1 xdut.x4.a2 pulse(0 {kick*50u} 0 1p 1p 5p)
+vpr_trec pr_trec 0 {trec}
+vpr_tstep pr_tstep 0 {tstep}
+
 .option warn=1 maxwarns=20
-.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)
+.save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(pr_trec) v(pr_tstep)
 .control
 set wr_singlescale
 set wr_vecnames
 
 * INPUT OPEN
-tran 1p 8n
+op
+let trec = v(pr_trec)
+let tstep = v(pr_tstep)
+set trec_s = "$&trec"
+set tstep_s = "$&tstep"
+tran $tstep_s $trec_s
 let vout = v(outp)-v(outn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata testmode_open.dat vout s1
@@ -33,7 +44,7 @@ wrdata testmode_open.dat vout s1
 * INPUT TERMINATED BY THE 100 OHM SOURCE AT REST
 alterparam rsrc = 50
 reset
-tran 1p 8n
+tran $tstep_s $trec_s
 let vout = v(outp)-v(outn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata testmode_term.dat vout s1
@@ -42,7 +53,7 @@ wrdata testmode_term.dat vout s1
 alterparam rsrc = 1e12
 alterparam rdct = 50
 reset
-tran 1p 8n
+tran $tstep_s $trec_s
 let vout = v(outp)-v(outn)
 let s1 = v(xdut.o1p)-v(xdut.o1n)
 wrdata testmode_dcterm.dat vout s1

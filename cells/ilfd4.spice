@@ -1,12 +1,12 @@
 .subckt ilfd4 VCC GND IP IN VCS VBI BN2 BN1 OP ON
 
 * INPUT COUPLING
-xcc1 injp IP cap_cmim w=11.5u l=11.5u     ; ~200 fF against ~12 fF of base: 0.9 of the swing reaches it
-xcc2 injn IN cap_cmim w=11.5u l=11.5u     ; matched to xcc1
-xcb1 IP GND cparasitic c=10f         ; bottom plate, on the driven side
-xcb2 IN GND cparasitic c=10f         ; bottom plate
-xrv1 VBI injp GND rppd w=0.5u l=38u  ; 20 k from VBI: a follower's level would leave the tail < 0.3 V at ss_cold
-xrv2 VBI injn GND rppd w=0.5u l=38u  ; matched to xrv1
+xcc1 injp IP cap_cmim w=5.8u l=5.8u     ; ~50 fF: 0.8 of the swing against ~12 fF of base
+xcc2 injn IN cap_cmim w=5.8u l=5.8u     ; matched to xcc1
+xcb1 IP GND cparasitic c=3f         ; bottom plate, on the driven side
+xcb2 IN GND cparasitic c=3f         ; bottom plate
+xrv1 VBI injp GND rppd w=1u l=17u  ; 4.5 k from VBI: 225 ps with xcc1, a decade under 7.1 GHz, so the bases settle in about 1 ns
+xrv2 VBI injn GND rppd w=1u l=17u  ; matched to xrv1
 
 * RING
 xa VCC GND ba1 ba2 a1 a2 bb1 bb2 ea BN2 BN1 ilfd4_half   ; pair A drives pair B straight

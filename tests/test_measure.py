@@ -41,7 +41,7 @@ def square(phase, sharpness):
 
 
 def chain_signals(vpad=0.25, out_div=16.0, pad_sign=1.0, starts=STARTS, periods_after=36,
-                  grows=None, noise=0.0, seed=7):
+                  grows=None, noise=0.0, seed=7, drift=0.0, drift_tau=1e-9):
     """Columns of a synthetic chain record and its expected settling time."""
     fout = FIN / out_div
     settle = max(starts) + 0.8 * RAMP
@@ -56,7 +56,8 @@ def chain_signals(vpad=0.25, out_div=16.0, pad_sign=1.0, starts=STARTS, periods_
         if grows == f"s{k}":
             amplitude = STAGE_AMP * time / time[-1]
         cols[f"s{k}"] = amplitude * square(2 * np.pi * FIN / 2 ** k * time + 0.3 * k, 3.0)
-    cols["vout"] = VOUT_AMP * ramp(time, starts[3]) * square(2 * np.pi * fout * time, 4.0)
+    late = drift * np.exp(-time / drift_tau)      # output edges late by this, decaying
+    cols["vout"] = VOUT_AMP * ramp(time, starts[3]) * square(2 * np.pi * fout * (time - late), 4.0)
     cols["ivcc"] = I_MEAN + I_RIPPLE * np.cos(2 * np.pi * fout * time)
     if noise:
         rng = np.random.default_rng(seed)
@@ -173,12 +174,54 @@ def test_unlocked_output_shows_wrong_count(tmp_path):
 
 
 def test_noise_near_zero_adds_no_edges(tmp_path):
-    path, _ = chain_file(tmp_path, noise=0.05)
+    clean, _ = chain_signals()
+    noisy, _ = chain_signals(noise=0.05)
+    for name in ("vpad", "vout"):
+        quiet = measure.edges_of(clean["time"], clean[name], name)
+        edges = measure.edges_of(noisy["time"], noisy[name], name)
+        # the noise moves the edge times by up to a few picoseconds, far less than the pad's
+        # 16.5 ps period, and adds no edge
+        assert edges.size == quiet.size
+        assert np.max(np.abs(edges - quiet)) < 4e-12
+
+
+def test_drifting_output_fails_the_steady_check(tmp_path, capsys):
+    # edges 2 ps late at the start, decaying with 3.7 ns: about 0.6 ps of drift over the first
+    # half of the counted periods and 0.2 ps over the second, 1.6e-3 apart in ratio
+    path, _ = chain_file(tmp_path, drift=2e-12, drift_tau=3.7e-9)
+    assert run(["chain", path, "--vdd", VDD, "--vpad", 0.25]) == (1, {})
+    assert "ratio has not settled" in capsys.readouterr().err
+
+
+def test_settled_drift_passes_the_steady_check(tmp_path):
+    # the same start, decaying with 0.2 ns: gone before the counted periods
+    path, _ = chain_file(tmp_path, drift=20e-12, drift_tau=0.2e-9)
     status, figures = run(["chain", path, "--vdd", VDD, "--vpad", 0.25])
     assert status == 0
-    # one extra or missing edge would move the ratio by 1/32; the noise moves the edge times
-    # themselves by a few tenths of a picosecond
-    assert figures["ratio"][0] == pytest.approx(16.0, abs=0.005)
+    assert figures["ratio"][0] == pytest.approx(16.0, abs=1e-4)
+
+
+def test_slipping_output_gives_the_worse_half(tmp_path, capsys):
+    # an output 0.5 % slower in the second half of the window than in the first does not follow
+    # the pad at all: the half farther from a whole number is given, for the row to judge
+    cols, _ = chain_signals()
+    time = cols["time"]
+    fout = FIN / 16.0
+    knee = time[-1] - 16 / fout
+    phase = 2 * np.pi * fout * np.where(time < knee, time, knee + (time - knee) / 1.005)
+    cols["vout"] = VOUT_AMP * ramp(time, STARTS[3]) * square(phase, 4.0)
+    path = write_record(tmp_path / "chain.dat", cols)
+    status, figures = run(["chain", path, "--vdd", VDD, "--vpad", 0.25])
+    assert status == 0
+    assert figures["ratio"][0] == pytest.approx(16.08, abs=0.01)      # the slower half
+    assert "ratio slips" in capsys.readouterr().err
+
+
+def test_edge_jitter_fails_the_steady_check(tmp_path, capsys):
+    # the same noise jitters the count by more than the steady-state check allows
+    path, _ = chain_file(tmp_path, noise=0.05)
+    assert run(["chain", path, "--vdd", VDD, "--vpad", 0.25]) == (1, {})
+    assert "has not settled" in capsys.readouterr().err
 
 
 def test_environment_defaults(tmp_path):
@@ -291,7 +334,7 @@ def test_exit_status_from_command_line(tmp_path):
 
 def make_testmode_record(path, fout, periods, start=0.3e-9, with_s1=True, s1_ratio=8.0):
     end = start + RAMP + periods / fout
-    time = np.arange(0.0, end, 1 / fout / 64)
+    time = np.arange(0.0, end, 1 / fout / 256)
     cols = {"time": time,
             "vout": VOUT_AMP * ramp(time, start) * square(2 * np.pi * fout * time, 4.0)}
     if with_s1:
@@ -409,15 +452,16 @@ def test_relative_names_read_from_run_folder(tmp_path, monkeypatch):
 
 # ----------------------------------------------------------------------------- stage1
 
-def stage1_file(tmp_path, div=2.0, vpad=0.25, start=0.4e-9, never=False, periods=40):
-    """A pad sine and a first-stage output at fin/div that ramps up from `start`."""
+def stage1_file(tmp_path, div=2.0, vpad=0.25, start=0.4e-9, never=False, periods=40, drift=0.0):
+    """A pad sine and a first-stage output at fin/div that ramps up from `start`; with drift, its
+    edges start that late and catch up with a 1 ns time constant."""
     f1 = FIN / div
     end = start + RAMP + periods / f1
     time = np.arange(0.0, end, 1 / FIN / 12)
     amp = STAGE_AMP * (time / time[-1] if never else ramp(time, start))
     cols = {"time": time,
             "vpad": vpad / 2 * np.sin(2 * np.pi * FIN * time),
-            "s1": amp * square(2 * np.pi * f1 * time + 0.4, 3.0)}
+            "s1": amp * square(2 * np.pi * f1 * (time - drift * np.exp(-time / 1e-9)) + 0.4, 3.0)}
     return write_record(tmp_path / "stage1.dat", cols)
 
 
@@ -455,3 +499,62 @@ def test_stage1_missing_column_fails(tmp_path):
 def test_stage1_short_record_fails(tmp_path):
     status, figures = run(["stage1", stage1_file(tmp_path, periods=12), "--vpad", 0.25])
     assert status == 1 and not figures
+
+
+def test_stage1_drift_fails_the_steady_check(tmp_path, capsys):
+    status, figures = run(["stage1", stage1_file(tmp_path, drift=20e-12), "--vpad", 0.25])
+    assert status == 1 and not figures
+    assert "ratio1 has not settled" in capsys.readouterr().err
+
+
+def test_stage1_small_drift_passes(tmp_path):
+    status, figures = run(["stage1", stage1_file(tmp_path, drift=0.02e-12), "--vpad", 0.25])
+    assert status == 0
+    assert figures["ratio1"][0] == pytest.approx(2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("late, settled", [(20e-12, False), (0.0, True)])
+def test_testmode_drift_against_first_stage(tmp_path, capsys, late, settled):
+    # the output edges catch up on the first stage's with a 2 ns time constant
+    fout, end = 3.75e9, 8e-9
+    time = np.arange(0.0, end, 1 / fout / 256)
+    phase = 2 * np.pi * fout * (time - late * np.exp(-time / 2e-9))
+    cols = {"time": time, "vout": VOUT_AMP * ramp(time, 0.3e-9) * square(phase, 4.0),
+            "s1": STAGE_AMP * ramp(time, 0.3e-9) * square(2 * np.pi * 8 * fout * time, 3.0)}
+    path = write_record(tmp_path / "testmode.dat", cols)
+    status, figures = run(["testmode", path])
+    if settled:
+        assert status == 0
+        assert figures["chain_ratio"][0] == pytest.approx(8.0, abs=1e-4)
+    else:
+        assert (status, figures) == (1, {})
+        assert "chain_ratio has not settled" in capsys.readouterr().err
+
+
+def test_testmode_slipping_ratio_gives_the_worse_half(tmp_path, capsys):
+    # a later ring that runs free: the output 3 % faster from 5 ns on, against a steady first ring
+    fout, end = 3.75e9, 8e-9
+    time = np.arange(0.0, end, 1 / fout / 256)
+    phase = 2 * np.pi * fout * np.where(time < 5e-9, time, 5e-9 + 1.03 * (time - 5e-9))
+    cols = {"time": time, "vout": VOUT_AMP * ramp(time, 0.3e-9) * square(phase, 4.0),
+            "s1": STAGE_AMP * ramp(time, 0.3e-9) * square(2 * np.pi * 8 * fout * time, 3.0)}
+    path = write_record(tmp_path / "testmode.dat", cols)
+    status, figures = run(["testmode", path])
+    assert status == 0
+    assert figures["chain_ratio"][0] == pytest.approx(8 / 1.03, abs=2e-3)
+    assert "chain_ratio slips" in capsys.readouterr().err
+
+
+def test_testmode_drift_off_a_whole_ratio_is_no_settling(tmp_path, capsys):
+    # the same drift as the unsettled case, on a chain whose first ring runs at 7.4 times the
+    # output: no divider reads 7.4, so the record is judged by its worse half, not failed
+    fout, end = 3.75e9, 8e-9
+    time = np.arange(0.0, end, 1 / fout / 256)
+    phase = 2 * np.pi * fout * (time - 20e-12 * np.exp(-time / 2e-9))
+    cols = {"time": time, "vout": VOUT_AMP * ramp(time, 0.3e-9) * square(phase, 4.0),
+            "s1": STAGE_AMP * ramp(time, 0.3e-9) * square(2 * np.pi * 7.4 * fout * time, 3.0)}
+    path = write_record(tmp_path / "testmode.dat", cols)
+    status, figures = run(["testmode", path])
+    assert status == 0
+    assert figures["chain_ratio"][0] == pytest.approx(7.4, abs=5e-3)
+    assert "chain_ratio slips" in capsys.readouterr().err
