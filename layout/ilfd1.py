@@ -6,9 +6,9 @@ RING_NX = 1
 LOAD_R = ("1u", "1.8u")
 PHASE_R = ("2.5u", "0.5u")
 BANK_L = "0.45u"
-# bank rows as (width, fingers); FB2's 12 and 8 fingers are drawn as two rows each
-COLLECTOR_CAP = {2: ("2.5u", 6), 1: ("2.5u", 6), 0: ("1.25u", 3)}
-BASE_CAP = {2: ("1.5u", 4), 1: ("1.5u", 4), 0: ("0.75u", 2)}
+# bank rows as (width, fingers); FB2's 4 fingers are drawn as two rows each
+COLLECTOR_CAP = {2: ("3.2u", 2), 1: ("3.2u", 2), 0: ("1.6u", 1)}
+BASE_CAP = {2: ("1.84u", 2), 1: ("1.84u", 2), 0: ("0.92u", 1)}
 INVERTER_P = "1u"
 INVERTER_N = "0.5u"
 INJECTION_NX = 2

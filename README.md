@@ -23,7 +23,7 @@ first ring alone, so the tester can see the chain follow the first ring.
 Blocks, one hand-written ngspice subcircuit each under `cells/`, with their pin tables in
 `doc/blocks.md`: `ptat`, `inbias`, `ilfd1` (with its ring pair `ilfd1_half`), `ilfd2`,
 `ilfd3`, `ilfd4`, `predrv`, `outdrv`, `detector`. The top `cells/onard.spice` wires them.
-ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells in 112.85 x 58.05 um (6551 um2), DRC
+ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells in 112.85 x 64.97 um (7332 um2), DRC
 clean and LVS matched, and every whole-chip bench simulates its extracted netlist
 (capacitance only). The other blocks are simulated as their schematics, with wire estimates.
 
@@ -91,8 +91,8 @@ signoff/pending, trim_reserve). Extracted, the first ring runs about 8 % slower 
 schematic with wire estimates did (design note 69), which moved the typical die from code 5
 to 6 and the fast die from 2 to 4.
 
-Extracted, ilfd1 carries 212.7 fF of wiring: 9.2 fF on each collector, 4.9-6.1 fF on each
-base and 8-15 fF on each bit net (runs/layout). It divides 57, 60.5 and 64 GHz by 2 on its own
+Extracted, ilfd1 carries 211.9 fF of wiring: 7.9-8.0 fF on each collector, 4.1-5.3 fF on each
+base and 9-15 fF on each bit net (runs/layout). It divides 57, 60.5 and 64 GHz by 2 on its own
 at every corner (stage1_div2 in the table).
 
 Three planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first

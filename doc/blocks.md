@@ -4,7 +4,7 @@ ONARD is one leaf cell a file under `cells/`. The top `cells/onard.spice` wires 
 signoff cell itself. Every cell uses the kit's devices only (npn13G2, rppd, cap_cmim, HV MOS with
 junction areas given, cparasitic for the wire estimates of undrawn cells) and no ideal or
 controlled source. No own subcircuit is instantiated with m=; instances are repeated instead.
-ilfd1 is drawn (layout/ilfd1.py, 112.85 x 58.05 um) and every whole-chip bench simulates its
+ilfd1 is drawn (layout/ilfd1.py, 112.85 x 64.97 um) and every whole-chip bench simulates its
 extracted netlist, so its schematic carries no wire estimates. The routes between blocks are
 estimated in cells/onard.spice until the top is drawn.
 
@@ -90,9 +90,9 @@ the pair's bases, CP and CM its collectors (530 ohm to VCC), NP and NM the outpu
 to the next pair's bases, E the 1.5 mA tail node, BN2..BN0 the band lines of its inverters. It is its own cell
 because benches/loopgain.sp builds broken rings from it.
 
-As drawn, ilfd1 takes 112.85 x 58.05 um (6551 um2). Extracted, it carries 212.7 fF of wiring:
-9.2 fF on each collector, 6.1 fF on each base of pair A, 4.9 fF on each base of pair B and
-8-15 fF on each bit net (signoff extract, capacitance only; runs/layout).
+As drawn, ilfd1 takes 112.85 x 64.97 um (7332 um2). Extracted, it carries 211.9 fF of wiring:
+7.9-8.0 fF on each collector, 5.2-5.3 fF on each base of pair A, 4.1 fF on each base of pair B
+and 9-15 fF on each bit net (signoff extract, capacitance only; runs/layout).
 
 ## ilfd2, ilfd3, ilfd4
 

@@ -352,3 +352,44 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     wider bank fingers, a pad calibration that needs no second record, and fewer trim workers
     are the candidates, each to be checked against the rows it touches.
 
+72. **The extracted bank made every whole-chip run about twice as slow as its schematic**
+    (note 71). Cause: signoff simulates the extracted RF MOS capacitors finger by finger, and
+    ring 1's bank of 0.4 um fingers gave 146 HV NMOS instances where the schematic has 30.
+    A chain run at 60.5 GHz and 250 mVpp at tt took 472 s of CPU. Fix: each bank capacitor
+    is one finger repeated 1, 2 and 4 times, 1.6 um on the collectors and 0.92 um on the
+    bases, so the weights stay exact and the extraction holds 62 HV NMOS (104 devices in all
+    against 188). One AC run of a unit (runs/bank_q) reads Q at 30 GHz, channel inverted,
+    of 14.0 and 15.6 at tt for the new fingers against 13.7 and 13.1 for the old ones.
+    A first cut kept the old W in 1.25 and 0.75 um fingers. It ran the first ring 6.4-7.2 %
+    fast (test mode at tt, f16 63.57-65.27 against 59.73-60.88 GHz), because the kit's RF
+    model gives every finger about 0.11 um of extra charge width, so the same W in fewer
+    fingers has 10-20 % less capacitance, and the collectors' extracted wiring fell by
+    1.6 fF with the poly ends. The widths were raised until f16 matched (1.55 and 0.9 um read
+    +0.5 to +0.95 %). The layout grew by 6.9 um in height (7332 against 6551 um2).
+    The schematic's bank devices now carry pre_layout=0. With few wide fingers the kit's
+    pre-layout fringe adds about 1.6 fF a device on top of the extracted wiring that the
+    loop-gain bench adds, and ring 1's broken loop crossed 360 degrees 13 % lower at the
+    corner's code (25.6 against 29.4 GHz at tt). With pre_layout=0 it crosses within 0.5 %
+    of where it did, and ring 1's gain at code 0 reads 1.63-1.97 against 1.59-1.94 (loop-gain
+    bench with its wiring loads unchanged). The trim bench keeps codes 6, 7 and 4 (run in a
+    copy with three workers in place of four). The steps grew, because each new capacitor
+    switches about 15 % more capacitance over the same off capacitance and the wiring fell,
+    so f16 from code 0 to code 7 spans 1.564 at tt against 1.519, and the slow die's code 7
+    reads 57.95 against 57.05 GHz.
+    Figures at tt, each run on one thread (`signoff sim`, extracted ilfd1):
+
+    | figure | 0.4 um fingers | 1.6 and 0.92 um fingers |
+    |---|---|---|
+    | chain, CPU (user) | 472 s | 277 s |
+    | chain, ratio | 15.9977 | 15.9977 |
+    | chain, vout_pp_mv | 432.25 | 432.26 |
+    | chain, p_mw | 50.812 | 50.812 |
+    | chain, vce_max_v | 1.3504 | 1.3518 |
+    | chain, vce_min_v | 0.5026 | 0.5026 |
+    | test mode, f16 open, terminated, DC-terminated (GHz) | 59.73, 60.88, 60.88 | 59.57, 60.91, 60.92 |
+    | test mode, CPU (user) | 325 s | 196 s |
+    | extracted devices (HV NMOS) | 188 (146) | 104 (62) |
+    | trim bench, f16 at codes 0, 6 and 7 (GHz) | 43.45, 61.39, 65.98 | 42.53, 61.61, 66.52 |
+
+    The chain run still exceeds 4 CPU-minutes. Both runs repeated their record to correct
+    the pad amplitude, and the same run with ilfd1 as its schematic took 220 s.
