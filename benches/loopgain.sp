@@ -28,18 +28,18 @@ xr1a vcc 0 r1ba1 r1ba2 r1a1 r1a2 r1bb1 r1bb2 r1ea bn2 bn1 bn0 ilfd1_half
 xr1b vcc 0 r1bb1 r1bb2 r1b1 r1b2 r1x1 r1x2 r1eb bn2 bn1 bn0 ilfd1_half
 xr1c vcc 0 r1x2 r1x1 r1c1 r1c2 r1n1 r1n2 r1ec bn2 bn1 bn0 ilfd1_half
 * drawn ilfd1's wiring, extracted (runs/layout); the half cell carries none of its own
-xwr1a1 r1a1 0 cparasitic c=9.3f
-xwr1a2 r1a2 0 cparasitic c=9.3f
-xwr1b1 r1b1 0 cparasitic c=9.3f
-xwr1b2 r1b2 0 cparasitic c=9.3f
-xwr1c1 r1c1 0 cparasitic c=9.3f
-xwr1c2 r1c2 0 cparasitic c=9.3f
-xwr1ba1 r1ba1 0 cparasitic c=6.1f
-xwr1ba2 r1ba2 0 cparasitic c=6.1f
-xwr1x1 r1x1 0 cparasitic c=6.1f
-xwr1x2 r1x2 0 cparasitic c=6.1f
-xwr1bb1 r1bb1 0 cparasitic c=4.9f
-xwr1bb2 r1bb2 0 cparasitic c=4.9f
+xwr1a1 r1a1 0 cparasitic c=8.0f
+xwr1a2 r1a2 0 cparasitic c=8.0f
+xwr1b1 r1b1 0 cparasitic c=8.0f
+xwr1b2 r1b2 0 cparasitic c=8.0f
+xwr1c1 r1c1 0 cparasitic c=8.0f
+xwr1c2 r1c2 0 cparasitic c=8.0f
+xwr1ba1 r1ba1 0 cparasitic c=5.2f
+xwr1ba2 r1ba2 0 cparasitic c=5.2f
+xwr1x1 r1x1 0 cparasitic c=5.2f
+xwr1x2 r1x2 0 cparasitic c=5.2f
+xwr1bb1 r1bb1 0 cparasitic c=4.1f
+xwr1bb2 r1bb2 0 cparasitic c=4.1f
 lr11 r1x1 r1ba2 1
 lr12 r1x2 r1ba1 1
 vr1t1 r1t1 0 dc 0 ac 0.5
@@ -181,8 +181,8 @@ xr4l vcc 0 r4op r4on vcso r4lp r4ln predrv
 * their mean level (530 ohm x 0.75 mA under VCC).
 vup up 0 dc {vdd-0.4} ac 0.5
 vum um 0 dc {vdd-0.4} ac 0.5 180
-xmu1 0 up 0 0 sg13_hv_nmos w=1.25u l=0.45u ng=3 as=0.28p ad=0.28p ps=3.4u pd=3.4u rfmode=1
-xmu2 0 um 0 0 sg13_hv_nmos w=1.25u l=0.45u ng=3 as=0.28p ad=0.28p ps=3.4u pd=3.4u rfmode=1
+xmu1 0 up 0 0 sg13_hv_nmos w=1.6u l=0.45u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u rfmode=1 pre_layout=0
+xmu2 0 um 0 0 sg13_hv_nmos w=1.6u l=0.45u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u rfmode=1 pre_layout=0
 
 .option warn=1
 .control

@@ -61,3 +61,19 @@ def test_ring_copy_is_found():
     path = CASES / "bench_ring_copy.sp"
     assert subcircuits(path) == {"ring2_copy": True, "choke": False}
     assert copies(path) == ["ring2_copy"]
+
+
+def device_line(path, name):
+    """The words of one device line (comment dropped) of a file."""
+    for raw in path.read_text().splitlines():
+        words = raw.split(";")[0].split()
+        if words and words[0].lower() == name:
+            return words
+    raise AssertionError(f"{name} not found in {path}")
+
+
+def test_band_unit_is_ilfd1s_fb0_capacitor():
+    # the loop-gain bench's Q unit must be the device the cell holds, nodes apart
+    unit = device_line(ROOT / "benches" / "loopgain.sp", "xmu1")
+    cell = device_line(ROOT / "cells" / "ilfd1_half.spice", "xmc01")
+    assert unit[5:] == cell[5:]
