@@ -1,5 +1,5 @@
 * ONARD test mode: the chain free-running with TEST high and no input signal
-.param test=1 vsrc=0 fin=60e9 rsrc=1e12 rdct=1e12 kick=1 trec=6n tstep=1p
+.param test=1 vsrc=0 fin=60e9 rsrc=1e12 rdct=1e12 kick=1 trec=8n tstep=1p
 .include benches/band.inc
 .include cells/onard.spice
 .include benches/input.inc

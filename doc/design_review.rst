@@ -4,7 +4,8 @@ ONARD design review
 The plan was reviewed once before any circuit existed, by reading and hand calculation, and a
 second time by reading the plan against the specification. The first cut was then reviewed
 against the specification with its own runs, and the revised plan by hand calculation (R11 to
-R22, second table). Each table keeps the failing case that held, its severity, what the design
+R22, second table), and the drawn first stage with its records and its sign-off cost (R23 to
+R28, third table). Each table keeps the failing case that held, its severity, what the design
 does about it and the test or run that covers it. C1 to C3 are the second reading's cases. All
 figures quoted are from ngspice on the schematic unless a row says otherwise. Run S is
 `signoff run signoff/onard.toml`, whose table build/signoff/onard/spec/table.md lists every
@@ -32,26 +33,31 @@ row at every corner.
      - At the slow corner the 57-64 GHz input lies 21-36 % above 2 f0, where a ring divider
        locks weakly.
      - fatal
-     - Banding, and a ring with loop gain >= 1.5 (R3): the first stage locks from below 30 to
-       83.9 GHz at 250 mVpp around 2 f0 = 60.7 GHz at tt (runs/lock).
-     - Rows div16 and lock_60g_150mv at every corner; recorded run runs/lock (lock edges at tt,
-       first stage at 250 and 150 mVpp, the chain at 250 mVpp; the chain at 150 mVpp is not yet
-       searched).
+     - Banding, and a ring with loop gain >= 1.5 (R3). The chain's lock edges at 250 mVpp
+       were 22.2-38.4 GHz (lower) and 69.9-85.0 GHz (upper) over the four corners on the
+       schematic with ilfd1's wire estimates (runs/lock/chain_250mv_schematic).
+     - Rows div16 and lock_60g_150mv at every corner (run S); the chain's lock edges
+       (runs/lock). With ilfd1 extracted they are @@LOCK@@.
    * - R3
      - A pure two-pole ring is stable; with the model's excess-phase delay off the loop gain at
        360 degrees may stay below 1 and the ring never starts.
      - fatal
-     - Each pair drives the next through a 270 ohm base resistor (ilfd1_half); 600 uA per
-       pair and 870 ohm loads give loop gain 1.63 to 1.73 at the four corners (1.33 with the
-       first 400 uA / 1 kohm sizes, see doc/design-notes.md).
+     - Each pair drives the next pair's bases through 80 ohm, and the bank's base capacitors
+       give the rest of the excess phase (ilfd1_half); 1.5 mA per pair into 530 ohm loads
+       gives ring 1 a loop gain of @@R1GAIN@@ over the four corners at the corner's code and at
+       code 0 (run S; 1.33 with the first 400 uA / 1 kohm sizes, see doc/design-notes.md).
      - benches/loopgain.sp, project row ring_loop_gain (>= 1.5, every corner); testmode_f16.
    * - R4
      - A noiseless transient stays in the balanced state; growth from round-off is slow and
        numerical.
      - serious
-     - Every deck seeds each ring with a 20 mV differential .ic; measure.py counts only after
-       all four stages reach 80 % of their final swing and prints settle_ns.
-     - chain, stage1, testmode and detector decks; tests/test_measure.py (settling cases).
+     - The chain, stage1, test-mode, detector and ilfd1_alone decks start from the operating
+       point and kick each ring with a 5 ps current pulse across its first pair (an .ic seed
+       left ring 1's collectors off their level, R23); the trim bench, which reads ring 1's
+       frequency only, seeds it with a 20 mV .ic. measure.py counts only after all four
+       stages reach 80 % of their final swing, and only a count whose halves agree (R23).
+     - chain, stage1, testmode, detector and ilfd1_alone decks; tests/test_measure.py
+       (settling and steady-state cases).
    * - R5
      - The ring's swing at speed is tens of mV, not I R; a plain rectifier gives ~9 mV and the
        last ring cannot switch outdrv alone.
@@ -78,7 +84,8 @@ row at every corner.
    * - R9
      - The plan's current sum was wrong.
      - minor
-     - Re-added; the chain now draws 16.2 mA (40.6 mW at tt, `signoff run`, schematic), see README.
+     - Re-added; the chain draws @@POWER@@ mW at tt (row power, run S, ilfd1 extracted), see
+       README.
      - Row power.
    * - R10
      - VBE at 125 C was taken as 0.66 V; the model gives 0.70 V.
@@ -108,7 +115,7 @@ row at every corner.
        150 mVpp could pass at 165 mVpp.
      - serious
      - The decks calibrate the source to 98.5 % of the stated amplitude; measure.py fails the
-       run when the pad's amplitude is above the stated value (+0.5 mV) or below 97 % of it.
+       run when the pad's amplitude is above the stated value or below 97 % of it.
      - tests/test_measure.py (over-driven and under-driven records fail); chain and stage1
        print vpad_pp_mv.
 
@@ -190,9 +197,8 @@ Review of the first cut and of the revised plan
      - measure.py testmode also prints chain_ratio, the first ring's edges over the output's
        periods in the last half of each record.
      - Project row testmode_chain_ratio 7.99-8.01 (run S); tests/test_measure.py. The planted
-       fault ring_uncrossed (ring 2 left uncrossed) makes it read 7.02-7.21 at tt, ss_hot and
-       ff_cold, but at ss_cold the faulty output never settles and gives too few periods, so
-       the row errors there and the fault is listed as not caught (signoff/pending).
+       fault ring_uncrossed (ring 2 left uncrossed) makes it read @@RINGFAULT@@ (run S, faults
+       check): caught at every corner.
    * - R18
      - Pads DC-terminated in 50 ohm to ground pull 1.4 mA through the base resistors and
        collapse VBI.
@@ -215,8 +221,9 @@ Review of the first cut and of the revised plan
        channel loss.
      - serious
      - The bank's devices use the kit's RF model (rfmode=1); loopgain.sp prints each ring at
-       the corner's code and at code 0, and the Q of ring 1's FB0 capacitor pair at 30 GHz
-       (11.7 at tt, 9.4 at ss_hot, run S).
+       the corner's code and at code 0, and the Q at 30 GHz of ring 1's FB0 capacitor pair as
+       the schematic has it (@@BANKQ@@, run S). runs/bank_q reads the bank's capacitors as
+       the extraction gives them: Q 14.0 (collector) and 15.6 (base) at tt, channel in.
      - ring_loop_gain (run S). Ring 2 at code 0 was 1.37 at ss_hot and reads 1.61 with larger
        loads (design note 58); ring 1 at code 0 was 1.39 at ss_hot and with the MOS-capacitor
        bank and the extracted wiring reads 1.59 or more (design notes 60, 67).
@@ -228,6 +235,68 @@ Review of the first cut and of the revised plan
    * - R22
      - With the same band on every ring, a dead first ring still moves f16 with the code.
      - serious
-     - FB0 acts on ring 1 alone (about 2.5 % of f16 at tt, trim bench); the production test
+     - FB0 acts on ring 1 alone (@@FB0@@ of f16 at tt, trim bench, run S); the production test
        reads f16 at two codes that differ in FB0 only, and the chain ratio.
-     - testmode_chain_ratio (run S); the planted fault ring_uncrossed is not caught (R17).
+     - testmode_chain_ratio (run S); the planted fault ring_uncrossed fails it at every
+       corner (R17).
+
+Review of the drawn first stage
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R23
+     - The chain's output edges drifted against the pad by 0.9-2.3 ps over the 32 counted
+       periods at every corner, so the ratios read 15.9957-15.9978 and the test-mode ratio
+       7.9948; the .ic seed left ring 1's collectors about 0.2 V off their level.
+     - serious
+     - Records start from the operating point with a 5 ps current kick on each ring; the
+       injection coupling of rings 2 to 4 is a decade under the lowest frequency each passes
+       (56, 110 and 225 ps). The drift that remains comes from the bias lines and ring 1's
+       self-heating (about 3 and 5 ns), so the chain's lead-in is 7 ns (design note 74).
+     - measure.py fails a run whose count over the two halves of its window differs by more
+       than 2e-4 (tests/test_measure.py, both ways); runs/settle (settle time and drift at
+       every corner); div16 and testmode_chain_ratio (run S): @@RATIOS@@.
+   * - R24
+     - ring_loop_gain judged rings 2 to 4 on copies in benches/loopgain.sp, and the copies of
+       ilfd3 and ilfd4 carried 3 kohm follower sinks where the cells carry 4.5 kohm.
+     - serious
+     - ilfd2 to ilfd4 are each a half cell and a ring cell, as ilfd1 is; the bench builds every
+       broken ring from the half cells (design note 72).
+     - tests/test_benches.py fails on any subcircuit with an npn13G2 defined in a bench;
+       ring_loop_gain (run S).
+   * - R25
+     - The slow die at ss_hot, code 7, ilfd1 extracted: 64 GHz divides but 65 and 66 GHz do
+       not, so the band's top is within 1 GHz of the first stage's upper edge; ring 1's
+       frequency falls 9 % from ss_cold to ss_hot.
+     - serious
+     - Open: to be taken with the margins over the whole operating range.
+     - Open (chain at 55 and 66 GHz at every corner, extracted, runs/lock).
+   * - R26
+     - Sign-off took 59 minutes and 396 CPU-minutes on 8 cores (about 200 minutes on two
+       cores): every record point sat on the 1 ps bound, the pad amplitude forced a second
+       record, the trim ran the slow die twice, and the drawn bank was 146 single fingers.
+     - serious
+     - One record per chain run, the step bound chosen against a 0.5 ps reference (1.5 ps for
+       the chain, 1 ps for test mode and trim, 2 ps for the detector), shorter test-mode and
+       detector records, trim_code on three corners, and a bank of 62 wider fingers (design
+       notes 73 and 75).
+     - runs/step_bound; CI on a clean clone, measured and stated in the README: @@CITIME@@.
+   * - R27
+     - `make demo` failed on a fresh clone, because the chain needs build/layout/ilfd1.gds.
+     - minor
+     - demo builds the layout first.
+     - The README's commands tried on a fresh clone with an empty HOME.
+   * - R28
+     - At ss, 2.7 V and 125 C (a point no corner visits) predrv's follower sinks reach 1.532 V
+       while the chain divides 64 GHz.
+     - serious
+     - Open: to be taken with the margins over the whole operating range.
+     - Open (hbt_vce_max at 2.7 V and 125 C at every process).

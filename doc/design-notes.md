@@ -408,3 +408,57 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
 
     The chain run still exceeds 4 CPU-minutes. Both runs repeated their record to correct
     the pad amplitude, and the same run with ilfd1 as its schematic took 220 s.
+
+74. **The chain's counts had not settled when they were read** (chain at tt, 60.5 GHz, 250
+    mVpp, 0444df4's bench, 1 ps). Over the 32 counted periods the ratio read 15.99657 over the
+    first half and 15.99878 over the second, 2.2e-3 apart. Cause: the decks seeded every
+    ring with an .ic that held ring 1's collectors about 0.2 V off their operating level, so
+    each coupling network started off its level and the output edges drifted against the pad
+    for nanoseconds. Fix: the chain, stage1, test-mode and ilfd1_alone decks start from the
+    operating point, and a 5 ps current kick across each ring's first pair starts the rings.
+    The injection coupling of ilfd2 to ilfd4 was also cut to a decade under the lowest
+    frequency each passes (50 fF with 1.1, 2.2 and 4.5 kohm: 56, 110 and 225 ps, where it was
+    1, 1.5 and 4 ns), with a follower current at least twice what the base resistor draws at
+    full swing. measure.py now fails a run whose count over the two halves of the window
+    differs by more than 2e-4.
+    With the kick, the old and the new coupling gave the same counts (tt, 10 ns lead-in,
+    1 ps): over 8-period windows the ratio read 15.9994 at 3.4 ns and crept to 15.99998 by
+    12 ns in both, so the coupling networks were not what set the remaining drift. The drift
+    is in the output path's delay (ilfd4's output edge to the output pins', 17.97 ps at 3 ns
+    and 17.85 ps at 15 ns), while the supply current creeps from 20.11 to 20.34 mA with a
+    time constant of about 3 ns. A scratch copy with self-heating off in every schematic HBT
+    (selft=0, not kept) showed the same creep (19.55 to 19.77 mA) and drift, so it is the
+    settling of the bias lines after the rings start (ptat's beta-helper loops, whose
+    dominant poles are 2.4 pF) and the self-heating of ring 1's devices (rth times cth of an
+    npn13G2 is about 5 ns). Neither is a coupling network, and neither was changed. The
+    chain's lead-in is therefore 7 ns, from the settle record (runs/settle), after which the
+    two halves agree within about 1e-4 at every corner.
+75. **Sign-off cost over its budget** (note 71). Each cut was measured on the rows it touches
+    at tt (runs/step_bound, runs/settle, and note 73 for the bank).
+    - One record per chain run. The pre-run now runs at the record's own step and starts the
+      source at 1.25 times the pad amplitude, which is within about 3 % of what the pad
+      needs, so the scaling lands inside measure.py's window. Before, the pre-run started at
+      a fixed 0.5 V and at 1 ps, and the record at another step read the pad up to 1.7 % low
+      (the step damps the input coil), so most runs recorded twice.
+    - The step bound. Against a 0.5 ps reference, the chain's figures hold at 2 ps (ratio
+      within 6e-5, output swing +0.05 %, VCE within 0.3 mV), but at 2 ps the counts of the
+      two halves wander by up to 2e-4 from window to window, which is the steady-state
+      check's own limit. At 1.5 ps they creep as smoothly as at 1 ps, so the chain takes
+      1.5 ps. Test mode's f16 moves by -1.0 % at 2 ps and by -0.24 to -0.29 % at 1 ps, so test
+      mode and the trim bench keep 1 ps. The detector's difference is within 0.03 mV at 2 ps,
+      which it takes.
+    - The test-mode records stay at 8 ns. f16 settles within 1.5 ns, but the chain ratio
+      creeps for longer: with 6 ns records the ff_cold record's halves were 2.2e-4 apart
+      (7.99970 and 7.99992, whole run in a clean clone), over the steady-state limit. The
+      detector's tail-off record is 4 ns, since DET sits at its level from the start there.
+    - The trim bench's ss_hot and ss_cold decks are the same deck at the tester's conditions,
+      so trim_code runs at tt, ss_hot and ff_cold.
+76. **The ring-2 fault errored at ss_cold instead of failing its row.** With ring 2 left
+    uncrossed (tests/faults/ring_uncrossed.patch), rings 3 and 4 run free, and at ss_cold the
+    test-mode count slips against ring 1: 7.263 over the first half of the window and 7.277
+    over the second (input open), or 7.395 and 7.392 (terminated). The steady-state check
+    of note 74 then failed the run, so the fault counted as not caught. Fix: a count whose
+    halves differ by more than 1e-2, or which lies more than 1e-2 from a whole number, is no
+    settling drift of a divider but an output that does not follow its reference. measure.py
+    then gives the half farther from a whole number, with a note, and the row judges it
+    (7.28 to 7.40 at ss_cold, against 7.99-8.01).
