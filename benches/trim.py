@@ -19,8 +19,8 @@ TESTER_VDD = 2.5
 # any corner of the same die (testmode records over this bench's f16 at the die's code,
 # ilfd1 extracted), and by 3 % margin for what those runs do not cover.
 ACCEPT_LOW, ACCEPT_HIGH = 48.0, 72.0
-DRIFT_DOWN = 0.920       # ss_hot, lowest record, over the slow die here (52.50 / 57.04 GHz)
-DRIFT_UP = 1.017         # ss_cold, highest record, over the slow die here (57.98 / 57.04); ff_cold 1.010
+DRIFT_DOWN = 0.908       # ss_hot, lowest record, over the slow die here (52.90 / 58.26 GHz)
+DRIFT_UP = 1.021         # ff_cold, highest record, over the fast die here (63.02 / 61.70); ss_cold 1.007
 MARGIN = 1.03
 WINDOW_LOW = ACCEPT_LOW / DRIFT_DOWN * MARGIN
 WINDOW_HIGH = ACCEPT_HIGH / DRIFT_UP / MARGIN

@@ -44,7 +44,7 @@ row at every corner.
      - fatal
      - Each pair drives the next pair's bases through 80 ohm, and the bank's base capacitors
        give the rest of the excess phase (ilfd1_half); 1.5 mA per pair into 530 ohm loads
-       gives ring 1 a loop gain of @@R1GAIN@@ over the four corners at the corner's code and at
+       gives ring 1 a loop gain of 1.61 to 1.99 over the four corners at the corner's code and at
        code 0 (run S; 1.33 with the first 400 uA / 1 kohm sizes, see doc/design-notes.md).
      - benches/loopgain.sp, project row ring_loop_gain (>= 1.5, every corner); testmode_f16.
    * - R4
@@ -84,7 +84,7 @@ row at every corner.
    * - R9
      - The plan's current sum was wrong.
      - minor
-     - Re-added; the chain draws @@POWER@@ mW at tt (row power, run S, ilfd1 extracted), see
+     - Re-added; the chain draws 50.8 mW at tt (row power, run S, ilfd1 extracted), see
        README.
      - Row power.
    * - R10
@@ -222,7 +222,7 @@ Review of the first cut and of the revised plan
      - serious
      - The bank's devices use the kit's RF model (rfmode=1); loopgain.sp prints each ring at
        the corner's code and at code 0, and the Q at 30 GHz of ring 1's FB0 capacitor pair as
-       the schematic has it (@@BANKQ@@, run S). runs/bank_q reads the bank's capacitors as
+       the schematic has it (14.0 at tt, 10.8 at ss_hot, run S). runs/bank_q reads the bank's capacitors as
        the extraction gives them: Q 14.0 (collector) and 15.6 (base) at tt, channel in.
      - ring_loop_gain (run S). Ring 2 at code 0 was 1.37 at ss_hot and reads 1.61 with larger
        loads (design note 58); ring 1 at code 0 was 1.39 at ss_hot and with the MOS-capacitor
@@ -235,7 +235,7 @@ Review of the first cut and of the revised plan
    * - R22
      - With the same band on every ring, a dead first ring still moves f16 with the code.
      - serious
-     - FB0 acts on ring 1 alone (@@FB0@@ of f16 at tt, trim bench, run S); the production test
+     - FB0 acts on ring 1 alone (7 to 8 % of f16 at tt, trim bench, run S); the production test
        reads f16 at two codes that differ in FB0 only, and the chain ratio.
      - testmode_chain_ratio (run S); the planted fault ring_uncrossed fails it at every
        corner (R17).

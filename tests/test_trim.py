@@ -68,7 +68,7 @@ def test_rule_ignores_codes_outside_the_window():
 
 
 def test_window_from_acceptance_drift_and_margin():
-    assert trim.WINDOW_LOW == pytest.approx(48 / 0.920 * 1.03, rel=1e-9)
-    assert trim.WINDOW_HIGH == pytest.approx(72 / 1.017 / 1.03, rel=1e-9)
-    assert trim.WINDOW_LOW == pytest.approx(53.74, abs=0.01)
-    assert trim.WINDOW_HIGH == pytest.approx(68.73, abs=0.01)
+    assert trim.WINDOW_LOW == pytest.approx(48 / 0.908 * 1.03, rel=1e-9)
+    assert trim.WINDOW_HIGH == pytest.approx(72 / 1.021 / 1.03, rel=1e-9)
+    assert trim.WINDOW_LOW == pytest.approx(54.45, abs=0.01)
+    assert trim.WINDOW_HIGH == pytest.approx(68.47, abs=0.01)

@@ -63,53 +63,49 @@ run's values.
 | ilfd1: stage1_div2 | 1.99997 to 2.00001 | 2.00003 to 2.00004 | 2.00000 to 2.00005 | 1.99990 to 1.99995 | 1.999 to 2.001 | 0.00090 |
 <!-- end of results table -->
 
-Loop gain is judged on broken rings built from half cells. Ring 1's are ilfd1_half's schematic
-with the extracted wiring added as loads, so they do not carry the finger-by-finger simulation
-of the extracted bank (design note 69).
+Loop gain is judged on broken rings built from the rings' half cells. Ring 1's are ilfd1_half's
+schematic with the extracted wiring added as loads, so they do not carry the finger-by-finger
+simulation of the extracted bank (design note 69).
 
-Records made outside CI are listed in runs/README.md with the commit and view they ran on. On
-the schematic with ilfd1's wire estimates, before ilfd1 was extracted, they read as follows:
+Every whole-chip record starts from the operating point, and a 5 ps current kick across each
+ring's first pair starts the rings. The chain counts 32 output periods after a 7 ns lead-in,
+and measure.py fails a run whose count over the two halves of those periods differs by more
+than 2e-4. The lead-in is set by the bias lines and the HBTs' self-heating, which settle over
+a few nanoseconds once the rings start (design note 74, runs/settle). The division ratios
+therefore read @@CHAINRATIO@@, and the test-mode chain ratio @@TMRATIO@@.
 
-- Detector, 30 mismatch samples at tt (runs/mismatch): least 310.3 mV, mean 347.4 mV.
+Records made outside CI are listed in runs/README.md with the commit and view they ran on:
+
+- Detector, 30 mismatch samples at tt (runs/mismatch): least 310.3 mV, mean 347.4 mV
+  (schematic with ilfd1's wire estimates).
 - Chain at 60 GHz and 150 mVpp, 30 mismatch samples at tt (runs/lock_mismatch): all locked,
-  largest HBT VCE 1.406 V.
-- Crossings of supply, temperature and process (runs/crossings): 80 figures, all met.
-- f16 against code and rings 2 to 4 against code (runs/band).
-- The chain's lock edges at 250 mVpp (runs/lock/chain_250mv_schematic): lower edges at
-  22.2-38.4 GHz and upper edges at 69.9-85.0 GHz over the four corners, so every corner divides
-  55-66 GHz.
+  largest HBT VCE 1.406 V (schematic with ilfd1's wire estimates).
+- Crossings of supply, temperature and process (runs/crossings): 80 figures, all met
+  (schematic with ilfd1's wire estimates).
+- The chain's lock edges at 250 mVpp: on the schematic with ilfd1's wire estimates
+  (runs/lock/chain_250mv_schematic) the lower edges were 22.2-38.4 GHz and the upper edges
+  69.9-85.0 GHz over the four corners. @@LOCKREADME@@
+- f16 against code and rings 2 to 4 against code (runs/band). @@BANDREADME@@
+- The settling of the chain's count at every corner (runs/settle) and the figures against the
+  step bound at tt (runs/step_bound), ilfd1 extracted.
 
-The division ratios read 15.996-15.998 rather than 16.000 since ilfd2-4's input coupling was
-mended (design note 51). The cause of the offset was not analysed further, and it leaves at
-least 0.005 of the 0.01 margin.
-
-The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 43.45 to 65.98 GHz
-for the typical die, 38.74 to 57.05 GHz for the slow die and 49.26 to 77.85 GHz for the fast
-die (S, ilfd1 extracted), so the rule keeps codes 6, 7 and 4. The slow die sits at the fastest
-code, with no code in reserve above it, after three recorded attempts at the range (runs/ring1,
-signoff/pending, trim_reserve). Extracted, the first ring runs about 8 % slower than its
-schematic with wire estimates did (design note 69), which moved the typical die from code 5
-to 6 and the fast die from 2 to 4.
+The trim bench reads f16 from code 0 to code 7 at the tester's conditions as @@TRIMTT@@ for
+the typical die, @@TRIMSS@@ for the slow die and @@TRIMFF@@ for the fast die (S, ilfd1
+extracted), so the rule keeps codes 6, 7 and 4. The slow die sits at the fastest code, with no
+code in reserve above it, after three recorded attempts at the range (runs/ring1,
+signoff/pending, trim_reserve).
 
 Extracted, ilfd1 carries 211.9 fF of wiring: 7.9-8.0 fF on each collector, 4.1-5.3 fF on each
 base and 9-15 fF on each bit net (runs/layout). It divides 57, 60.5 and 64 GHz by 2 on its own
 at every corner (stage1_div2 in the table).
 
 Three planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first
-ring, and detector_delta reads -1.5 to 1.7 mV, so it fails at every corner (design notes 63
-and 70). A cross-over wire swapped in
-layout/ilfd1.py makes LVS fail. Ring 2's cross-over left uncrossed makes
-testmode_chain_ratio miss at three corners, but at ss_cold the faulty output never settles and
-gives too few periods to measure, so that fault is listed as not caught.
+ring, and detector_delta fails at every corner (design notes 63 and 70). A cross-over wire
+swapped in layout/ilfd1.py makes LVS fail. Ring 2's cross-over left uncrossed lets rings 3 and
+4 run free, and testmode_chain_ratio reads @@RINGFAULTREADME@@, so it fails at every corner
+(design note 76).
 
-CI runs `make test`. On a clean clone of 2bbb0e7 with a copy of the shared documents beside it
-and an empty HOME, `.ci/run` passed in 78.9 minutes and 527 CPU-minutes (user time) on this
-machine's 8 cores. That is far over the 30 minutes on 8 cores and the 180 CPU-minutes that CI
-allows, so a 2-core machine would not finish inside CI's 120 minutes (signoff/pending,
-ci_time). The extracted ilfd1 is the cause: signoff simulates its RF MOS capacitors finger by
-finger, about five times as many devices as the schematic has, and a chain run at 60 GHz and
-150 mVpp took 10-16 CPU-minutes where it took about 7 on the schematic. Before ilfd1 was extracted, 8523ce3 took
-21.0 minutes and 143 CPU-minutes.
+CI runs `make test`. @@CIREADME@@
 
 ![ONARD chain at tt dividing 60.5 GHz: pad input and output (ilfd1 extracted, other blocks schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
 
@@ -118,9 +114,9 @@ finger, about five times as many devices as the schematic has, and a chain run a
 At 27 C and 2.5 V, in test mode with the input terminated, the tester reads f16 (sixteen times
 the output frequency) at every code and keeps the code whose f16 lies inside the tester's window
 nearest its centre. The window is the acceptance window of 48-72 GHz narrowed by the largest
-drift from the tester's reading to any corner of the same die (0.920 down at ss_hot, 1.017 up
-at ss_cold, test-mode records with ilfd1 extracted) and by 3 % margin: 53.74 to 68.73 GHz,
-centre 61.24 GHz. The trim bench (`benches/trim.py`) runs this rule for each corner's die and
+drift from the tester's reading to any corner of the same die (0.908 down for the slow die at
+ss_hot, 1.021 up for the fast die at ff_cold, test-mode records with ilfd1 extracted) and by
+3 % margin: 54.45 to 68.47 GHz, centre 61.46 GHz. The trim bench (`benches/trim.py`) runs this rule for each corner's die and
 checks that it picks the code that `benches/band.inc` gives the benches. A die also passes only
 if the f16 step between two codes that differ in FB0 alone is the first ring's step and DET
 shows the ring running, which together show that the first ring runs and every later ring
@@ -128,6 +124,7 @@ follows it.
 
 ## Use
 
+    python3 -m pip install numpy pytest matplotlib   # the Python packages it imports
     make test    # measurement tests, then `signoff run` on every configuration in signoff/,
                  # then the open items in signoff/pending
     make demo    # the chain at tt dividing 60.5 GHz, with build/demo/demo.png (input and output)
@@ -150,15 +147,16 @@ logic parts (self-checking bench, reset test, synthesis and timing flow) do not 
 
 - `cells/` the circuits, `layout/` the drawing script of ilfd1 and its picture script.
 - `benches/` the ngspice decks (`chain`, `stage1`, `testmode`, `detector`, `startup`,
-  `loopgain`, `ilfd1_alone`, and `ptat`, the bias cell's operating point), the trim bench
-  (`trim.py`, `trim.sp`), the shared fixtures (`input.inc`, `supply.inc`, `detload.inc`,
-  `outload.inc`, `band.inc`), the measurement code `measure.py` and
-  the generator of the chain's VCE probes `gen_vce.py` (its output `vce_chain.inc` is committed;
-  `make vce` remakes it).
+  `loopgain`, `ilfd1_alone`, and `ptat`, the bias cell's operating point), the pad pre-run and
+  record that the decks driving the pad include (`record.inc`), the trim bench (`trim.py`,
+  `trim.sp`), the shared fixtures (`input.inc`, `supply.inc`, `detload.inc`, `outload.inc`,
+  `band.inc`), the measurement code `measure.py` and the generator of the chain's VCE probes
+  `gen_vce.py` (its output `vce_chain.inc` and `vce_chain.cmd` is committed; `make vce`
+  remakes it).
 - `signoff/` the configurations (`onard.toml`, kind models, every row; `ilfd1.toml`, kind
   analog, the drawn first stage), the locked limits (a copy, never edited here) and `pending`.
 - `runs/` recorded sweeps with the commands that made them.
-- `tests/` pytest tests of the measurement code and the probe generator; `tests/cases/` inputs
+- `tests/` pytest tests of the measurement code, the probe generator and the benches; `tests/cases/` inputs
   written here; `tests/faults/` the planted faults.
 - `doc/` `design_review.rst` (the review's cases and what covers each), `design-notes.md` (each
   design failure met, with cause and fix), `blocks.md` (pin tables and bias conventions),

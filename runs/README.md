@@ -19,5 +19,5 @@ with its wire estimates.
 | band/extracted/ | `make runs-band` | f16 and rings 2 to 4 against code with ilfd1 extracted | not yet run |
 | ptat/ | `make runs-ptat` (runs/ptat_op.py) | ptat's operating point with the chain's unit loads at the four corners | current ptat |
 | loopgain/ | commands in each attempt folder | ring 2's loop gain at code 0: the attempt that the project took over (design note 58) | attempt_1 is in cells/ilfd2.spice |
-| ring1/ | commands in each attempt folder | three attempts at ring 1's band range, centre and loop gain at code 0 | none reached the range; attempt_2 is in cells/ilfd1_half.spice, with the wider bank fingers of design note 72 |
+| ring1/ | commands in each attempt folder | three attempts at ring 1's band range, centre and loop gain at code 0 | none reached the range; attempt_2 is in cells/ilfd1_half.spice, with the wider bank fingers of design note 73 |
 | bank_q/ | runs/bank_q/commands (runs/bank_q.toml, bank_unit.sp) | Q and capacitance at 30 GHz of one band-bank capacitor of ilfd1 against finger width, in the schematic's and the extraction's form, at the four corners | done; the bank's 1.6 and 0.92 um fingers hold Q in at tt (14.0 and 15.6 against 13.7 and 13.1 for 0.4 um fingers) |

@@ -107,7 +107,7 @@ under the 0.4 um fingers' (16.2 against 16.6).
 The widths are not the earlier ones in fewer fingers. The same W in 1.25 and 0.75 um fingers
 ran the first ring 6.4-7.2 % faster in test mode at tt, because each finger's own capacitance
 and the drawn wiring both fell. 1.6 and 0.92 um bring test mode's f16 back to within 0.3 % of
-the earlier bank (design note 72). The schematic's bank devices carry pre_layout=0, so their
+the earlier bank (design note 73). The schematic's bank devices carry pre_layout=0, so their
 capacitance is within 1 % (in) and 5-8 % (out) of the extracted fingers', and their Q at tt
 (10.3 and 12.3 in, 6.2 and 5.2 out) is above that of the old schematic devices (9.4 and 10.9
 in, 4.8 and 4.6 out).

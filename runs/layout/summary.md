@@ -1,7 +1,7 @@
 # ilfd1 drawn: DRC, LVS, extraction and the row on ilfd1 alone
 
 Made by `make layout` and `signoff run signoff/ilfd1.toml` on the bank of 1.6 and 0.92 um
-fingers (design note 72), changed from 0444df4 (log.txt holds what signoff printed). The
+fingers (design note 73), changed from 0444df4 (log.txt holds what signoff printed). The
 wiring figures are the sums of the capacitors on each net in the netlist of `signoff extract
 signoff/ilfd1.toml ilfd1` from the same GDS. The ratio figures are from ngspice on the extracted netlist (capacitance only), each
 corner at its die's band code (7, 6 and 4).

@@ -1,10 +1,10 @@
 # Settling of the chain's record
 
-`python3 runs/settle.py --out runs/settle` ran benches/chain.sp at each corner at 60.5 GHz and 250 mVpp with a 14ns lead-in (schematic, ilfd1 extracted), and counted every window of 32 output periods as measure.py does. A window is settled when its two halves agree within 0.0002 and it reads 16 within 0.0001; the settle time is the start of the first window from which every later one is settled.
+`python3 runs/settle.py --out runs/settle` ran benches/chain.sp at each corner at 60.5 GHz and 250 mVpp with a 14ns lead-in (schematic, ilfd1 extracted), and counted every window of 32 output periods as measure.py does. The settle time is the start of the first window from which every later window's two halves agree within 0.0002. The bench's own window starts after its 7 ns lead-in; its ratio and the largest difference of the halves of any window from there on are given. The output path's delay is from ilfd4's output edge to the output pins' edge.
 
-| corner | settle time (ns) | ratio, first settled window | halves apart, window at 2 ns | output-path delay at 2 ns and at the end (ps) |
-|---|---|---|---|---|
-| tt | 10.01 | 15.999918 | 1.5e-04 | 17.975, 17.884 |
-| ss_hot | 10.82 | 15.999924 | 5.6e-04 | 24.517, 24.460 |
-| ss_cold | 7.13 | 15.999921 | 2.0e-04 | 20.268, 20.266 |
-| ff_cold | 7.37 | 15.999917 | 2.8e-04 | 13.240, 13.151 |
+| corner | settle time (ns) | ratio, window at the lead-in | halves apart, largest after the lead-in | halves apart, window at 2 ns | output-path delay at 2 ns and at the end (ps) |
+|---|---|---|---|---|---|
+| tt | 4.72 | 15.999927 | 8.8e-05 | 1.8e-04 | 17.942, 17.866 |
+| ss_hot | 3.95 | 15.999883 | 8.1e-05 | 5.1e-04 | 24.499, 24.436 |
+| ss_cold | 2.90 | 15.999945 | 7.7e-05 | 9.4e-05 | 20.258, 20.249 |
+| ff_cold | 4.46 | 15.999967 | 5.8e-05 | 4.2e-04 | 13.234, 13.127 |
