@@ -22,7 +22,7 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending results runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step vce clean
 
 demo: layout
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -48,25 +48,28 @@ pending:
 results:
 	$(PYTHON) doc/results_table.py
 
-runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step
 
-runs-band:
+runs-band: layout
 	$(PYTHON) runs/band_sweep.py --out runs/band/extracted
 
-runs-lock:
+runs-lock: layout
 	$(PYTHON) runs/chain_edges.py --out runs/lock/chain_250mv --vpad 0.25
 	$(PYTHON) runs/chain_edges.py --out runs/lock/chain_150mv_tt --vpad 0.15 --corner tt
 
-runs-crossings:
+runs-crossings: layout
 	$(PYTHON) runs/crossings.py --out runs/crossings --jobs 3
 
-runs-settle:
+runs-settle: layout
 	$(PYTHON) runs/settle.py --out runs/settle
 
-runs-ptat:
+runs-step: layout
+	$(PYTHON) runs/step_bound.py --out runs/step_bound --jobs 3
+
+runs-ptat: layout
 	$(PYTHON) runs/ptat_op.py --out runs/ptat
 
-runs-mismatch:
+runs-mismatch: layout
 	$(PYTHON) runs/lock_mismatch.py --out runs/lock_mismatch --seed 11 --jobs 3
 
 # The chain bench's VCE probes are generated from the cells (committed with their generator).

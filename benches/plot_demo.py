@@ -35,7 +35,8 @@ def main(argv):
     ax[1].plot(t[last], 1e3 * data[last, col["vout"]], lw=0.8, color="C3")
     ax[1].set_ylabel("out (mV)")
     ax[1].set_xlabel("time (ns)")
-    fig.suptitle("ONARD chain at tt, schematic: pad input and output", fontsize=9)
+    fig.suptitle("ONARD chain at tt, ilfd1 extracted, other blocks schematic: pad input and output",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[2], dpi=90)
     print(f"plot: {argv[2]}")

@@ -5,9 +5,9 @@
 * pr_vpad, pr_tlead, pr_tstep and pr_vsrc.
 .control
 * PRE-RUN
-* The pad's swing is not linear in the source's, so the source starts near its value (vsrc),
-* and is scaled on the pad's swing once ring 1 has pulled in and loads the pad. The pre-run
-* takes the record's step, whose damping of the input coil the scaling then includes.
+* The source starts near what the pad needs (vsrc) and is scaled on the pad's swing once ring 1
+* has pulled in and loads the pad; the pad is not quite linear in the source. The pre-run takes
+* the record's step, whose damping of the input coil the scaling then includes.
 op
 let tstep = v(pr_tstep)
 set tstep_s = "$&tstep"

@@ -13,9 +13,9 @@ xrb1 CP NP GND rppd w=1u l=3.0u    ; 840 ohm into the next base: holds f0 agains
 xrb2 CM NM GND rppd w=1u l=3.0u    ; matched to xrb1
 
 * BAND BANK
-* As in ilfd1: a MIM capacitor on either collector of a pair, an HV NMOS switch between their
+* A MIM capacitor on either collector of the pair, an HV NMOS switch between their
 * lower plates, closed when BNx is high. FB2 has twice the area of FB1.
-* The switches are half as wide as in ilfd1, at half its frequency.
+* The switch widths fall with each ring's frequency.
 xc1p CP s1p cap_cmim w=1.75u l=1.75u ; FB1, ~5 fF
 xc1m CM s1m cap_cmim w=1.75u l=1.75u
 xn1 s1p BN1 s1m GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u rfmode=1

@@ -9,7 +9,7 @@ xq1 CP BP E GND npn13G2 Nx=1        ; smallest device at 100 uA
 xq2 CM BM E GND npn13G2 Nx=1        ; matched to xq1
 
 * EXCESS PHASE
-xrb1 CP NP GND rppd w=1u l=16u    ; 4200 ohm into the next base, as in ilfd1
+xrb1 CP NP GND rppd w=1u l=16u    ; 4200 ohm into the next base, scaled with the load
 xrb2 CM NM GND rppd w=1u l=16u    ; matched to xrb1
 
 * NODE CAPACITANCE
@@ -17,7 +17,7 @@ xm1 CP GND cap_cmim w=1.5u l=1.5u   ; ~3.6 fF sets the band with the load
 xm2 CM GND cap_cmim w=1.5u l=1.5u
 
 * BAND BANK
-* As in ilfd1: a MIM capacitor on either collector of a pair, an HV NMOS switch between their
+* A MIM capacitor on either collector of the pair, an HV NMOS switch between their
 * lower plates, closed when BNx is high. FB2 has twice the area of FB1.
 * The switches narrow with frequency, as in ilfd2.
 xc1p CP s1p cap_cmim w=2u l=2u ; FB1, ~6 fF

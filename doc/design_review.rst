@@ -37,7 +37,8 @@ row at every corner.
        were 22.2-38.4 GHz (lower) and 69.9-85.0 GHz (upper) over the four corners on the
        schematic with ilfd1's wire estimates (runs/lock/chain_250mv_schematic).
      - Rows div16 and lock_60g_150mv at every corner (run S); the chain's lock edges
-       (runs/lock). With ilfd1 extracted they are @@LOCK@@.
+       (runs/lock). With ilfd1 extracted they are 25.3-35.6 GHz and 76.1-86.3 GHz at tt,
+       ss_cold and ff_cold, and at ss_hot 66 GHz does not divide (runs/lock/chain_250mv, R25).
    * - R3
      - A pure two-pole ring is stable; with the model's excess-phase delay off the loop gain at
        360 degrees may stay below 1 and the ring never starts.
@@ -278,7 +279,8 @@ Review of the drawn first stage
        frequency falls 9 % from ss_cold to ss_hot.
      - serious
      - Open: to be taken with the margins over the whole operating range.
-     - Open (chain at 55 and 66 GHz at every corner, extracted, runs/lock).
+     - runs/lock/chain_250mv (ilfd1 extracted) shows it still: at ss_hot 66 GHz does not
+       divide at 250 mVpp. Listed open (signoff/pending, lock_top_of_band).
    * - R26
      - Sign-off took 59 minutes and 396 CPU-minutes on 8 cores (about 200 minutes on two
        cores): every record point sat on the 1 ps bound, the pad amplitude forced a second
@@ -299,4 +301,4 @@ Review of the drawn first stage
        while the chain divides 64 GHz.
      - serious
      - Open: to be taken with the margins over the whole operating range.
-     - Open (hbt_vce_max at 2.7 V and 125 C at every process).
+     - Listed open (signoff/pending, soa_2v7_125c).

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Recorded run: how long the chain's record needs before its count settles, at each corner."""
-import argparse
 import csv
 import os
 import sys
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
-from sweep_lib import sim, view_of  # noqa: E402
+from sweep_lib import command_line, sim, view_of  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 FIN = 60.5e9
@@ -58,12 +57,7 @@ def stage_delays(time, record, at):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--jobs", type=int, default=4)
-    args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    args, out = command_line(__doc__)
     view = view_of("signoff/onard.toml")
 
     def one(corner):

@@ -1,5 +1,6 @@
 """Shared helpers of the recorded sweeps: run one bench through `signoff sim` and read its
 figures. Each run gets its own output folder; runs go in parallel, one ngspice thread each."""
+import argparse
 import re
 import subprocess
 import tomllib
@@ -47,11 +48,14 @@ def figures_in(out, bench):
     return figs
 
 
-def sim(config, bench, corner, at, out, collect_only=False, schematic=False):
+def sim(config, bench, corner, at, out, collect_only=False, schematic=False, timed=False):
     """Run one bench at one corner with parameters `at` (dict), unless collect_only; return
     (figures, command, log text). figures maps each printed name to its values, in order.
-    With schematic, drawn blocks are simulated as their schematics."""
+    With schematic, drawn blocks are simulated as their schematics. With timed, the log ends
+    with a line "cpu_user_s = N", the user CPU time of the run and every process it waited for."""
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", out]
+    if timed:
+        cmd = ["/usr/bin/time", "-f", "cpu_user_s = %U"] + cmd
     if schematic:
         cmd.append("--schematic")
     for k, v in at.items():
@@ -67,3 +71,15 @@ def sim(config, bench, corner, at, out, collect_only=False, schematic=False):
 def parallel(jobs, fn, workers=4):
     with ThreadPoolExecutor(max_workers=workers) as ex:
         return list(ex.map(fn, jobs))
+
+
+def command_line(description, jobs=4):
+    """(arguments, output folder) of a recorded run that takes --out and --jobs; the folder is
+    made."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=jobs)
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    return args, out

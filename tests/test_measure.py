@@ -343,6 +343,15 @@ def make_testmode_record(path, fout, periods, start=0.3e-9, with_s1=True, s1_rat
     return write_record(path, cols)
 
 
+def phased_testmode_record(path, vout_phase, s1_ratio=8.0, fout=3.75e9, end=8e-9):
+    """A test-mode record whose output has the phase vout_phase(time) (radians) against a first
+    stage at s1_ratio times fout."""
+    time = np.arange(0.0, end, 1 / fout / 256)
+    cols = {"time": time, "vout": VOUT_AMP * ramp(time, 0.3e-9) * square(vout_phase(time), 4.0),
+            "s1": STAGE_AMP * ramp(time, 0.3e-9) * square(2 * np.pi * s1_ratio * fout * time, 3.0)}
+    return write_record(path, cols)
+
+
 def test_testmode_frequency_and_ratio(tmp_path):
     path = make_testmode_record(tmp_path / "testmode.dat", 3.75e9, 20)
     status, figures = run(["testmode", path])
@@ -516,12 +525,8 @@ def test_stage1_small_drift_passes(tmp_path):
 @pytest.mark.parametrize("late, settled", [(20e-12, False), (0.0, True)])
 def test_testmode_drift_against_first_stage(tmp_path, capsys, late, settled):
     # the output edges catch up on the first stage's with a 2 ns time constant
-    fout, end = 3.75e9, 8e-9
-    time = np.arange(0.0, end, 1 / fout / 256)
-    phase = 2 * np.pi * fout * (time - late * np.exp(-time / 2e-9))
-    cols = {"time": time, "vout": VOUT_AMP * ramp(time, 0.3e-9) * square(phase, 4.0),
-            "s1": STAGE_AMP * ramp(time, 0.3e-9) * square(2 * np.pi * 8 * fout * time, 3.0)}
-    path = write_record(tmp_path / "testmode.dat", cols)
+    path = phased_testmode_record(tmp_path / "testmode.dat",
+                                  lambda t: 2 * np.pi * 3.75e9 * (t - late * np.exp(-t / 2e-9)))
     status, figures = run(["testmode", path])
     if settled:
         assert status == 0
@@ -533,12 +538,9 @@ def test_testmode_drift_against_first_stage(tmp_path, capsys, late, settled):
 
 def test_testmode_slipping_ratio_gives_the_worse_half(tmp_path, capsys):
     # a later ring that runs free: the output 3 % faster from 5 ns on, against a steady first ring
-    fout, end = 3.75e9, 8e-9
-    time = np.arange(0.0, end, 1 / fout / 256)
-    phase = 2 * np.pi * fout * np.where(time < 5e-9, time, 5e-9 + 1.03 * (time - 5e-9))
-    cols = {"time": time, "vout": VOUT_AMP * ramp(time, 0.3e-9) * square(phase, 4.0),
-            "s1": STAGE_AMP * ramp(time, 0.3e-9) * square(2 * np.pi * 8 * fout * time, 3.0)}
-    path = write_record(tmp_path / "testmode.dat", cols)
+    path = phased_testmode_record(
+        tmp_path / "testmode.dat",
+        lambda t: 2 * np.pi * 3.75e9 * np.where(t < 5e-9, t, 5e-9 + 1.03 * (t - 5e-9)))
     status, figures = run(["testmode", path])
     assert status == 0
     assert figures["chain_ratio"][0] == pytest.approx(8 / 1.03, abs=2e-3)
@@ -548,12 +550,9 @@ def test_testmode_slipping_ratio_gives_the_worse_half(tmp_path, capsys):
 def test_testmode_drift_off_a_whole_ratio_is_no_settling(tmp_path, capsys):
     # the same drift as the unsettled case, on a chain whose first ring runs at 7.4 times the
     # output: no divider reads 7.4, so the record is judged by its worse half, not failed
-    fout, end = 3.75e9, 8e-9
-    time = np.arange(0.0, end, 1 / fout / 256)
-    phase = 2 * np.pi * fout * (time - 20e-12 * np.exp(-time / 2e-9))
-    cols = {"time": time, "vout": VOUT_AMP * ramp(time, 0.3e-9) * square(phase, 4.0),
-            "s1": STAGE_AMP * ramp(time, 0.3e-9) * square(2 * np.pi * 7.4 * fout * time, 3.0)}
-    path = write_record(tmp_path / "testmode.dat", cols)
+    path = phased_testmode_record(tmp_path / "testmode.dat",
+                                  lambda t: 2 * np.pi * 3.75e9 * (t - 20e-12 * np.exp(-t / 2e-9)),
+                                  s1_ratio=7.4)
     status, figures = run(["testmode", path])
     assert status == 0
     assert figures["chain_ratio"][0] == pytest.approx(7.4, abs=5e-3)

@@ -84,13 +84,19 @@ Records made outside CI are listed in runs/README.md with the commit and view th
   (schematic with ilfd1's wire estimates).
 - The chain's lock edges at 250 mVpp: on the schematic with ilfd1's wire estimates
   (runs/lock/chain_250mv_schematic) the lower edges were 22.2-38.4 GHz and the upper edges
-  69.9-85.0 GHz over the four corners. @@LOCKREADME@@
-- f16 against code and rings 2 to 4 against code (runs/band). @@BANDREADME@@
+  69.9-85.0 GHz over the four corners. With ilfd1 extracted (runs/lock/chain_250mv) they are
+  25.3-35.6 GHz and 76.1-86.3 GHz at tt, ss_cold and ff_cold, so those corners divide 55-66
+  GHz, but at ss_hot the slow die does not divide 66 GHz (signoff/pending, lock_top_of_band).
+  At 150 mVpp at tt (runs/lock/chain_150mv_tt) @@LOCK150@@.
+- f16 against code and rings 2 to 4 against code: on the schematic with ilfd1's wire
+  estimates (runs/band), and with ilfd1 extracted (runs/band/extracted), where the rule keeps
+  codes 7, 6 and 4 and the slow die's f16 at code 7 reads 58.3 GHz at the tester's conditions
+  and 54.8 GHz at ss_hot.
 - The settling of the chain's count at every corner (runs/settle) and the figures against the
   step bound at tt (runs/step_bound), ilfd1 extracted.
 
-The trim bench reads f16 from code 0 to code 7 at the tester's conditions as @@TRIMTT@@ for
-the typical die, @@TRIMSS@@ for the slow die and @@TRIMFF@@ for the fast die (S, ilfd1
+The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 42.62 to 66.86 GHz for
+the typical die, 38.13 to 58.26 GHz for the slow die and 48.17 to 78.03 GHz for the fast die (S, ilfd1
 extracted), so the rule keeps codes 6, 7 and 4. The slow die sits at the fastest code, with no
 code in reserve above it, after three recorded attempts at the range (runs/ring1,
 signoff/pending, trim_reserve).

@@ -23,7 +23,7 @@ doc/design-notes.md. Where a table says "about", the figure is a rounded bench r
   detector's output stage.
 - **VBI** is the DC level of the injection bases, about 1.48 V, flat over supply and temperature,
   from a shunt regulator in ptat. The injection bases of ilfd2 to ilfd4 are AC-coupled and biased
-  from VBI through 10-20 kohm, so the ring tails keep their headroom at 2.3 V, -40 C.
+  from VBI through 1.1-4.5 kohm, so the ring tails keep their headroom at 2.3 V, -40 C.
 - ptat drives VCS and VCSO through beta-helper followers, so a block only hangs bases on them.
 
 ## Band code
@@ -82,7 +82,7 @@ on VCS and 100.0 uA on VCSO, VBI is 1.475 V and ptat draws 473 uA.
 | INP, INN | in | VBI from inbias, 57-64 GHz | Nx=2 injection bases |
 | VCS | in | PTAT base line | 42 unit bases |
 | BN2, BN1, BN0 | in | CMOS, static | the bank's inverters, 1 um HV PMOS and 0.5 um HV NMOS gates, one in each half |
-| OP, ON | out | followers at 400 uA, about VCC - 1.2 V | ilfd2's 100 fF coupling capacitors and the route |
+| OP, ON | out | followers at 400 uA, about VCC - 1.2 V | ilfd2's 50 fF coupling capacitors and the route |
 | DP, DN | out | followers at 200 uA | the detector's 75 fF coupling capacitors and the route |
 
 ilfd1_half is one ring pair with its loads, excess-phase resistors and band bank: BP and BM are
@@ -99,8 +99,8 @@ and 9-15 fF on each bit net (signoff extract, capacitance only; runs/layout).
 | Port | ilfd2 | ilfd3 | ilfd4 |
 |---|---|---|---|
 | VCC, GND | 1.0 mA | 0.6 mA | 0.4 mA |
-| IP, IN (in, AC-coupled) | 28.5-32 GHz, 100 fF | 14.25-16 GHz, 150 fF | 7.1-8 GHz, 200 fF |
-| VBI (in) | two 10 kohm | two 10 kohm | two 20 kohm |
+| IP, IN (in, AC-coupled) | 28.5-32 GHz, 50 fF | 14.25-16 GHz, 50 fF | 7.1-8 GHz, 50 fF |
+| VBI (in) | two 1.1 kohm (56 ps) | two 2.2 kohm (110 ps) | two 4.5 kohm (225 ps) |
 | VCS (in) | 10 units | 6 units | 4 units |
 | BN2, BN1 (in) | switch gates 2 x 4 / 2 x 2 um | 2 x 2 / 2 x 1 um | 2 x 1.6 / 2 x 0.8 um |
 | OP, ON (out) | followers, 200 uA | followers, 100 uA | followers, 100 uA, to predrv |

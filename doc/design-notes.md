@@ -408,6 +408,10 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
 
     The chain run still exceeds 4 CPU-minutes. Both runs repeated their record to correct
     the pad amplitude, and the same run with ilfd1 as its schematic took 220 s.
+    With the new bank the fast die's test-mode f16 at ff_cold reads 1.021 times its trim
+    reading (63.02 against 61.70 GHz, whole run in a clean clone), above the 1.017 the window
+    allowed for, so the tester's window is now 54.45-68.47 GHz (benches/trim.py). The rule
+    keeps codes 6, 7 and 4.
 
 74. **The chain's counts had not settled when they were read** (chain at tt, 60.5 GHz, 250
     mVpp, 0444df4's bench, 1 ps). Over the 32 counted periods the ratio read 15.99657 over the
@@ -418,12 +422,13 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     operating point, and a 5 ps current kick across each ring's first pair starts the rings.
     The injection coupling of ilfd2 to ilfd4 was also cut to a decade under the lowest
     frequency each passes (50 fF with 1.1, 2.2 and 4.5 kohm: 56, 110 and 225 ps, where it was
-    1, 1.5 and 4 ns), with a follower current at least twice what the base resistor draws at
-    full swing. measure.py now fails a run whose count over the two halves of the window
+    1, 1.5 and 4 ns), with a follower current about five times what the base resistor draws at
+    full swing. outdrv's input coupling (0.5 pF and 1 kohm, 318 MHz) was already a decade
+    under 3.56 GHz. measure.py now fails a run whose count over the two halves of the window
     differs by more than 2e-4.
     With the kick, the old and the new coupling gave the same counts (tt, 10 ns lead-in,
-    1 ps): over 8-period windows the ratio read 15.9994 at 3.4 ns and crept to 15.99998 by
-    12 ns in both, so the coupling networks were not what set the remaining drift. The drift
+    1 ps, with the earlier bank of 0.4 um fingers): over 8-period windows the ratio read
+    15.9994 at 3.4 ns and crept to 15.99998 by 12 ns in both, so the coupling networks were not what set the remaining drift. The drift
     is in the output path's delay (ilfd4's output edge to the output pins', 17.97 ps at 3 ns
     and 17.85 ps at 15 ns), while the supply current creeps from 20.11 to 20.34 mA with a
     time constant of about 3 ns. A scratch copy with self-heating off in every schematic HBT
@@ -431,8 +436,9 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     settling of the bias lines after the rings start (ptat's beta-helper loops, whose
     dominant poles are 2.4 pF) and the self-heating of ring 1's devices (rth times cth of an
     npn13G2 is about 5 ns). Neither is a coupling network, and neither was changed. The
-    chain's lead-in is therefore 7 ns, from the settle record (runs/settle), after which the
-    two halves agree within about 1e-4 at every corner.
+    chain's lead-in is therefore 7 ns. In the settle record (runs/settle, 1.5 ps) the halves
+    agree within 2e-4 from 3.7-4.7 ns on, and every window from 7 ns on agrees within 8.8e-5
+    at every corner, under half the limit; from 6 ns on the largest is 1.3e-4 (tt).
 75. **Sign-off cost over its budget** (note 71). Each cut was measured on the rows it touches
     at tt (runs/step_bound, runs/settle, and note 73 for the bank).
     - One record per chain run. The pre-run now runs at the record's own step and starts the
@@ -440,13 +446,15 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
       needs, so the scaling lands inside measure.py's window. Before, the pre-run started at
       a fixed 0.5 V and at 1 ps, and the record at another step read the pad up to 1.7 % low
       (the step damps the input coil), so most runs recorded twice.
-    - The step bound. Against a 0.5 ps reference, the chain's figures hold at 2 ps (ratio
-      within 6e-5, output swing +0.05 %, VCE within 0.3 mV), but at 2 ps the counts of the
-      two halves wander by up to 2e-4 from window to window, which is the steady-state
-      check's own limit. At 1.5 ps they creep as smoothly as at 1 ps, so the chain takes
-      1.5 ps. Test mode's f16 moves by -1.0 % at 2 ps and by -0.24 to -0.29 % at 1 ps, so test
-      mode and the trim bench keep 1 ps. The detector's difference is within 0.03 mV at 2 ps,
-      which it takes.
+    - The step bound. Against a 0.5 ps reference at tt (runs/step_bound), the chain's figures
+      hold at 2 ps (output swing +0.05 %, VCE within 0.3 mV), but its count's halves came out
+      2.5e-4 apart, over the steady-state limit; at 2 ps they wander by about 2e-4 from window
+      to window (a settle record of the earlier bank at 2 ps). At 1.5 ps the figures hold
+      (swing +0.03 %, VCE within 0.1 mV, the same ratio) and the halves creep as smoothly as
+      at 1 ps, so the chain takes 1.5 ps: 122 s of CPU at tt against 179 s at 1 ps. Test
+      mode's f16 moves by -1.1 % at 2 ps and by -0.25 to -0.30 % at 1 ps, so test mode and
+      the trim bench keep 1 ps. The detector's difference is within 0.04 mV at 2 ps, which
+      it takes (45 s against 74 s).
     - The test-mode records stay at 8 ns. f16 settles within 1.5 ns, but the chain ratio
       creeps for longer: with 6 ns records the ff_cold record's halves were 2.2e-4 apart
       (7.99970 and 7.99992, whole run in a clean clone), over the steady-state limit. The

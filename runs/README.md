@@ -15,9 +15,11 @@ with its wire estimates.
 | crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | run on feae3c5's cells: 80 figures, all met |
 | lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | run on de34646's cells (ilfd1 as its schematic with wire estimates): 30 of 30 locked, largest VCE 1.406 V |
 | lock/chain_250mv_schematic | `python3 runs/chain_edges.py --out runs/lock/chain_250mv_schematic --vpad 0.25 --jobs 8` on d9bd597 | the chain's lock edges at each corner to 0.5 GHz, 250 mVpp, schematic with wire estimates | done; its summary's "as configured" was ilfd1's schematic with wire estimates. Lower edges 22.2-38.4 GHz, upper 69.9-85.0 GHz, so 55-66 GHz divides at every corner |
-| lock/chain_250mv, lock/chain_150mv_tt | `make runs-lock` (runs/chain_edges.py) | the same with ilfd1 extracted, and at 150 mVpp at tt | not yet run |
-| band/extracted/ | `make runs-band` | f16 and rings 2 to 4 against code with ilfd1 extracted | not yet run |
+| lock/chain_250mv, lock/chain_150mv_tt | `make runs-lock` (runs/chain_edges.py) | the same with ilfd1 extracted, and at 150 mVpp at tt | @@LOCKSTATE@@ |
+| band/extracted/ | `make runs-band` | f16 and rings 2 to 4 against code with ilfd1 extracted | run on b5c73d6's cells: the rule keeps codes 7, 6 and 4; the slow die's f16 at code 7 is 58.3 GHz at the tester's conditions and 54.8 GHz at ss_hot |
 | ptat/ | `make runs-ptat` (runs/ptat_op.py) | ptat's operating point with the chain's unit loads at the four corners | current ptat |
 | loopgain/ | commands in each attempt folder | ring 2's loop gain at code 0: the attempt that the project took over (design note 58) | attempt_1 is in cells/ilfd2.spice |
 | ring1/ | commands in each attempt folder | three attempts at ring 1's band range, centre and loop gain at code 0 | none reached the range; attempt_2 is in cells/ilfd1_half.spice, with the wider bank fingers of design note 73 |
 | bank_q/ | runs/bank_q/commands (runs/bank_q.toml, bank_unit.sp) | Q and capacitance at 30 GHz of one band-bank capacitor of ilfd1 against finger width, in the schematic's and the extraction's form, at the four corners | done; the bank's 1.6 and 0.92 um fingers hold Q in at tt (14.0 and 15.6 against 13.7 and 13.1 for 0.4 um fingers) |
+| settle/ | `make runs-settle` (runs/settle.py) | the chain's count over every 32-period window of a record with a 14 ns lead-in, at each corner: settle time, the count at the bench's 7 ns lead-in, the output path's drift | run on b5c73d6's cells with ilfd1 extracted: settled (halves within 2e-4) from 3.7-4.7 ns, within 8.8e-5 from the 7 ns lead-in on at every corner |
+| step_bound/ | `make runs-step` (runs/step_bound.py) | chain, test mode and detector at tt against the transient step bound, 0.5 ps as reference | run on b5c73d6's cells with ilfd1 extracted: the chain holds at 1.5 ps (its count's halves 2.5e-4 apart at 2 ps), test mode's f16 -0.25 to -0.30 % at 1 ps and -1.1 % at 2 ps, the detector within 0.04 mV at 2 ps |
