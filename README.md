@@ -32,7 +32,7 @@ clean and LVS matched, and every whole-chip bench simulates its extracted netlis
 ## Results
 
 Every figure in the table is from ngspice, from the whole `signoff run` of each configuration
-on this commit's cells and benches (run S). In signoff/onard.toml ilfd1 is extracted and the
+in CI's run on a clean clone of 97bdbd2 (run S). In signoff/onard.toml ilfd1 is extracted and the
 other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. None is from
 the model. Every corner runs at its die's band code (tt 6, ss_hot and ss_cold 7, ff_cold 4).
 The margin is the least distance of any of the row's values to its limit. A miss is in bold,
@@ -42,25 +42,25 @@ run's values.
 <!-- results table: made by doc/results_table.py from the last signoff run; do not edit -->
 | configuration: row | tt | ss_hot | ss_cold | ff_cold | limit | margin |
 |---|---|---|---|---|---|---|
-| onard: function_tt | 15.9977 |  |  |  | 15.99 to 16.01 | 0.0077 |
-| onard: div16 | 15.9976 to 15.9977 | 15.9975 to 15.9977 | 15.9957 to 15.9961 | 15.9978 to 15.9979 | 15.99 to 16.01 | 0.0057 |
-| onard: lock_60g_150mv | 15.9976 | 15.9977 | 15.9961 | 15.9978 | 15.99 to 16.01 | 0.0061 |
-| onard: lock_60g_150mv_mismatch | 15.9973 to 15.9985 |  |  |  | 15.99 to 16.01 | 0.0073 |
-| onard: testmode_f16 | 59.73 to 60.88 | 52.50 to 53.18 | 57.21 to 57.98 | 62.01 to 62.85 | 48 to 72 GHz | 4.50 |
-| onard: detector_delta | 349.91 | 325.61 | 321.61 | 365.64 | >= 100 mV | 221.61 |
-| onard: detector_delta_mismatch | 279.88 to 410.10 |  |  |  | >= 100 mV | 179.88 |
-| onard: vout_swing | 432.25 to 432.35 | 425.15 to 425.76 | 427.76 to 428.32 | 440.81 to 441.68 | >= 300 mV | 125.15 |
-| onard: power | 50.81 |  |  |  | <= 60 mW | 9.19 |
+| onard: function_tt | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: div16 | 15.9999 to 16.0000 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
+| onard: lock_60g_150mv | 15.9999 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
+| onard: lock_60g_150mv_mismatch | 15.9999 to 16.0000 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: testmode_f16 | 59.78 to 61.14 | 52.90 to 53.88 | 57.58 to 58.69 | 61.42 to 62.23 | 48 to 72 GHz | 4.90 |
+| onard: detector_delta | 350.33 | 325.38 | 321.87 | 366.19 | >= 100 mV | 221.87 |
+| onard: detector_delta_mismatch | 300.79 to 405.96 |  |  |  | >= 100 mV | 200.79 |
+| onard: vout_swing | 432.25 to 432.41 | 425.24 to 425.90 | 427.91 to 428.52 | 440.67 to 441.78 | >= 300 mV | 125.24 |
+| onard: power | 50.82 |  |  |  | <= 60 mW | 9.18 |
 | onard: bias_settle | 0.00 | 0.00 | 0.00 | 0.00 | <= 2 us | 2.00 |
 | onard: model_agreement | | | | | <= 1.5 GHz | no value |
-| onard: lock_54_66 | 15.9975 to 15.9976 |  |  |  | 15.99 to 16.01 | 0.0075 |
-| onard: ring_loop_gain | 1.805 to 2.060 | 1.607 to 1.936 | 1.589 to 2.125 | 1.939 to 2.194 | >= 1.5 | 0.089 |
-| onard: hbt_vce_max | 1.348 to 1.355 | 1.349 to 1.359 | 1.382 to 1.386 | 1.450 to 1.453 | <= 1.5 V | 0.047 |
-| onard: hbt_vce_max_mismatch | 1.328 to 1.364 |  |  |  | <= 1.5 V | 0.136 |
-| onard: source_vce_min | 0.502 to 0.503 | 0.471 to 0.472 | 0.345 to 0.346 | 0.489 | >= 0.3 V | 0.045 |
-| onard: trim_code | 0.00 | 0.00 | 0.00 | 0.00 | = 0 | 0.00 |
-| onard: testmode_chain_ratio | 7.9966 | 7.9971 to 7.9972 | 7.9948 | 7.9963 to 7.9964 | 7.99 to 8.01 | 0.0048 |
-| ilfd1: stage1_div2 | 1.99997 to 2.00001 | 2.00003 to 2.00004 | 2.00000 to 2.00005 | 1.99990 to 1.99995 | 1.999 to 2.001 | 0.00090 |
+| onard: lock_54_66 | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: ring_loop_gain | 1.820 to 2.061 | 1.576 to 1.909 | 1.615 to 2.126 | 1.940 to 2.195 | >= 1.5 | 0.076 |
+| onard: hbt_vce_max | 1.335 to 1.342 | 1.344 to 1.353 | 1.385 to 1.402 | 1.446 to 1.452 | <= 1.5 V | 0.048 |
+| onard: hbt_vce_max_mismatch | 1.312 to 1.360 |  |  |  | <= 1.5 V | 0.140 |
+| onard: source_vce_min | 0.503 | 0.474 to 0.476 | 0.338 to 0.342 | 0.489 to 0.490 | >= 0.3 V | 0.038 |
+| onard: trim_code | 0.00 | 0.00 |  | 0.00 | = 0 | 0.00 |
+| onard: testmode_chain_ratio | 7.9999 | 7.9999 to 8.0000 | 7.9999 | 7.9999 | 7.99 to 8.01 | 0.0099 |
+| ilfd1: stage1_div2 | 1.99996 to 2.00003 | 1.99996 to 2.00000 | 1.99998 to 2.00001 | 1.99996 to 2.00001 | 1.999 to 2.001 | 0.00096 |
 <!-- end of results table -->
 
 Loop gain is judged on broken rings built from the rings' half cells. Ring 1's are ilfd1_half's
@@ -68,11 +68,13 @@ schematic with the extracted wiring added as loads, so they do not carry the fin
 simulation of the extracted bank (design note 69).
 
 Every whole-chip record starts from the operating point, and a 5 ps current kick across each
-ring's first pair starts the rings. The chain counts 32 output periods after a 7 ns lead-in,
-and measure.py fails a run whose count over the two halves of those periods differs by more
-than 2e-4. The lead-in is set by the bias lines and the HBTs' self-heating, which settle over
-a few nanoseconds once the rings start (design note 74, runs/settle). The division ratios
-therefore read @@CHAINRATIO@@, and the test-mode chain ratio @@TMRATIO@@.
+ring's first pair starts the rings. The chain counts 32 output periods after a 7 ns lead-in, and
+measure.py fails a run whose count over the two halves of those periods differs by more than
+2e-4. The lead-in is set by the bias lines and the HBTs' self-heating, which settle over a few
+nanoseconds once the rings start (design note 74, runs/settle). The division ratios therefore
+read 15.9999 to 16.0000 at every corner and sample (run S, six digits as measure.py prints
+them), where they read 15.9957 to 15.9979 before, and the test-mode chain ratio 7.99989 to
+7.99995 (7.9948 to 7.9972 before).
 
 Records made outside CI are listed in runs/README.md with the commit and view they ran on:
 
@@ -87,7 +89,7 @@ Records made outside CI are listed in runs/README.md with the commit and view th
   69.9-85.0 GHz over the four corners. With ilfd1 extracted (runs/lock/chain_250mv) they are
   25.3-35.6 GHz and 76.1-86.3 GHz at tt, ss_cold and ff_cold, so those corners divide 55-66
   GHz, but at ss_hot the slow die does not divide 66 GHz (signoff/pending, lock_top_of_band).
-  At 150 mVpp at tt (runs/lock/chain_150mv_tt) @@LOCK150@@.
+  At 150 mVpp at tt (runs/lock/chain_150mv_tt) the edges lie at 39.7-40.0 GHz and 74.6-74.9 GHz.
 - f16 against code and rings 2 to 4 against code: on the schematic with ilfd1's wire
   estimates (runs/band), and with ilfd1 extracted (runs/band/extracted), where the rule keeps
   codes 7, 6 and 4 and the slow die's f16 at code 7 reads 58.3 GHz at the tester's conditions
@@ -95,10 +97,10 @@ Records made outside CI are listed in runs/README.md with the commit and view th
 - The settling of the chain's count at every corner (runs/settle) and the figures against the
   step bound at tt (runs/step_bound), ilfd1 extracted.
 
-The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 42.62 to 66.86 GHz for
-the typical die, 38.13 to 58.26 GHz for the slow die and 48.17 to 78.03 GHz for the fast die (S, ilfd1
-extracted), so the rule keeps codes 6, 7 and 4. The slow die sits at the fastest code, with no
-code in reserve above it, after three recorded attempts at the range (runs/ring1,
+The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 42.62 to 66.86 GHz
+for the typical die, 38.13 to 58.26 GHz for the slow die and 48.17 to 78.03 GHz for the fast die
+(S, ilfd1 extracted), so the rule keeps codes 6, 7 and 4. The slow die sits at the fastest code,
+with no code in reserve above it, after three recorded attempts at the range (runs/ring1,
 signoff/pending, trim_reserve).
 
 Extracted, ilfd1 carries 211.9 fF of wiring: 7.9-8.0 fF on each collector, 4.1-5.3 fF on each
@@ -108,10 +110,16 @@ at every corner (stage1_div2 in the table).
 Three planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first
 ring, and detector_delta fails at every corner (design notes 63 and 70). A cross-over wire
 swapped in layout/ilfd1.py makes LVS fail. Ring 2's cross-over left uncrossed lets rings 3 and
-4 run free, and testmode_chain_ratio reads @@RINGFAULTREADME@@, so it fails at every corner
+4 run free, and testmode_chain_ratio reads 5.32 to 7.46 over the four corners, so it fails at every corner
 (design note 76).
 
-CI runs `make test`. @@CIREADME@@
+CI runs `make test`. On a clean clone of 97bdbd2 with a copy of the shared documents beside
+it and an empty HOME, `.ci/run` passed in 21.4 minutes and 123.1 CPU-minutes (user time) on
+this machine's 8 cores, inside the 30 minutes and 180 CPU-minutes that CI allows. On two cores
+the same CPU time needs at least 62 minutes, inside CI's 120. ilfd1 ends SIGNOFF PASS and onard
+SIGNOFF OPEN, with model_agreement the only row open and both of its faults caught. Before the
+records were made to settle and the sign-off cost was cut (design notes 73-75), 0444df4 took 59
+minutes and 396 CPU-minutes.
 
 ![ONARD chain at tt dividing 60.5 GHz: pad input and output (ilfd1 extracted, other blocks schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
 

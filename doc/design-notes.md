@@ -441,11 +441,13 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     at every corner, under half the limit; from 6 ns on the largest is 1.3e-4 (tt).
 75. **Sign-off cost over its budget** (note 71). Each cut was measured on the rows it touches
     at tt (runs/step_bound, runs/settle, and note 73 for the bank).
-    - One record per chain run. The pre-run now runs at the record's own step and starts the
-      source at 1.25 times the pad amplitude, which is within about 3 % of what the pad
-      needs, so the scaling lands inside measure.py's window. Before, the pre-run started at
-      a fixed 0.5 V and at 1 ps, and the record at another step read the pad up to 1.7 % low
-      (the step damps the input coil), so most runs recorded twice.
+    - One record per chain run. Before, the pre-run started the source at a fixed 0.5 V, about
+      1.6 times what the pad needs, and read the pad at 0.6-1 ns, before ring 1 had pulled in,
+      so 13 of 22 runs recorded twice. The pre-run now starts the source at 1.25 times the pad
+      amplitude and reads the pad at 1-1.5 ns. It also runs at the record's own step, because a
+      record at 2 ps read the pad 1.7 % under a pre-run at 1 ps (the step damps the input
+      coil). In CI's run of 97bdbd2 every chain run's first record read the pad at 98.4 to
+      99.3 % of the stated amplitude, inside measure.py's window, and none recorded twice.
     - The step bound. Against a 0.5 ps reference at tt (runs/step_bound), the chain's figures
       hold at 2 ps (output swing +0.05 %, VCE within 0.3 mV), but its count's halves came out
       2.5e-4 apart, over the steady-state limit; at 2 ps they wander by about 2e-4 from window
@@ -461,6 +463,8 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
       detector's tail-off record is 4 ns, since DET sits at its level from the start there.
     - The trim bench's ss_hot and ss_cold decks are the same deck at the tester's conditions,
       so trim_code runs at tt, ss_hot and ff_cold.
+    With these and the bank of note 73, CI on a clean clone of 97bdbd2 passed in 21.4 minutes
+    and 123.1 CPU-minutes on 8 cores, against 59 minutes and 396 CPU-minutes for 0444df4.
 76. **The ring-2 fault errored at ss_cold instead of failing its row.** With ring 2 left
     uncrossed (tests/faults/ring_uncrossed.patch), rings 3 and 4 run free, and at ss_cold the
     test-mode count slips against ring 1: 7.263 over the first half of the window and 7.277
@@ -468,5 +472,7 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     of note 74 then failed the run, so the fault counted as not caught. Fix: a count whose
     halves differ by more than 1e-2, or which lies more than 1e-2 from a whole number, is no
     settling drift of a divider but an output that does not follow its reference. measure.py
-    then gives the half farther from a whole number, with a note, and the row judges it
-    (7.28 to 7.40 at ss_cold, against 7.99-8.01).
+    then gives the half farther from a whole number, with a note, and the row judges it. In
+    CI's run on a clean clone of 97bdbd2 the faulty chain reads 5.32 to 7.46 over the four
+    corners (7.29 to 7.46 at ss_cold) against 7.99-8.01, so the fault is caught at every
+    corner.

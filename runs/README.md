@@ -15,7 +15,7 @@ with its wire estimates.
 | crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | run on feae3c5's cells: 80 figures, all met |
 | lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | run on de34646's cells (ilfd1 as its schematic with wire estimates): 30 of 30 locked, largest VCE 1.406 V |
 | lock/chain_250mv_schematic | `python3 runs/chain_edges.py --out runs/lock/chain_250mv_schematic --vpad 0.25 --jobs 8` on d9bd597 | the chain's lock edges at each corner to 0.5 GHz, 250 mVpp, schematic with wire estimates | done; its summary's "as configured" was ilfd1's schematic with wire estimates. Lower edges 22.2-38.4 GHz, upper 69.9-85.0 GHz, so 55-66 GHz divides at every corner |
-| lock/chain_250mv, lock/chain_150mv_tt | `make runs-lock` (runs/chain_edges.py) | the same with ilfd1 extracted, and at 150 mVpp at tt | @@LOCKSTATE@@ |
+| lock/chain_250mv, lock/chain_150mv_tt | `make runs-lock` (runs/chain_edges.py) | the same with ilfd1 extracted, and at 150 mVpp at tt | run on b5c73d6's cells: edges at 25.3-35.6 GHz and 76.1-86.3 GHz at tt, ss_cold and ff_cold; at ss_hot 66 GHz does not divide (edge not searched); at 150 mVpp at tt 39.7-40.0 and 74.6-74.9 GHz |
 | band/extracted/ | `make runs-band` | f16 and rings 2 to 4 against code with ilfd1 extracted | run on b5c73d6's cells: the rule keeps codes 7, 6 and 4; the slow die's f16 at code 7 is 58.3 GHz at the tester's conditions and 54.8 GHz at ss_hot |
 | ptat/ | `make runs-ptat` (runs/ptat_op.py) | ptat's operating point with the chain's unit loads at the four corners | current ptat |
 | loopgain/ | commands in each attempt folder | ring 2's loop gain at code 0: the attempt that the project took over (design note 58) | attempt_1 is in cells/ilfd2.spice |
