@@ -10,25 +10,11 @@
 xdut vcc 0 inp inn outp outn test fb2 fb1 fb0 det onard
 xin inp inn padp padn input_net
 
-* CONTROL PROBES
-vpr_fin pr_fin 0 {fin}
-vpr_vpad pr_vpad 0 {vpad}
-vpr_tlead pr_tlead 0 {tlead}
-vpr_tstep pr_tstep 0 {tstep}
-vpr_vsrc pr_vsrc 0 {vsrc}
-
-* RING START
-* Each ring starts from its operating point with a 5 ps current kick across its first pair.
-* A noiseless transient stays balanced without it, and an .ic seed left ring 1's collectors
-* 0.2 V off their level, which every coupling network then had to settle.
-ik1 xdut.x1.a1 xdut.x1.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
-ik2 xdut.x2.a1 xdut.x2.a2 pulse(0 {kick*100u} 0 1p 1p 5p)
-ik3 xdut.x3.a1 xdut.x3.a2 pulse(0 {kick*50u} 0 1p 1p 5p)
-ik4 xdut.x4.a1 xdut.x4.a2 pulse(0 {kick*50u} 0 1p 1p 5p)
+.include benches/kick.inc
 
 .option warn=1 maxwarns=20
 .save v(padp) v(padn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-+ v(xdut.o4p) v(xdut.o4n) v(outp) v(outn) i(vsup) v(pr_fin) v(pr_vpad) v(pr_tlead) v(pr_tstep) v(pr_vsrc)
++ v(xdut.o4p) v(xdut.o4n) v(outp) v(outn) i(vsup)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,16 +43,11 @@ xdk2 d1n 0 0 rppd w=0.5u l=96u
 xdw1 d1p 0 cparasitic c=9f               ; route and the capacitor's bottom plate
 xdw2 d1n 0 cparasitic c=9f
 
-* PROBES AND START
-vpr_fin pr_fin 0 {fin}
-vpr_vpad pr_vpad 0 {vpad}
-vpr_tlead pr_tlead 0 {tlead}
-vpr_tstep pr_tstep 0 {tstep}
-vpr_vsrc pr_vsrc 0 {vsrc}
+* RING START
 * A 5 ps current kick starts the ring from its operating point.
 ik1 xdut.a1 xdut.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
 .option warn=1 maxwarns=20
-.save v(padp) v(padn) v(o1p) v(o1n) v(pr_fin) v(pr_vpad) v(pr_tlead) v(pr_tstep) v(pr_vsrc)
+.save v(padp) v(padn) v(o1p) v(o1n)
 
 .control
 set wr_singlescale

@@ -1,8 +1,17 @@
 * PAD AMPLITUDE PRE-RUN AND RECORD
 * A control block for the decks that drive the pad, included after their first one.
-* The deck sets span, the input periods recorded after the lead-in, and window, the input
-* periods at the end of the record over which the pad is read, and has the probes pr_fin,
-* pr_vpad, pr_tlead, pr_tstep and pr_vsrc.
+* The deck defines the parameters fin, vpad, tlead, tstep and vsrc, and sets span, the input
+* periods recorded after the lead-in, and window, the input periods at the end of the record
+* over which the pad is read.
+
+* CONTROL PROBES
+vpr_fin pr_fin 0 {fin}
+vpr_vpad pr_vpad 0 {vpad}
+vpr_tlead pr_tlead 0 {tlead}
+vpr_tstep pr_tstep 0 {tstep}
+vpr_vsrc pr_vsrc 0 {vsrc}
+.save v(pr_fin) v(pr_vpad) v(pr_tlead) v(pr_tstep) v(pr_vsrc)
+
 .control
 * PRE-RUN
 * The source starts near what the pad needs (vsrc) and is scaled on the pad's swing once ring 1

@@ -14,13 +14,7 @@ xin inp inn padp padn input_net
 rdtp padp 0 {rdct}
 rdtn padn 0 {rdct}
 
-* RING START
-* Each ring starts from its operating point with a 5 ps current kick across its first pair,
-* because a noiseless transient stays balanced.
-ik1 xdut.x1.a1 xdut.x1.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
-ik2 xdut.x2.a1 xdut.x2.a2 pulse(0 {kick*100u} 0 1p 1p 5p)
-ik3 xdut.x3.a1 xdut.x3.a2 pulse(0 {kick*50u} 0 1p 1p 5p)
-ik4 xdut.x4.a1 xdut.x4.a2 pulse(0 {kick*50u} 0 1p 1p 5p)
+.include benches/kick.inc
 vpr_trec pr_trec 0 {trec}
 vpr_tstep pr_tstep 0 {tstep}
 

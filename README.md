@@ -162,7 +162,8 @@ logic parts (self-checking bench, reset test, synthesis and timing flow) do not 
 - `cells/` the circuits, `layout/` the drawing script of ilfd1 and its picture script.
 - `benches/` the ngspice decks (`chain`, `stage1`, `testmode`, `detector`, `startup`,
   `loopgain`, `ilfd1_alone`, and `ptat`, the bias cell's operating point), the pad pre-run and
-  record that the decks driving the pad include (`record.inc`), the trim bench (`trim.py`,
+  record that the decks driving the pad include (`record.inc`), the whole chip's ring start
+  (`kick.inc`), the trim bench (`trim.py`,
   `trim.sp`), the shared fixtures (`input.inc`, `supply.inc`, `detload.inc`, `outload.inc`,
   `band.inc`), the measurement code `measure.py` and the generator of the chain's VCE probes
   `gen_vce.py` (its output `vce_chain.inc` and `vce_chain.cmd` is committed; `make vce`

@@ -438,7 +438,9 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     npn13G2 is about 5 ns). Neither is a coupling network, and neither was changed. The
     chain's lead-in is therefore 7 ns. In the settle record (runs/settle, 1.5 ps) the halves
     agree within 2e-4 from 3.7-4.7 ns on, and every window from 7 ns on agrees within 8.8e-5
-    at every corner, under half the limit; from 6 ns on the largest is 1.3e-4 (tt).
+    at every corner, under half the limit; from 6 ns on the largest is 1.3e-4 (tt). The
+    stage1 deck, which no row runs, counts 32 first-stage periods: with a 2 ns lead-in its
+    halves were 2.4e-4 apart at tt, and with 4 ns they agree (tt only), so it takes 4 ns.
 75. **Sign-off cost over its budget** (note 71). Each cut was measured on the rows it touches
     at tt (runs/step_bound, runs/settle, and note 73 for the bank).
     - One record per chain run. Before, the pre-run started the source at a fixed 0.5 V, about
@@ -476,3 +478,10 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     CI's run on a clean clone of 97bdbd2 the faulty chain reads 5.32 to 7.46 over the four
     corners (7.29 to 7.46 at ss_cold) against 7.99-8.01, so the fault is caught at every
     corner.
+77. **Recorded sweeps ran on a stale drawing.** After the wider-finger bank (note 73) was
+    merged, the settle and step-bound records and the first start of the band and lock sweeps
+    simulated the earlier GDS: `signoff sim` extracts build/layout/ilfd1.gds as it finds it,
+    and the runs-* targets did not depend on the layout (the test-mode f16 of the step-bound
+    record matched the earlier bank's to five digits, which showed it). Fix: every runs-*
+    target depends on `layout`, and the four records were made again on the rebuilt drawing
+    (b5c73d6's cells); the stale ones were not kept.
