@@ -290,13 +290,13 @@ Review of the drawn first stage
        the chain, 1 ps for test mode and trim, 2 ps for the detector), shorter test-mode and
        detector records, trim_code on three corners, and a bank of 62 wider fingers (design
        notes 73 and 75).
-     - runs/step_bound; CI on a clean clone, measured and stated in the README: 21.4 minutes and 123.1 CPU-minutes on 8 cores (clean clone of 97bdbd2).
+     - runs/step_bound; CI on a clean clone, measured and stated in the README: 20.3 minutes and 118.5 CPU-minutes on 8 cores (clean clone of cd14f30).
    * - R27
      - `make demo` failed on a fresh clone, because the chain needs build/layout/ilfd1.gds.
      - minor
      - demo builds the layout first, and the README names the Python packages to install.
      - On a fresh clone of b5c73d6 with an empty HOME, the pip line and `make demo` passed;
-       `make test` is what CI runs (clean clone of 97bdbd2, passed).
+       `make test` is what CI runs (clean clone of cd14f30, passed).
    * - R28
      - At ss, 2.7 V and 125 C (a point no corner visits) predrv's follower sinks reach 1.532 V
        while the chain divides 64 GHz.

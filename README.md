@@ -32,7 +32,7 @@ clean and LVS matched, and every whole-chip bench simulates its extracted netlis
 ## Results
 
 Every figure in the table is from ngspice, from the whole `signoff run` of each configuration
-in CI's run on a clean clone of 97bdbd2 (run S). In signoff/onard.toml ilfd1 is extracted and the
+in CI's run on a clean clone of cd14f30 (run S). In signoff/onard.toml ilfd1 is extracted and the
 other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. None is from
 the model. Every corner runs at its die's band code (tt 6, ss_hot and ss_cold 7, ff_cold 4).
 The margin is the least distance of any of the row's values to its limit. A miss is in bold,
@@ -113,10 +113,10 @@ swapped in layout/ilfd1.py makes LVS fail. Ring 2's cross-over left uncrossed le
 4 run free, and testmode_chain_ratio reads 5.32 to 7.46 over the four corners, so it fails at every corner
 (design note 76).
 
-CI runs `make test`. On a clean clone of 97bdbd2 with a copy of the shared documents beside
-it and an empty HOME, `.ci/run` passed in 21.4 minutes and 123.1 CPU-minutes (user time) on
+CI runs `make test`. On a clean clone of cd14f30 with a copy of the shared documents beside
+it and an empty HOME, `.ci/run` passed in 20.3 minutes and 118.5 CPU-minutes (user time) on
 this machine's 8 cores, inside the 30 minutes and 180 CPU-minutes that CI allows. On two cores
-the same CPU time needs at least 62 minutes, inside CI's 120. ilfd1 ends SIGNOFF PASS and onard
+the same CPU time needs at least 60 minutes, inside CI's 120. ilfd1 ends SIGNOFF PASS and onard
 SIGNOFF OPEN, with model_agreement the only row open and both of its faults caught. Before the
 records were made to settle and the sign-off cost was cut (design notes 73-75), 0444df4 took 59
 minutes and 396 CPU-minutes.
