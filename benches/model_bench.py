@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""The behavioural model against the first stage: ilfd1's lock edges at 250 mVpp found on the
+transistors by bisection, and the model's edges from parameters that this run extracts from
+block simulations of the same stage at the same corner."""
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from model import extract, params, ring  # noqa: E402
+
+VPAD = 0.25                         # V peak-to-peak at the pad
+RESOLUTION = 0.25e9                 # bisection stops when the bracket is this narrow
+# Fixed brackets, inner end first: the inner end must divide and the outer must not.
+BRACKETS = {"lower": (44e9, 16e9), "upper": (66e9, 94e9)}
+LOCKED = (1.99, 2.01)               # input over first-stage frequency that counts as divided
+STEERING_POINTS = ("-20u", "-15u", "-10u", "-5u", "0", "5u", "10u", "15u", "20u")
+FREE_SETTLE = 1.5e-9                # free-running periods are counted after this
+MIN_FREE_PERIODS = 40
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+def deck(template, header, netlist, settings=""):
+    """A deck from a bench template: the netlist and the fixtures first, the template's body,
+    the run's own parameters, then the corner's header. ngspice takes the last value given to a
+    parameter, so the corner's die reaches band.inc's code and the settings beat the template's."""
+    title, body = (ROOT / template).read_text().split("\n", 1)
+    body = body.replace(".include benches/", f".include {ROOT}/benches/").rstrip()
+    if not body.endswith(".end"):
+        raise BenchError(f"{template} does not end with .end")
+    return "\n".join([title, f".include {netlist}", f".include {ROOT}/benches/input.inc",
+                      f".include {ROOT}/benches/band.inc", body[:-len(".end")], settings,
+                      Path(header).read_text(), ".end", ""])
+
+
+def ngspice(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed in {folder}, see {name}.log")
+
+
+def table(path, columns):
+    """The numeric columns of a wrdata file, checked against the expected count."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    if data.shape[1] != columns or data.shape[0] == 0:
+        raise BenchError(f"{path}: {data.shape[1]} columns, {columns} expected")
+    return data
+
+
+# BLOCK SIMULATIONS
+def block_parameters(folder, temp):
+    """The model's parameters (all but the tail node) from the block deck's results."""
+    sweep = table(folder / "steering.dat", 4)
+    vt_inj = extract.steering_width(sweep[:, 1], sweep[:, 2], sweep[:, 3])
+    level = table(folder / "level_0.dat", 4)[0]
+    swing = level[2] + level[3]                 # RL (IA + IB) / 2 = RL I0
+    vt = ring.thermal_voltage(temp)
+
+    shares, gains, fast, slow = {"a": [], "b": []}, {"a": [], "b": []}, {"a": [], "b": []}, {"a": [], "b": []}
+    for point in STEERING_POINTS:
+        level = table(folder / f"level_{point}.dat", 4)[0]
+        for stage, drop in (("a", level[2]), ("b", level[3])):
+            data = table(folder / f"stage_{stage}_{point}.dat", 3)
+            gain, tau_slow, tau_fast = extract.stage_poles(data[:, 0], data[:, 1] + 1j * data[:, 2])
+            shares[stage].append(2 * drop / swing)
+            gains[stage].append(gain)
+            slow[stage].append(tau_slow)
+            fast[stage].append(tau_fast)
+    rho = extract.degeneration(shares["a"] + shares["b"], gains["a"] + gains["b"], swing, vt)
+    transit = [extract.transit(shares[stage], fast[stage]) for stage in "ab"]
+    centre = STEERING_POINTS.index("0")
+    tau1 = [slow[stage][centre] for stage in "ab"]
+
+    pad = table(folder / "pad.dat", 5)
+    collector = table(folder / "collector.dat", 3)
+    frequency = pad[:, 0]
+    base = np.abs(pad[:, 1] + 1j * pad[:, 2])
+    tail = np.abs(2 * (pad[:, 3] + 1j * pad[:, 4]) / (collector[:, 1] + 1j * collector[:, 2]))
+
+    return {
+        "temp_c": temp,
+        "swing_v": float(swing),
+        "rho_v": rho,
+        "tau1_s": [float(t) for t in tau1],
+        "tau2_s": [t[0] for t in transit],
+        "tau2_per_i0_s": [t[1] for t in transit],
+        "vt_inj_v": vt_inj,
+        "base_freq_hz": [float(f) for f in frequency],
+        "base_per_pad": [float(b) for b in base],
+        "tail_freq_hz": [float(f) for f in frequency],
+        "tail_rolloff": [float(t) for t in tail / tail[0]],
+    }
+
+
+def loop_figures(folder):
+    a = table(folder / "stage_a_0.dat", 3)
+    b = table(folder / "stage_b_0.dat", 3)
+    return extract.loop_gain(a[:, 0], a[:, 1] + 1j * a[:, 2], b[:, 1] + 1j * b[:, 2])
+
+
+def free_running(folder):
+    data = table(folder / "free.dat", 2)
+    time, s1 = data[:, 0], data[:, 1]
+    late = time >= FREE_SETTLE
+    edges = measure.rising_edges(time[late], s1[late], measure.HYSTERESIS * np.ptp(s1[late]))
+    if edges.size - 1 < MIN_FREE_PERIODS:
+        raise BenchError(f"the first ring gives {edges.size - 1} periods after "
+                         f"{FREE_SETTLE * 1e9:g} ns running free, {MIN_FREE_PERIODS} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# LOCK RUNS
+def divides(work, header, netlist, frequency, log):
+    """Does the first stage divide `frequency` by 2 at VPAD? Yes when each half of the last 32
+    counted first-stage periods spans 1.99 to 2.01 pad periods, so no slip and no other ratio.
+    A ring that never settles or gives too few periods counts as no; a pad off its amplitude
+    fails the bench."""
+    folder = work / f"lock_{frequency / 1e9:.4f}"
+    ngspice(folder, "lock", deck("benches/model_lock.sp", header, netlist,
+                                 f".param fin={frequency:.6g} vpad={VPAD}"))
+    path = folder / "stage1.dat"
+    record = measure.read_record(path, measure.STAGE1_COLUMNS)
+    time = record["time"]
+    try:
+        settle = measure.settling(time, record["s1"], "s1")[0]
+        ring_edges = measure.edges_of(time, record["s1"], "s1")
+        counted = measure.within_pad(time, record["vpad"], ring_edges[ring_edges >= settle])
+        if counted.size < measure.COUNT_PERIODS + 1:
+            raise measure.MeasureError(f"{counted.size} first-stage edges after it settled")
+        counted = counted[-measure.COUNT_PERIODS - 1:]
+        measure.pad_count(path, time, record["vpad"], counted[0], counted[-1], VPAD)
+    except measure.MeasureError as error:
+        if "pad" in str(error):
+            raise BenchError(str(error)) from error
+        log.append(f"{frequency / 1e9:.4f} GHz: not divided ({error})")
+        return False
+    pad_edges = measure.edges_of(time, record["vpad"], "vpad")
+    half = measure.COUNT_PERIODS // 2
+    ratios = [measure.count_between(pad_edges, counted[0], counted[half]) / half,
+              measure.count_between(pad_edges, counted[half], counted[-1]) / half]
+    good = all(LOCKED[0] <= ratio <= LOCKED[1] for ratio in ratios)
+    log.append(f"{frequency / 1e9:.4f} GHz: {ratios[0]:.5f} and {ratios[1]:.5f} pad periods "
+               f"per first-stage period, {'divided' if good else 'not divided'}")
+    return good
+
+
+def stage_edges(work, header, netlist, log):
+    """Both edges on the transistors: {side: (divided end, undivided end)} in Hz."""
+    ends = {}
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {(side, end): pool.submit(divides, work, header, netlist, frequency, log)
+                for side, bracket in BRACKETS.items() for end, frequency in zip(("inner", "outer"), bracket)}
+        ends = {key: job.result() for key, job in jobs.items()}
+    for side, (inner, outer) in BRACKETS.items():
+        if not ends[side, "inner"]:
+            raise BenchError(f"the first stage does not divide {inner / 1e9:g} GHz, the inner end "
+                             f"of its {side} bracket: the {side} edge lies outside the search")
+        if ends[side, "outer"]:
+            raise BenchError(f"the first stage still divides {outer / 1e9:g} GHz, the outer end "
+                             f"of its {side} bracket: the {side} edge lies outside the search")
+
+    def bisect(side):
+        inside, outside = BRACKETS[side]
+        while abs(outside - inside) > RESOLUTION:
+            middle = (inside + outside) / 2
+            if divides(work, header, netlist, middle, log):
+                inside = middle
+            else:
+                outside = middle
+        return inside, outside
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = {side: pool.submit(bisect, side) for side in BRACKETS}
+        return {side: job.result() for side, job in found.items()}
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    log = []
+    try:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            blocks = pool.submit(ngspice, work / "block", "block",
+                                 deck("benches/model_block.sp", header, netlist))
+            found = stage_edges(work, header, netlist, log)
+            blocks.result()
+        p = block_parameters(work / "block", temp)
+        f0 = free_running(work / "block")
+        p["f0_hz"] = float(f0)
+        p["tau_e_s_per_v"] = extract.tail_node(p, f0)
+        params.save(p, work / "model.json")
+        gain, crossing = loop_figures(work / "block")
+        model = ring.edges(p, VPAD, [BRACKETS["lower"][0], BRACKETS["upper"][0]],
+                           [BRACKETS["lower"][1], BRACKETS["upper"][1]])
+    except (BenchError, ValueError, measure.MeasureError) as error:
+        print("\n".join(log), file=sys.stderr)
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    (work / "lock.log").write_text("\n".join(log) + "\n")
+
+    stage = {side: sum(found[side]) / 2 for side in found}
+    errors = [abs(model[0] - stage["lower"]), abs(model[1] - stage["upper"])]
+    print(f"f0_ghz = {f0 / 1e9:.3f}")
+    print(f"loop_gain = {gain:.3f}")
+    print(f"loop_crossing_ghz = {crossing / 1e9:.3f}")
+    print(f"tail_node_ff_per_ma = {p['tau_e_s_per_v'] * 1e12:.3f}")
+    for side in ("lower", "upper"):
+        divided, undivided = found[side]
+        print(f"stage_{side}_divided_ghz = {divided / 1e9:.3f}")
+        print(f"stage_{side}_undivided_ghz = {undivided / 1e9:.3f}")
+        print(f"stage_{side}_ghz = {stage[side] / 1e9:.3f}")
+    print(f"model_lower_ghz = {model[0] / 1e9:.3f}")
+    print(f"model_upper_ghz = {model[1] / 1e9:.3f}")
+    print(f"edge_err_ghz = {max(errors) / 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
