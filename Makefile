@@ -3,7 +3,8 @@
 # make test   measurement tests, then signoff run on every configuration in signoff/, then the
 #             pending list
 # make runs   the recorded sweeps under runs/ (outside CI; minutes to an hour)
-# make results  README's results table from the last `make test`
+# make results  README's and the datasheet's results table from the last `make test`
+# make datasheet  the datasheet's curves (doc/img/ds_*.png) from the recorded runs and the model
 
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -22,7 +23,7 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending results runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity vce clean
 
 demo: layout
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -48,7 +49,13 @@ pending:
 results:
 	$(PYTHON) doc/results_table.py
 
-runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step
+# The output waveform is the demo's; the other curves come from runs/model/tt,
+# runs/sensitivity, runs/band/extracted and runs/noise.
+datasheet: demo
+	cp build/demo/demo.png doc/img/chain_tt_60g5.png
+	$(PYTHON) doc/plots.py --out doc/img
+
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity
 
 runs-band: layout
 	$(PYTHON) runs/band_sweep.py --out runs/band/extracted
@@ -68,6 +75,21 @@ runs-step: layout
 
 runs-ptat: layout
 	$(PYTHON) runs/ptat_op.py --out runs/ptat
+
+# The model bench at tt, its parameters and figures kept for the datasheet's curves.
+runs-model: layout
+	rm -rf build/runs/model
+	signoff sim signoff/onard.toml model --corner tt --samples 0 --out build/runs/model
+	mkdir -p runs/model/tt
+	cp build/runs/model/spec/model/tt/model.json build/runs/model/spec/model/tt/figures.txt \
+	  build/runs/model/spec/model/tt/lock.log runs/model/tt/
+
+runs-sensitivity: layout
+	rm -rf build/runs/sensitivity
+	signoff sim runs/sensitivity.toml sensitivity --corner tt --samples 0 --out build/runs/sensitivity
+	mkdir -p runs/sensitivity
+	cp build/runs/sensitivity/spec/sensitivity/tt/points.csv build/runs/sensitivity/spec/sensitivity/tt/lock.log \
+	  runs/sensitivity/
 
 runs-mismatch: layout
 	$(PYTHON) runs/lock_mismatch.py --out runs/lock_mismatch --seed 11 --jobs 3

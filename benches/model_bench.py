@@ -21,7 +21,7 @@ VPAD = 0.25                         # V peak-to-peak at the pad
 RESOLUTION = 0.25e9                 # bisection stops when the bracket is this narrow
 # Fixed brackets, inner end first: the inner end must divide and the outer must not.
 BRACKETS = {"lower": (44e9, 16e9), "upper": (66e9, 94e9)}
-LOCKED = (1.99, 2.01)               # input over first-stage frequency that counts as divided
+LOCKED = (1.999, 2.001)             # input over first-stage frequency that counts as divided
 STEERING_POINTS = ("-20u", "-15u", "-10u", "-5u", "0", "5u", "10u", "15u", "20u")
 FREE_SETTLE = 1.5e-9                # free-running periods are counted after this
 MIN_FREE_PERIODS = 40
@@ -69,7 +69,7 @@ def table(path, columns):
 def block_parameters(folder, temp):
     """The model's parameters (all but the tail node) from the block deck's results."""
     sweep = table(folder / "steering.dat", 4)
-    vt_inj = extract.steering_width(sweep[:, 1], sweep[:, 2], sweep[:, 3])
+    steer_v, steer_share = extract.steering(sweep[:, 1], sweep[:, 2], sweep[:, 3])
     level = table(folder / "level_0.dat", 4)[0]
     swing = level[2] + level[3]                 # RL (IA + IB) / 2 = RL I0
     vt = ring.thermal_voltage(temp)
@@ -102,11 +102,12 @@ def block_parameters(folder, temp):
         "tau1_s": [float(t) for t in tau1],
         "tau2_s": [t[0] for t in transit],
         "tau2_per_i0_s": [t[1] for t in transit],
-        "vt_inj_v": vt_inj,
+        "steer_v": [float(v) for v in steer_v],
+        "steer_share": [float(v) for v in steer_share],
         "base_freq_hz": [float(f) for f in frequency],
         "base_per_pad": [float(b) for b in base],
         "tail_freq_hz": [float(f) for f in frequency],
-        "tail_rolloff": [float(t) for t in tail / tail[0]],
+        "tail_rolloff": [float(t) for t in tail / tail[np.argmin(frequency)]],
     }
 
 
@@ -117,25 +118,28 @@ def loop_figures(folder):
 
 
 def free_running(folder):
-    data = table(folder / "free.dat", 2)
-    time, s1 = data[:, 0], data[:, 1]
+    """(frequency, peak swing at pair B's bases) of the first ring running free."""
+    data = table(folder / "free.dat", 3)
+    time, s1, base = data[:, 0], data[:, 1], data[:, 2]
     late = time >= FREE_SETTLE
     edges = measure.rising_edges(time[late], s1[late], measure.HYSTERESIS * np.ptp(s1[late]))
     if edges.size - 1 < MIN_FREE_PERIODS:
         raise BenchError(f"the first ring gives {edges.size - 1} periods after "
                          f"{FREE_SETTLE * 1e9:g} ns running free, {MIN_FREE_PERIODS} needed")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(np.ptp(base[late]) / 2)
 
 
 # LOCK RUNS
-def divides(work, header, netlist, frequency, log):
-    """Does the first stage divide `frequency` by 2 at VPAD? Yes when each half of the last 32
-    counted first-stage periods spans 1.99 to 2.01 pad periods, so no slip and no other ratio.
-    A ring that never settles or gives too few periods counts as no; a pad off its amplitude
-    fails the bench."""
-    folder = work / f"lock_{frequency / 1e9:.4f}"
+def divides(work, header, netlist, frequency, log, pads, vpad=VPAD):
+    """Does the first stage divide `frequency` by 2 at the pad amplitude vpad? Yes when each
+    half of the last 32 counted first-stage periods spans 1.999 to 2.001 pad periods, so a ring
+    that beats against the input by 0.05 % of its frequency or more is not divided. A ring that
+    never settles or gives too few periods counts as no; a pad off its amplitude fails the
+    bench."""
+    folder = work / (f"lock_{frequency / 1e9:.4f}" if vpad == VPAD
+                     else f"lock_{frequency / 1e9:.4f}_{vpad * 1e3:.1f}mv")
     ngspice(folder, "lock", deck("benches/model_lock.sp", header, netlist,
-                                 f".param fin={frequency:.6g} vpad={VPAD}"))
+                                 f".param fin={frequency:.6g} vpad={vpad:.6g}"))
     path = folder / "stage1.dat"
     record = measure.read_record(path, measure.STAGE1_COLUMNS)
     time = record["time"]
@@ -146,27 +150,28 @@ def divides(work, header, netlist, frequency, log):
         if counted.size < measure.COUNT_PERIODS + 1:
             raise measure.MeasureError(f"{counted.size} first-stage edges after it settled")
         counted = counted[-measure.COUNT_PERIODS - 1:]
-        measure.pad_count(path, time, record["vpad"], counted[0], counted[-1], VPAD)
+        pads.append(measure.pad_count(path, time, record["vpad"], counted[0], counted[-1], vpad)[1])
     except measure.MeasureError as error:
         if "pad" in str(error):
             raise BenchError(str(error)) from error
-        log.append(f"{frequency / 1e9:.4f} GHz: not divided ({error})")
+        log.append(f"{frequency / 1e9:.4f} GHz, {vpad * 1e3:.1f} mVpp: not divided ({error})")
         return False
     pad_edges = measure.edges_of(time, record["vpad"], "vpad")
     half = measure.COUNT_PERIODS // 2
     ratios = [measure.count_between(pad_edges, counted[0], counted[half]) / half,
               measure.count_between(pad_edges, counted[half], counted[-1]) / half]
     good = all(LOCKED[0] <= ratio <= LOCKED[1] for ratio in ratios)
-    log.append(f"{frequency / 1e9:.4f} GHz: {ratios[0]:.5f} and {ratios[1]:.5f} pad periods "
-               f"per first-stage period, {'divided' if good else 'not divided'}")
+    log.append(f"{frequency / 1e9:.4f} GHz, {vpad * 1e3:.1f} mVpp: {ratios[0]:.5f} and "
+               f"{ratios[1]:.5f} pad periods per first-stage period, "
+               f"{'divided' if good else 'not divided'}")
     return good
 
 
-def stage_edges(work, header, netlist, log):
+def stage_edges(work, header, netlist, log, pads):
     """Both edges on the transistors: {side: (divided end, undivided end)} in Hz."""
     ends = {}
     with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {(side, end): pool.submit(divides, work, header, netlist, frequency, log)
+        jobs = {(side, end): pool.submit(divides, work, header, netlist, frequency, log, pads)
                 for side, bracket in BRACKETS.items() for end, frequency in zip(("inner", "outer"), bracket)}
         ends = {key: job.result() for key, job in jobs.items()}
     for side, (inner, outer) in BRACKETS.items():
@@ -181,7 +186,7 @@ def stage_edges(work, header, netlist, log):
         inside, outside = BRACKETS[side]
         while abs(outside - inside) > RESOLUTION:
             middle = (inside + outside) / 2
-            if divides(work, header, netlist, middle, log):
+            if divides(work, header, netlist, middle, log, pads):
                 inside = middle
             else:
                 outside = middle
@@ -192,46 +197,56 @@ def stage_edges(work, header, netlist, log):
         return {side: job.result() for side, job in found.items()}
 
 
+def edge_error(model, stage):
+    """The larger distance between the model's and the stage's (lower, upper) edges."""
+    return max(abs(model[0] - stage[0]), abs(model[1] - stage[1]))
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     temp = float(os.environ["SIGNOFF_TEMP"])
-    log = []
+    log, pads = [], []
     try:
         with ThreadPoolExecutor(max_workers=1) as pool:
             blocks = pool.submit(ngspice, work / "block", "block",
                                  deck("benches/model_block.sp", header, netlist))
-            found = stage_edges(work, header, netlist, log)
+            found = stage_edges(work, header, netlist, log, pads)
             blocks.result()
         p = block_parameters(work / "block", temp)
-        f0 = free_running(work / "block")
-        p["f0_hz"] = float(f0)
-        p["tau_e_s_per_v"] = extract.tail_node(p, f0)
+        f0, swing = free_running(work / "block")
+        p["f0_hz"], p["swing_peak_v"] = float(f0), swing
+        p["kappa"], p["tau_e_s_per_v"] = extract.calibrate(p, f0, swing)
         params.save(p, work / "model.json")
         gain, crossing = loop_figures(work / "block")
-        model = ring.edges(p, VPAD, [BRACKETS["lower"][0], BRACKETS["upper"][0]],
+        # the model gets the pad amplitude that the transistor runs had (0.97 to 1 of VPAD)
+        if not pads:
+            raise BenchError("no lock run measured its pad amplitude")
+        vpad = float(np.mean(pads))
+        model = ring.edges(p, vpad, [BRACKETS["lower"][0], BRACKETS["upper"][0]],
                            [BRACKETS["lower"][1], BRACKETS["upper"][1]])
     except (BenchError, ValueError, measure.MeasureError) as error:
         print("\n".join(log), file=sys.stderr)
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    (work / "lock.log").write_text("\n".join(log) + "\n")
+    (work / "lock.log").write_text("\n".join(sorted(log)) + "\n")
 
     stage = {side: sum(found[side]) / 2 for side in found}
-    errors = [abs(model[0] - stage["lower"]), abs(model[1] - stage["upper"])]
-    print(f"f0_ghz = {f0 / 1e9:.3f}")
-    print(f"loop_gain = {gain:.3f}")
-    print(f"loop_crossing_ghz = {crossing / 1e9:.3f}")
-    print(f"tail_node_ff_per_ma = {p['tau_e_s_per_v'] * 1e12:.3f}")
+    figures = [("f0_ghz", f0 / 1e9), ("loop_gain", gain), ("loop_crossing_ghz", crossing / 1e9),
+               ("swing_peak_mv", swing * 1e3), ("tail_node_ff_per_ma", p["tau_e_s_per_v"] * 1e12),
+               ("kappa", p["kappa"])]
     for side in ("lower", "upper"):
         divided, undivided = found[side]
-        print(f"stage_{side}_divided_ghz = {divided / 1e9:.3f}")
-        print(f"stage_{side}_undivided_ghz = {undivided / 1e9:.3f}")
-        print(f"stage_{side}_ghz = {stage[side] / 1e9:.3f}")
-    print(f"model_lower_ghz = {model[0] / 1e9:.3f}")
-    print(f"model_upper_ghz = {model[1] / 1e9:.3f}")
-    print(f"edge_err_ghz = {max(errors) / 1e9:.3f}")
+        figures += [(f"stage_{side}_divided_ghz", divided / 1e9),
+                    (f"stage_{side}_undivided_ghz", undivided / 1e9),
+                    (f"stage_{side}_ghz", stage[side] / 1e9)]
+    figures += [("vpad_pp_mv", vpad * 1e3), ("model_lower_ghz", model[0] / 1e9),
+                ("model_upper_ghz", model[1] / 1e9),
+                ("edge_err_ghz", edge_error(model, (stage["lower"], stage["upper"])) / 1e9)]
+    lines = [f"{name} = {value:.3f}" for name, value in figures]
+    (work / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
     return 0
 
 

@@ -67,7 +67,7 @@ alterparam idc = 0
 alterparam acq = 0
 alterparam acp = 1
 reset
-ac lin 56 10e9 120e9
+ac dec 20 1e8 1.2e11
 let vi = v(ijp)-v(ijn)
 let hb = vi/(v(padp)-v(padn))
 let cm = (v(x1.a1)+v(x1.a2)-v(x1.b1)-v(x1.b2))/2/vi
@@ -77,7 +77,7 @@ wrdata pad.dat real(hb) imag(hb) real(cm) imag(cm)
 alterparam acp = 0
 alterparam acc = 1
 reset
-ac lin 56 10e9 120e9
+ac dec 20 1e8 1.2e11
 wrdata collector.dat real(v(x1.a1)) imag(v(x1.a1))
 
 * FREE-RUNNING
@@ -85,6 +85,7 @@ alterparam acc = 0
 reset
 tran 1.5p 3.5n
 let s1 = v(o1p)-v(o1n)
-wrdata free.dat s1
+let yb = v(x1.bb1)-v(x1.bb2)
+wrdata free.dat s1 yb
 .endc
 .end

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from the last whole `signoff run` of each configuration.
+"""Writes the results table of README.md and doc/datasheet.md from the last whole `signoff run`
+of each configuration.
 
-Usage: python3 doc/results_table.py [--readme README.md]
+Usage: python3 doc/results_table.py [--file README.md --file doc/datasheet.md]
 Reads signoff/*.toml (rows and limits) and build/signoff/NAME/spec/values.csv, and replaces the
-lines between the two results markers in the README. Fails when a configuration has no values.
+lines between the two results markers in each file. Fails when a configuration has no values
+or a file has no markers.
 """
 import argparse
 import csv
@@ -121,15 +123,16 @@ def table_lines():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--file", action="append")
     args = parser.parse_args()
-    readme = Path(args.readme)
-    text = readme.read_text()
+    files = [Path(name) for name in (args.file or [ROOT / "README.md", ROOT / "doc/datasheet.md"])]
     pattern = re.compile(re.escape(BEGIN) + r"\n.*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        sys.exit(f"results_table: {readme} has no results markers")
     block = "\n".join([BEGIN] + table_lines() + [END])
-    readme.write_text(pattern.sub(lambda _: block, text))
+    for path in files:
+        text = path.read_text()
+        if not pattern.search(text):
+            sys.exit(f"results_table: {path} has no results markers")
+        path.write_text(pattern.sub(lambda _: block, text))
 
 
 if __name__ == "__main__":

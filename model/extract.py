@@ -3,7 +3,7 @@ import numpy as np
 
 from model import ring
 
-FIT_LOW, FIT_HIGH = 1e9, 100e9      # band of the stage-transfer fit (Hz)
+FIT_LOW, FIT_HIGH = 5e9, 50e9       # stage-transfer fit band (Hz), around the ring's own 17-41 GHz
 STEERING_FIT = 0.9                  # steering points used for VTi: |s| under this
 TRANSIT_RANGE = (0.25, 1.75)        # tail currents (of I0) where the fast pole is fitted
 
@@ -36,18 +36,21 @@ def stage_poles(frequency, transfer):
     return gain, taus[1], taus[0]
 
 
-def steering_width(vd, da, db):
-    """VTi of the injection pair, s = tanh(vd / (2 VTi)), from a DC sweep: vd the differential
-    base voltage and da, db each ring pair's drop below VCC (proportional to its tail)."""
+def steering(vd, da, db):
+    """The injection pair's steering s = (IA - IB) / (IA + IB) against the differential base
+    voltage, from a DC sweep: vd the base voltage, da and db each ring pair's drop below VCC
+    (proportional to its tail). Returned sorted in vd, for interpolation."""
     vd, da, db = (np.asarray(x, float) for x in (vd, da, db))
-    share = (da - db) / (da + db)
-    used = (np.abs(share) < STEERING_FIT) & (np.abs(vd) > 1e-4)
-    if used.sum() < 4:
-        raise ValueError("fewer than 4 usable points in the steering sweep")
-    if np.any(np.sign(share[used]) != np.sign(vd[used])):
-        raise ValueError("the steering sweep turns the wrong tail up")
-    x = 2 * np.arctanh(share[used])
-    return float(np.sum(x * vd[used]) / np.sum(x * x))
+    if vd.size < 8:
+        raise ValueError("fewer than 8 points in the steering sweep")
+    order = np.argsort(vd)
+    vd, share = vd[order], ((da - db) / (da + db))[order]
+    if np.any(np.diff(vd) <= 0):
+        raise ValueError("the steering sweep repeats a base voltage")
+    # fully steered, the share wanders in its fourth digit
+    if np.any(np.diff(share) < -1e-3) or not (share[0] < -0.5 and share[-1] > 0.5):
+        raise ValueError("the steering does not rise through zero with the base voltage")
+    return vd, share
 
 
 def degeneration(share, gain, swing, vt):
@@ -88,16 +91,29 @@ def loop_gain(frequency, transfer_a, transfer_b):
     return float(gain), float(at)
 
 
-def tail_node(p, f0, low=0.0, high=40e-12, points=41):
-    """tau_e = Ce/I0 (s/V) at which the model runs free at f0 (Hz): the model's ring is swept
-    over a grid of tau_e in one run and the crossing interpolated. Raises ValueError when f0 lies
-    outside what the grid reaches."""
-    grid = np.linspace(low, high, points)
-    trial = dict(p, tau_e_s_per_v=grid)
-    frequency = ring.run(trial, np.full(points, 60e9), np.zeros(points), free=True)[1]
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError("the model's free-running frequency does not rise with the tail capacitance")
-    if not frequency[0] <= f0 <= frequency[-1]:
-        raise ValueError(f"f0 {f0 / 1e9:.3f} GHz outside the model's reach "
-                         f"{frequency[0] / 1e9:.3f}-{frequency[-1] / 1e9:.3f} GHz")
-    return float(np.interp(f0, frequency, grid))
+def calibrate(p, f0, swing, kappas=np.linspace(0.6, 1.2, 13), taus=np.linspace(0.0, 30e-12, 31)):
+    """(kappa, tau_e) at which the model's ring runs free at f0 (Hz) with a peak swing `swing`
+    (V) at the next base, as the transistors' ring does. For each kappa the tau_e that gives f0
+    is interpolated from a grid, all in one run; the swing then picks kappa. Raises ValueError
+    when the grid does not reach both figures."""
+    grid_k, grid_t = np.meshgrid(kappas, taus, indexing="ij")
+    trial = dict(p, kappa=grid_k.ravel(), tau_e_s_per_v=grid_t.ravel())
+    frequency = ring.run(trial, np.full(grid_k.size, 60e9), np.zeros(grid_k.size), free=True)[1]
+    frequency = frequency.reshape(grid_k.shape)
+    tau_at = np.full(kappas.size, np.nan)
+    for row, kappa in enumerate(kappas):
+        f = frequency[row]
+        if np.all(np.diff(f) > 0) and f[0] <= f0 <= f[-1]:
+            tau_at[row] = np.interp(f0, f, taus)
+    usable = ~np.isnan(tau_at)
+    if usable.sum() < 2:
+        raise ValueError(f"f0 {f0 / 1e9:.3f} GHz is out of the model's reach over the grid")
+    kappas, tau_at = kappas[usable], tau_at[usable]
+    trial = dict(p, kappa=kappas, tau_e_s_per_v=tau_at)
+    peak = ring.run(trial, np.full(kappas.size, 60e9), np.zeros(kappas.size), free=True)[2]
+    order = np.argsort(peak)
+    if not peak[order[0]] <= swing <= peak[order[-1]]:
+        raise ValueError(f"swing {swing * 1e3:.1f} mV is out of the model's reach "
+                         f"({peak.min() * 1e3:.1f}-{peak.max() * 1e3:.1f} mV) at f0")
+    kappa = float(np.interp(swing, peak[order], kappas[order]))
+    return kappa, float(np.interp(kappa, kappas, tau_at))

@@ -7,15 +7,18 @@ SCALARS = {
     "swing_v": (0.05, 3.0),         # S = RL I0
     "rho_v": (0.0, 1.0),            # I0 RE
     "tau_e_s_per_v": (0.0, 1e-9),   # Ce / I0
-    "vt_inj_v": (0.01, 0.5),        # injection pair's steering width
+    "kappa": (0.2, 5.0),            # large-signal over small-signal collector capacitance
     "f0_hz": (1e9, 100e9),          # the first stage's free-running frequency, transistors
+    "swing_peak_v": (0.01, 2.0),    # and its peak swing at the next base
 }
 PAIRS = {
     "tau1_s": (1e-13, 1e-9),        # collector pole, pair A and pair B
     "tau2_s": (1e-15, 1e-10),       # transit lag at zero tail current
     "tau2_per_i0_s": (-1e-11, 1e-10),
 }
-TABLES = (("base_freq_hz", "base_per_pad"), ("tail_freq_hz", "tail_rolloff"))
+TABLES = (("base_freq_hz", "base_per_pad"), ("tail_freq_hz", "tail_rolloff"),
+          ("steer_v", "steer_share"))
+BOUNDS = {"base_per_pad": (0, 10), "tail_rolloff": (0, 10), "steer_share": (-1, 1)}
 
 
 class ParameterError(ValueError):
@@ -47,8 +50,9 @@ def check(p):
             raise ParameterError(f"{frequency} or {value} holds a value that is not a number")
         if any(b <= a for a, b in zip(x, x[1:])):
             raise ParameterError(f"{frequency} does not rise")
-        if not all(0 < v < 10 for v in y):
-            raise ParameterError(f"{value} holds a value outside 0 to 10")
+        low, high = BOUNDS[value]
+        if not all(low < v < high for v in y):
+            raise ParameterError(f"{value} holds a value outside {low:g} to {high:g}")
     return p
 
 

@@ -11,9 +11,11 @@ cross-over) and x_B = y_A. Currents are in units of the balanced tail current I0
 The tail node follows the larger base, so its capacitance Ce adds Ce dv_e/dt to the pair's
 current, with tau_e = Ce/I0. The injection pair steers the two tails in antiphase,
 
-    m_A = 1 + mu(t),  m_B = 1 - mu(t),  mu = tanh(a sin(2 pi fin t) / (2 VTi)) g(fin)
+    m_A = 1 + mu(t),  m_B = 1 - mu(t),  mu = s(a sin(2 pi fin t)) g(fin)
 
-where a is the differential peak at the injection bases and g the tail's roll-off.
+where s is the pair's steering against its differential base voltage at DC, a the differential
+peak at the injection bases and g the roll-off of the tail current against frequency. The
+collector capacitance is the small-signal one scaled by kappa: the swing moves it.
 """
 import numpy as np
 
@@ -22,7 +24,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5     # V/K
 STEPS_PER_PERIOD = 64               # RK4 steps per input period
 LEAD_PERIODS = 200                  # input periods before the lock is judged
 WINDOW_PERIODS = 64                 # input periods over which it is judged
-LOCK_TOLERANCE = 0.03               # largest |y(n+1) + y(n)| over the swing, sampled once an input period
+LOCK_TOLERANCE = 0.03               # largest spread of (-1)^n y(n) over the swing, sampled once an input period
 LEAST_SWING = 1e-3                  # V: a smaller ring counts as stopped
 
 
@@ -33,9 +35,9 @@ def thermal_voltage(temp_c):
 def run(p, fin, vpad, periods=LEAD_PERIODS, window=WINDOW_PERIODS, free=False):
     """Integrate the ring for every element of fin (Hz) and vpad (V peak-to-peak at the pad).
 
-    Returns (samples, frequency): y_A once an input period over the last `window` periods, and
-    the ring's own frequency over that window from its rising zero crossings. With free=True the
-    injection is off and fin only sets the time step.
+    Returns (samples, frequency, swing): y_A once an input period over the last `window`
+    periods, the ring's own frequency over that window from its rising zero crossings, and the
+    peak of |y_A| there. With free=True the injection is off and fin only sets the time step.
     """
     fin, vpad = np.broadcast_arrays(np.asarray(fin, float), np.asarray(vpad, float))
     fin, vpad = fin.copy(), vpad.copy()
@@ -45,13 +47,13 @@ def run(p, fin, vpad, periods=LEAD_PERIODS, window=WINDOW_PERIODS, free=False):
     if free:
         amplitude = np.zeros_like(fin)
     step = 1.0 / (STEPS_PER_PERIOD * fin)
-    tau1 = p["tau1_s"]
+    tau1 = [tau * p["kappa"] for tau in p["tau1_s"]]
     tau2a, tau2b = p["tau2_s"], p["tau2_per_i0_s"]
     swing, rho, tau_e = p["swing_v"], p["rho_v"], p["tau_e_s_per_v"]
 
     def slopes(t, state):
         wa, ya, wb, yb = state
-        mu = rolloff * np.tanh(amplitude * np.sin(2 * np.pi * fin * t) / (2 * p["vt_inj_v"]))
+        mu = rolloff * np.interp(amplitude * np.sin(2 * np.pi * fin * t), p["steer_v"], p["steer_share"])
         ma, mb = 1 + mu, 1 - mu
         dwa = (-yb - wa) / (tau2a[0] + tau2b[0] * ma)
         dwb = (ya - wb) / (tau2a[1] + tau2b[1] * mb)
@@ -65,6 +67,7 @@ def run(p, fin, vpad, periods=LEAD_PERIODS, window=WINDOW_PERIODS, free=False):
     t = np.zeros(fin.shape)
     samples = []
     count = np.zeros(fin.shape)
+    peak = np.zeros(fin.shape)
     first = np.full(fin.shape, np.nan)
     last = np.full(fin.shape, np.nan)
     for period in range(periods + window):
@@ -84,19 +87,22 @@ def run(p, fin, vpad, periods=LEAD_PERIODS, window=WINDOW_PERIODS, free=False):
                 first = np.where(up & np.isnan(first), crossing, first)
                 last = np.where(up, crossing, last)
                 count += up
+                peak = np.maximum(peak, np.abs(state[1]))
         if judged:
             samples.append(state[1])
     with np.errstate(invalid="ignore", divide="ignore"):
         frequency = np.where(count >= 2, (count - 1) / (last - first), 0.0)
-    return np.array(samples), frequency
+    return np.array(samples), frequency, peak
 
 
 def locked(samples):
     """True where the ring runs at exactly half the input: sampled once an input period, it
-    changes sign and keeps its value, y(n+1) = -y(n)."""
+    changes sign and keeps its value, (-1)^n y(n) constant over the whole window. A ring that
+    beats slowly against the input drifts over the window and is caught."""
     swing = np.abs(samples).max(axis=0)
-    mismatch = np.abs(samples[1:] + samples[:-1]).max(axis=0)
-    return (mismatch < LOCK_TOLERANCE * swing) & (swing > LEAST_SWING)
+    parity = np.where(np.arange(samples.shape[0]) % 2 == 0, 1.0, -1.0)
+    strobe = samples * parity.reshape((-1,) + (1,) * (samples.ndim - 1))
+    return (np.ptp(strobe, axis=0) < LOCK_TOLERANCE * swing) & (swing > LEAST_SWING)
 
 
 def divides(p, fin, vpad):

@@ -1,0 +1,148 @@
+# ONARD datasheet
+
+ONARD divides a 57-64 GHz differential LO by 16 and gives the PLL of a 60 GHz radio a
+3.56-4 GHz differential CML output into 100 ohm. It runs from one 2.3-2.7 V supply over -40 to
+125 C in IHP SG13G2. Four tail-injected rings of npn13G2 pairs divide by two each. A delta-VBE
+PTAT generator biases every ring tail, and a temperature-flat line biases the output path. A
+test mode lets a production tester run the chain free without a millimetre-wave source, and a
+three-bit band code, set once per die at test, centres the rings' free-running frequency.
+
+Every figure here is from ngspice. Each names its run and says whether it comes from the
+transistors with the first stage (ilfd1) drawn and extracted, from the schematic, or from the
+behavioural model. Runs named S are the whole `signoff run` of each configuration in CI; the
+other runs are recorded under `runs/` with the commands that made them. Nothing here was
+measured on silicon.
+
+```
+ LO 57-64 GHz                                                                       3.56-4 GHz
+ INP/INN ─┤├─►[ilfd1 ring 30G]─EF─┤├─►[ilfd2 15G]─EF─┤├─►[ilfd3 7.5G]─EF─┤├─►[ilfd4 3.75G]─EF─►[predrv]─┤├─►[outdrv]─► OUTP/OUTN
+                             │EF
+                             └──►[detector]──► DET
+ TEST, FB2..0 ──►[inbias]     VCC, GND ──►[ptat: VCS (PTAT), VCSO (flat), VBI]
+```
+
+## Pins
+
+| Pin | Direction | Level | Load or source assumed |
+|---|---|---|---|
+| VCC, GND | supply | 2.3-2.7 V | 0.5 ohm and 1 nH of supply wiring; about 13 pF of MIM decoupling inside |
+| INP, INN | in | 0 V DC, AC-coupled inside | 100 ohm differential source, pads of 40 fF and 2 ohm a side, 235 pH coil (Q = 10) across the pads; DC termination in 50 ohm to ground is allowed |
+| OUTP, OUTN | out | CML, 50 ohm back-terminated to VCC | 100 ohm differential, 100 fF a side |
+| TEST | in | CMOS 0 / VCC, high is test mode | 2 uA pull-down inside, so an open pin is normal mode |
+| FB2, FB1, FB0 | in | CMOS 0 / VCC, static | 2 uA pull-down inside each |
+| DET | out | DC, VCC - 1.25 V with ring 1 stopped, about VCC - 0.9 V with it running | 1 Mohm in parallel with 10 pF |
+
+## Limits and operating conditions
+
+| Quantity | Range | Note |
+|---|---|---|
+| Supply VCC | 2.3 to 2.7 V | the corners run at 2.3 V (slow) and 2.7 V (fast) |
+| Temperature | -40 to 125 C | junction temperature of the benches |
+| Input frequency | 57 to 64 GHz | divides 55 to 66 GHz at tt, ss_cold and ff_cold (runs/lock/chain_250mv, extracted) |
+| Input amplitude at the pad | 150 to 400 mVpp differential | 150 mVpp at 60 GHz and 250 mVpp from 57 to 64 GHz are rows; 400 mVpp is the top of the sensitivity run |
+| Band pins, TEST | 0 to VCC | static during operation |
+| HBT collector-emitter voltage | at most 1.5 V inside | the kit's model holds to 1.6 V; row hbt_vce_max |
+
+The IP carries no ESD protection and no pads. At 2.7 V and 125 C, a point that no corner
+visits, the safe operating area is still open (signoff/pending, soa_2v7_125c).
+
+## Electrical characteristics
+
+The table is the last CI run S at every corner. tt is 2.5 V and 27 C with the typical die at
+band code 6; ss_hot and ss_cold are the slow process at 2.3 V, 125 C and -40 C, with the slow
+die at code 7; ff_cold is the fast process at 2.7 V and -40 C, with the fast die at code 4. In
+configuration onard ilfd1 is extracted and the other blocks are schematics with wire
+estimates; configuration ilfd1 judges the drawn first stage alone. model_agreement compares the
+model with the extracted first stage.
+
+<!-- results table: made by doc/results_table.py from the last signoff run; do not edit -->
+<!-- end of results table -->
+
+Rows in bold are not met and stand in signoff/pending with their reasons.
+
+## Power
+
+At 2.5 V and 27 C the chip draws 50.8 mW while dividing 60.5 GHz (row power, run S,
+extracted). Ring 1 takes about 4.2 mA, rings 2 to 4 about 2 mA together, the detector about
+2.4 mA, predrv about 3 mA and outdrv 8 mA in its tail.
+
+## Input and output
+
+The input is AC-coupled on chip by 220 fF MIM capacitors into the injection bases, which sit on
+VBI (about 1.48 V) through 2 kohm. A probe without bias-tee may terminate each pad in 50 ohm
+to ground. The figures assume the input network of `benches/input.inc`: a 100 ohm differential
+source, 40 fF and 2 ohm per pad, and a 235 pH coil with 8.9 ohm in series across the pads, which
+tunes out the pads and the core's input near 60 GHz. The pad amplitude, read between the pads,
+is the amplitude that every row states.
+
+The output stage is a CML pair with 50 ohm back-terminations to a shared common-mode
+resistor. It gives 425 to 442 mVpp into 100 ohm differential with 100 fF a side at every corner
+(row vout_swing, run S).
+
+![Output into 100 ohm at tt, 60.5 GHz in (extracted ilfd1, other blocks schematic)](img/chain_tt_60g5.png)
+
+## Sensitivity and lock range
+
+The first stage sets how far the divider locks. The curves show the least pad amplitude at
+which ilfd1 divides by two, from the behavioural model (line) and from the extracted first
+stage with its loads (points, runs/sensitivity), and its lock range against pad amplitude. The
+model takes its parameters from block simulations of the same stage at tt (runs/model/tt).
+
+![Least pad amplitude that divides against frequency](img/ds_sensitivity.png)
+
+![Lock range against pad amplitude](img/ds_lock_range.png)
+
+The chain as a whole locks over a narrower range than its first stage, because the later rings
+must follow. At 250 mVpp it divides from 25.3-35.6 GHz up to 76.1-86.3 GHz at tt, ss_cold
+and ff_cold; at 150 mVpp at tt from 39.7-40.0 GHz up to 74.6-74.9 GHz (runs/lock, extracted).
+At ss_hot the slow die does not divide 66 GHz at 250 mVpp (signoff/pending, lock_top_of_band).
+
+## Band code and production trim
+
+FB2..FB0 form a code, FB2 the most significant bit; code 0 is the slowest and code 7 the
+fastest. FB2 and FB1 switch capacitance on every ring, FB0 on ilfd1 alone. The code is chosen
+once for each die at test and then held over supply and temperature.
+
+Trim. At 27 C and 2.5 V, with TEST high and the input terminated, read f16 (sixteen times the
+output frequency) at every code and keep the code whose f16 lies inside the tester's window of
+54.45 to 68.47 GHz nearest its centre, 61.46 GHz. The window is the acceptance window of 48 to
+72 GHz narrowed by the largest drift from the tester's reading to any corner of the same die
+and by 3 % margin. The rule keeps code 6 for the typical die, 7 for the slow die and 4 for the
+fast die (row trim_code, run S, extracted).
+
+![f16 against code at each corner](img/ds_f16_by_code.png)
+
+Pass. A die passes when the kept code's f16 lies in the window, when the f16 step between two
+codes that differ in FB0 alone is the first ring's step (FB0 acts on ilfd1 only, so a chain
+whose later rings ran free would not show it), and when DET with the input terminated exceeds
+DET with the first ring stopped by at least 100 mV (row detector_delta). Together these show
+that the first ring runs and that every later ring follows it; in the benches the test-mode
+chain ratio, the first ring's frequency over the output's, reads 8 at every corner (row
+testmode_chain_ratio, run S).
+
+## Phase noise
+
+Inside its lock range the divider passes the input's phase noise down by 20 log10(16), 24.1 dB,
+and adds a white floor of its own. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the floor is an estimate from .noise of the chain's stages at tt
+(runs/noise) and the curve is the model's: the power sum of the divided input and the floor.
+
+![Output against input phase noise](img/ds_phase_noise.png)
+
+## Layout
+
+ilfd1, the first stage with its injection pair, followers and band bank, is drawn by
+`layout/ilfd1.py` from the kit's PCells in 112.85 x 64.97 um (7332 um2), symmetric about the
+differential axis. It is DRC clean and LVS matched (configuration ilfd1, run S), and every
+whole-chip bench simulates its capacitance-only extraction. The other blocks are not drawn yet.
+
+![ilfd1 as drawn](img/ilfd1_layout.png)
+
+## Behavioural model
+
+`model/` holds the first stage as a ring of two degenerated differential pairs whose tails the
+injection pair steers (`model/ring.py`, with its equations at the top). Its parameters come from
+block simulations that the model bench makes at the same corner: the stage transfers at several
+tail currents, the injection pair's steering and its roll-off with frequency, the pad-to-base
+transfer, and the ring's free-running frequency and swing. Row model_agreement compares its lock
+edges at 250 mVpp with the extracted first stage's, found by bisection to 0.25 GHz.
