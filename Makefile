@@ -22,7 +22,7 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending results runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-noise vce clean
 
 demo: layout
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -48,7 +48,7 @@ pending:
 results:
 	$(PYTHON) doc/results_table.py
 
-runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-noise
 
 runs-band: layout
 	$(PYTHON) runs/band_sweep.py --out runs/band/extracted
@@ -65,6 +65,9 @@ runs-settle: layout
 
 runs-step: layout
 	$(PYTHON) runs/step_bound.py --out runs/step_bound --jobs 3
+
+runs-noise: layout
+	$(PYTHON) runs/noise.py --out runs/noise
 
 runs-ptat: layout
 	$(PYTHON) runs/ptat_op.py --out runs/ptat

@@ -1,0 +1,40 @@
+* ONARD stage edges while the chain divides, for the noise estimate
+.param fin=60.5e9 vpad=0.25 test=0 vsrc={1.25*vpad} rsrc=50 kick=1 tlead=7n tstep=1.5p
+.include benches/band.inc
+.include cells/onard.spice
+.include benches/input.inc
+.include benches/supply.inc
+.include benches/detload.inc
+.include benches/outload.inc
+xdut vcc 0 inp inn outp outn test fb2 fb1 fb0 det onard
+xin inp inn padp padn input_net
+
+.include benches/kick.inc
+
+.option warn=1 maxwarns=20
+.save v(padp) v(padn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
++ v(xdut.o4p) v(xdut.o4n) v(xdut.p1p) v(xdut.p1n) v(outp) v(outn)
+.control
+set wr_singlescale
+set wr_vecnames
+
+* PRE-RUN AND RECORD
+* 16 output periods after the lead-in, the pad read over the last 15
+set span = 272
+set window = 240
+.endc
+.include benches/record.inc
+.control
+
+* STAGE OUTPUTS
+* Each stage's differential output, the node the noise bench reads (predrv's is p1).
+let vpad = v(padp)-v(padn)
+let s1 = v(xdut.o1p)-v(xdut.o1n)
+let s2 = v(xdut.o2p)-v(xdut.o2n)
+let s3 = v(xdut.o3p)-v(xdut.o3n)
+let s4 = v(xdut.o4p)-v(xdut.o4n)
+let p1 = v(xdut.p1p)-v(xdut.p1n)
+let vout = v(outp)-v(outn)
+wrdata noise_edges.dat vpad s1 s2 s3 s4 p1 vout
+.endc
+.end
