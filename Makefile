@@ -23,7 +23,7 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise vce clean
 
 demo: layout
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -55,7 +55,7 @@ datasheet: demo
 	cp build/demo/demo.png doc/img/chain_tt_60g5.png
 	$(PYTHON) doc/plots.py --out doc/img
 
-runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise
 
 runs-band: layout
 	$(PYTHON) runs/band_sweep.py --out runs/band/extracted
@@ -72,6 +72,9 @@ runs-settle: layout
 
 runs-step: layout
 	$(PYTHON) runs/step_bound.py --out runs/step_bound --jobs 3
+
+runs-noise: layout
+	$(PYTHON) runs/noise.py --out runs/noise
 
 runs-ptat: layout
 	$(PYTHON) runs/ptat_op.py --out runs/ptat
