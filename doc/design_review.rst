@@ -303,3 +303,27 @@ Review of the drawn first stage
      - serious
      - Open: to be taken with the margins over the whole operating range.
      - Listed open (signoff/pending, soa_2v7_125c).
+   * - M1
+     - The behavioural model's lock edges for the first stage at 250 mVpp against the
+       extracted stage's, each found by bisection to 0.25 GHz (row model_agreement).
+     - serious
+     - Three recorded attempts (design notes 78-80): 3.89, 1.95 and 1.74 GHz against 1.5.
+       Listed out of reach with its best figure (signoff/pending).
+     - model bench in CI at tt; runs/model/attempt_1, attempt_2 and tt.
+   * - M2
+     - The model's parameters must follow the circuit, not a typed-in run: a slip in the
+       first stage has to move them.
+     - serious
+     - Planted fault ilfd1_tail_re_halved (tail emitter resistors at half length in schematic
+       and layout): f0 moves 5.3 %, loop gain 2.55 to 3.79, swing 0.79 to 1.26 V in the
+       model bench's block runs; trim_code catches it at tt and ff_cold.
+     - [[fault]] in signoff/onard.toml, run by CI; runs/fault_tail_re.
+   * - M3
+     - A model lock test that accepts a ring beating slowly against its input widens the
+       model's range (the weak-injection case read 20-30 % over Adler's width).
+     - minor
+     - The stroboscopic phase must hold over the whole window; the bench's transistor runs
+       must read 1.999-2.001 input periods per ring period in each half of the window.
+     - tests/test_model.py (Adler-type width at two small amplitudes, within 25 % and in
+       proportion).
+

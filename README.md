@@ -52,7 +52,7 @@ run's values.
 | onard: vout_swing | 432.25 to 432.41 | 425.24 to 425.90 | 427.91 to 428.52 | 440.67 to 441.78 | >= 300 mV | 125.24 |
 | onard: power | 50.82 |  |  |  | <= 60 mW | 9.18 |
 | onard: bias_settle | 0.00 | 0.00 | 0.00 | 0.00 | <= 2 us | 2.00 |
-| onard: model_agreement | | | | | <= 1.5 GHz | no value |
+| onard: model_agreement | 1.743 |  |  |  | <= 1.5 GHz | **-0.243** |
 | onard: lock_54_66 | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
 | onard: ring_loop_gain | 1.820 to 2.061 | 1.576 to 1.909 | 1.615 to 2.126 | 1.940 to 2.195 | >= 1.5 | 0.076 |
 | onard: hbt_vce_max | 1.335 to 1.342 | 1.344 to 1.353 | 1.385 to 1.402 | 1.446 to 1.452 | <= 1.5 V | 0.048 |
@@ -113,13 +113,21 @@ swapped in layout/ilfd1.py makes LVS fail. Ring 2's cross-over left uncrossed le
 4 run free, and testmode_chain_ratio reads 5.32 to 7.46 over the four corners, so it fails at every corner
 (design note 76).
 
-CI runs `make test`. On a clean clone of cd14f30 with a copy of the shared documents beside
-it and an empty HOME, `.ci/run` passed in 20.3 minutes and 118.5 CPU-minutes (user time) on
-this machine's 8 cores, inside the 30 minutes and 180 CPU-minutes that CI allows. On two cores
-the same CPU time needs at least 60 minutes, inside CI's 120. ilfd1 ends SIGNOFF PASS and onard
-SIGNOFF OPEN, with model_agreement the only row open and both of its faults caught. Before the
-records were made to settle and the sign-off cost was cut (design notes 73-75), 0444df4 took 59
-minutes and 396 CPU-minutes.
+CI runs `make test`. On a clean clone of b4274f1 with a copy of the shared documents beside it
+and an empty HOME, `.ci/run` passed (rc 0) in 35.8 minutes and 182.6 CPU-minutes (user time) on
+this machine's 8 cores. That is over the 30 minutes and 180 CPU-minutes that CI allows, and on two
+cores it would need at least 91 minutes. The model bench (about 11 CPU-minutes) and the fault
+ilfd1_tail_re_halved, whose trim reruns take about 18, were added since cd14f30 (20.3 minutes,
+118.5 CPU-minutes); the overrun stands in signoff/pending (ci_budget). ilfd1 ends SIGNOFF PASS
+and onard SIGNOFF OPEN, with model_agreement (1.743 GHz against 1.5, out of reach after three
+recorded attempts) the only row open and all three of its faults caught. A fourth planted fault
+halves ilfd1's tail emitter resistors in schematic and layout alike (LVS still matches); the
+first ring then runs about 5 % fast and trim_code fails at tt and ff_cold (runs/fault_tail_re).
+
+The behavioural model (`model/`, run by the `model` bench through `benches/model_bench.py`) and
+the datasheet (`doc/datasheet.md`, curves from `make datasheet`) are described in the datasheet.
+The output phase-noise floor is an estimate from .noise at tt: -138.6 dBc/Hz, ring 4 dominant
+(runs/noise).
 
 ![ONARD chain at tt dividing 60.5 GHz: pad input and output (ilfd1 extracted, other blocks schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
 

@@ -56,6 +56,27 @@ estimates; configuration ilfd1 judges the drawn first stage alone. model_agreeme
 model with the extracted first stage.
 
 <!-- results table: made by doc/results_table.py from the last signoff run; do not edit -->
+| configuration: row | tt | ss_hot | ss_cold | ff_cold | limit | margin |
+|---|---|---|---|---|---|---|
+| onard: function_tt | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: div16 | 15.9999 to 16.0000 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
+| onard: lock_60g_150mv | 15.9999 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
+| onard: lock_60g_150mv_mismatch | 15.9999 to 16.0000 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: testmode_f16 | 59.78 to 61.14 | 52.90 to 53.88 | 57.58 to 58.69 | 61.42 to 62.23 | 48 to 72 GHz | 4.90 |
+| onard: detector_delta | 350.33 | 325.38 | 321.87 | 366.19 | >= 100 mV | 221.87 |
+| onard: detector_delta_mismatch | 300.79 to 405.96 |  |  |  | >= 100 mV | 200.79 |
+| onard: vout_swing | 432.25 to 432.41 | 425.24 to 425.90 | 427.91 to 428.52 | 440.67 to 441.78 | >= 300 mV | 125.24 |
+| onard: power | 50.82 |  |  |  | <= 60 mW | 9.18 |
+| onard: bias_settle | 0.00 | 0.00 | 0.00 | 0.00 | <= 2 us | 2.00 |
+| onard: model_agreement | 1.743 |  |  |  | <= 1.5 GHz | **-0.243** |
+| onard: lock_54_66 | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: ring_loop_gain | 1.820 to 2.061 | 1.576 to 1.909 | 1.615 to 2.126 | 1.940 to 2.195 | >= 1.5 | 0.076 |
+| onard: hbt_vce_max | 1.335 to 1.342 | 1.344 to 1.353 | 1.385 to 1.402 | 1.446 to 1.452 | <= 1.5 V | 0.048 |
+| onard: hbt_vce_max_mismatch | 1.312 to 1.360 |  |  |  | <= 1.5 V | 0.140 |
+| onard: source_vce_min | 0.503 | 0.474 to 0.476 | 0.338 to 0.342 | 0.489 to 0.490 | >= 0.3 V | 0.038 |
+| onard: trim_code | 0.00 | 0.00 |  | 0.00 | = 0 | 0.00 |
+| onard: testmode_chain_ratio | 7.9999 | 7.9999 to 8.0000 | 7.9999 | 7.9999 | 7.99 to 8.01 | 0.0099 |
+| ilfd1: stage1_div2 | 1.99996 to 2.00003 | 1.99996 to 2.00000 | 1.99998 to 2.00001 | 1.99996 to 2.00001 | 1.999 to 2.001 | 0.00096 |
 <!-- end of results table -->
 
 Rows in bold are not met and stand in signoff/pending with their reasons.

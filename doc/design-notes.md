@@ -485,3 +485,30 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     record matched the earlier bank's to five digits, which showed it). Fix: every runs-*
     target depends on `layout`, and the four records were made again on the rebuilt drawing
     (b5c73d6's cells); the stale ones were not kept.
+78. **The model's first lock runs all ran at 60 GHz.** The model bench wrote each run's
+    frequency before the template's own `.param fin=60e9`, and ngspice keeps the last value,
+    so every bracket end divided 60 GHz and the bench read the lower bracket's inner end as
+    not divided. Fix: the bench's settings and the corner's header go after the template's
+    body, so the corner's die also reaches band.inc's code as it does in signoff's decks.
+79. **The first model missed the lower edge by 3.9 GHz.** Attempt 1 (runs/model/attempt_1)
+    set the tail node's capacitance from f0 alone and fitted a tanh to the injection pair's
+    steering. The extracted stage divides from 35.36 to 80.77 GHz at 246 mVpp, the model
+    from 39.25 to 79.61 GHz. Its ring ran free at the transistors' f0 but with 17 % less
+    swing, so the injection moved it too little at the low end. Fix (attempt 2): the
+    measured steering table, the tail's roll-off normalised at 0.1 GHz, and two figures
+    (f0 and the swing at the next base) setting two parameters (the collector capacitance's
+    large-signal factor kappa and the tail node's Ce/I0): 1.95 GHz. Attempt 3 (runs/model/tt)
+    fits the stage transfers over 5-50 GHz around the ring's own frequencies: 1.74 GHz. The
+    lock test of the model was also too loose (a ring beating slowly against the input read
+    as locked); it now asks the stroboscopic phase to stay put over the whole window.
+80. **The model locks too easily above 70 GHz.** Against the least pad amplitude of the
+    extracted stage (runs/sensitivity) the model agrees at 40-50 GHz (164 against 165 mVpp at
+    40 GHz) but needs 105 and 190 mVpp at 75 and 80 GHz where the transistors need 132 and
+    231. A tail node whose voltage follows the log of the pair's current (an extra lag at low
+    current) moved those to 109 and 193 mVpp only, on a scratch copy that was not kept. The
+    cause is not found; model_agreement stays unmet at 1.74 GHz (signoff/pending).
+81. **The sensitivity run's 20 mVpp bracket end failed its pad check.** With the first ring
+    running free, its kickback through the injection bases lifts the pad's peak-to-peak
+    over the stated 20 mVpp, and the bench fails a pad off its amplitude rather than judge
+    the point. Fix: the bracket starts at 50 mVpp; at 60 GHz that end already divides, so
+    the record gives "at most 50 mVpp" there.
