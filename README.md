@@ -32,9 +32,9 @@ clean and LVS matched, and every whole-chip bench simulates its extracted netlis
 ## Results
 
 Every figure in the table is from ngspice, from the whole `signoff run` of each configuration
-in CI's run on a clean clone of cd14f30 (run S). In signoff/onard.toml ilfd1 is extracted and the
-other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. None is from
-the model. Every corner runs at its die's band code (tt 6, ss_hot and ss_cold 7, ff_cold 4).
+in CI's run on a clean clone of b4274f1 (run S). In signoff/onard.toml ilfd1 is extracted and the
+other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. Only
+model_agreement involves the model, which it compares with the extracted first stage. Every corner runs at its die's band code (tt 6, ss_hot and ss_cold 7, ff_cold 4).
 The margin is the least distance of any of the row's values to its limit. A miss is in bold,
 and each stands in signoff/pending with its reason. `make results` writes the table from the
 run's values.

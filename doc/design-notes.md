@@ -512,3 +512,8 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     over the stated 20 mVpp, and the bench fails a pad off its amplitude rather than judge
     the point. Fix: the bracket starts at 50 mVpp; at 60 GHz that end already divides, so
     the record gives "at most 50 mVpp" there.
+82. **CI went over its budget.** The model bench (about 11 CPU-minutes, two lock runs at a
+    time over eight bisection steps) and the tail-resistor fault, whose trim_code rerun takes
+    the trim bench at three corners (about 18 CPU-minutes), took CI on a clean clone of
+    b4274f1 to 35.8 minutes and 182.6 CPU-minutes. Not mended yet (signoff/pending,
+    ci_budget); a fault aimed at a cheaper row, or fewer lock runs, are the ways open.
