@@ -23,13 +23,23 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise runs-trim vce clean
 
 demo: layout
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
 	$(PYTHON) benches/plot_demo.py build/demo build/demo/demo.png
 
-test: pytest signoff pending
+# The tests run beside the sign-off runs, on a core that those leave free; their log is printed
+# once both are done, and either failing fails the target.
+test: layout
+	@mkdir -p build/logs; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tstatus=$$?; \
+	echo "== $(PYTHON) -m pytest -q tests"; cat build/logs/pytest.log; \
+	$(MAKE) --no-print-directory pending; \
+	if [ $$tstatus -ne 0 ]; then echo "make test: the tests failed" >&2; fi; \
+	test $$status -eq 0 -a $$tstatus -eq 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -55,7 +65,11 @@ datasheet: demo
 	cp build/demo/demo.png doc/img/chain_tt_60g5.png
 	$(PYTHON) doc/plots.py --out doc/img
 
-runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise runs-trim
+
+# The tester's window's basis (benches/trim.py takes its drifts from this record).
+runs-trim: layout
+	$(PYTHON) runs/trim_window.py --out runs/trim
 
 runs-band: layout
 	$(PYTHON) runs/band_sweep.py --out runs/band/extracted

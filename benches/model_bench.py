@@ -3,7 +3,6 @@
 transistors by bisection, and the model's edges from parameters that this run extracts from
 block simulations of the same stage at the same corner."""
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,54 +14,20 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+from decks import BenchError, deck, ngspice, table  # noqa: E402
 from model import extract, params, ring  # noqa: E402
 
 VPAD = 0.25                         # V peak-to-peak at the pad
 RESOLUTION = 0.25e9                 # bisection stops when the bracket is this narrow
-# Fixed brackets, inner end first: the inner end must divide and the outer must not.
-BRACKETS = {"lower": (44e9, 16e9), "upper": (66e9, 94e9)}
+# Fixed brackets, inner end first: the inner end must divide and the outer must not. Each is
+# 16 GHz wide, so six halvings reach RESOLUTION. They hold the edges at 250 mVpp that
+# runs/sensitivity puts near 35 and 81 GHz (least pad amplitude 165 mVpp at 40 GHz, 231 at 80)
+# with 7 GHz to spare on either side.
+BRACKETS = {"lower": (44e9, 28e9), "upper": (72e9, 88e9)}
 LOCKED = (1.999, 2.001)             # input over first-stage frequency that counts as divided
 STEERING_POINTS = ("-20u", "-15u", "-10u", "-5u", "0", "5u", "10u", "15u", "20u")
 FREE_SETTLE = 1.5e-9                # free-running periods are counted after this
 MIN_FREE_PERIODS = 40
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# DECKS
-def deck(template, header, netlist, settings=""):
-    """A deck from a bench template: the netlist and the fixtures first, the template's body,
-    the run's own parameters, then the corner's header. ngspice takes the last value given to a
-    parameter, so the corner's die reaches band.inc's code and the settings beat the template's."""
-    title, body = (ROOT / template).read_text().split("\n", 1)
-    body = body.replace(".include benches/", f".include {ROOT}/benches/").rstrip()
-    if not body.endswith(".end"):
-        raise BenchError(f"{template} does not end with .end")
-    return "\n".join([title, f".include {netlist}", f".include {ROOT}/benches/input.inc",
-                      f".include {ROOT}/benches/band.inc", body[:-len(".end")], settings,
-                      Path(header).read_text(), ".end", ""])
-
-
-def ngspice(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder}, see {name}.log")
-
-
-def table(path, columns):
-    """The numeric columns of a wrdata file, checked against the expected count."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from error
-    if data.shape[1] != columns or data.shape[0] == 0:
-        raise BenchError(f"{path}: {data.shape[1]} columns, {columns} expected")
-    return data
 
 
 # BLOCK SIMULATIONS
@@ -168,28 +133,25 @@ def divides(work, header, netlist, frequency, log, pads, vpad=VPAD):
 
 
 def stage_edges(work, header, netlist, log, pads):
-    """Both edges on the transistors: {side: (divided end, undivided end)} in Hz."""
-    ends = {}
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {(side, end): pool.submit(divides, work, header, netlist, frequency, log, pads)
-                for side, bracket in BRACKETS.items() for end, frequency in zip(("inner", "outer"), bracket)}
-        ends = {key: job.result() for key, job in jobs.items()}
-    for side, (inner, outer) in BRACKETS.items():
-        if not ends[side, "inner"]:
-            raise BenchError(f"the first stage does not divide {inner / 1e9:g} GHz, the inner end "
-                             f"of its {side} bracket: the {side} edge lies outside the search")
-        if ends[side, "outer"]:
-            raise BenchError(f"the first stage still divides {outer / 1e9:g} GHz, the outer end "
-                             f"of its {side} bracket: the {side} edge lies outside the search")
-
+    """Both edges on the transistors: {side: (divided end, undivided end)} in Hz. Each side is
+    halved from its bracket, the two sides side by side. A bracket's end is simulated only when
+    the search closes on it, that is when every run on that side came out the same way: then
+    the inner end must divide and the outer end must not, or the edge lies outside the search."""
     def bisect(side):
-        inside, outside = BRACKETS[side]
+        inner, outer = BRACKETS[side]
+        inside, outside = inner, outer
         while abs(outside - inside) > RESOLUTION:
             middle = (inside + outside) / 2
             if divides(work, header, netlist, middle, log, pads):
                 inside = middle
             else:
                 outside = middle
+        if inside == inner and not divides(work, header, netlist, inner, log, pads):
+            raise BenchError(f"the first stage does not divide {inner / 1e9:g} GHz, the inner end "
+                             f"of its {side} bracket: the {side} edge lies outside the search")
+        if outside == outer and divides(work, header, netlist, outer, log, pads):
+            raise BenchError(f"the first stage still divides {outer / 1e9:g} GHz, the outer end "
+                             f"of its {side} bracket: the {side} edge lies outside the search")
         return inside, outside
 
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Production trim of ONARD, run for the corner's die: f16 at every band code at the tester's
-conditions, the code the production rule keeps, and the code that benches/band.inc gives."""
+"""Production trim of ONARD, run for the corner's die: f16 at the band codes that the production
+rule needs at the tester's conditions, the code the rule keeps, and the code that benches/band.inc
+gives. With --corner-conditions (runs/band), f16 at every code at the corner's own conditions."""
 import os
 import re
 import subprocess
@@ -16,17 +17,18 @@ TESTER_VDD = 2.5
 
 # TESTER'S WINDOW
 # The acceptance window of testmode_f16, shrunk by the largest drift from the tester's reading to
-# any corner of the same die (testmode records over this bench's f16 at the die's code,
-# ilfd1 extracted), and by 3 % margin for what those runs do not cover.
+# any corner of the same die (test-mode records over this bench's f16 at the die's code, ilfd1
+# extracted; runs/trim, `make runs-trim`), and by 3 % margin for what those runs do not cover.
 ACCEPT_LOW, ACCEPT_HIGH = 48.0, 72.0
-DRIFT_DOWN = 0.908       # ss_hot, lowest record, over the slow die here (52.90 / 58.26 GHz)
-DRIFT_UP = 1.021         # ff_cold, highest record, over the fast die here (63.02 / 61.70); ss_cold 1.007
+DRIFT_DOWN = 52.90 / 58.10   # ss_hot's lowest record over the slow die's code 7; tt 59.78 / 62.00
+DRIFT_UP = 58.69 / 58.10     # ss_cold's highest record over the slow die; ff_cold 62.23 / 62.05
 MARGIN = 1.03
 WINDOW_LOW = ACCEPT_LOW / DRIFT_DOWN * MARGIN
 WINDOW_HIGH = ACCEPT_HIGH / DRIFT_UP / MARGIN
 WINDOW_CENTRE = (WINDOW_LOW + WINDOW_HIGH) / 2
 
 CODES = range(8)
+FIRST_CODES = (1, 3, 5, 7)   # the search's first round: every other code
 WORKERS = 4
 SETTLE = 1.5e-9          # ring and bias settled; periods are counted after this
 MIN_PERIODS = 20
@@ -106,6 +108,34 @@ def pick(f16):
     return min(inside, key=lambda code: abs(f16[code] - WINDOW_CENTRE))
 
 
+def rising(f16):
+    """Raise ValueError unless f16 (GHz by code) rises with the code, as the bank gives it: each
+    band bit switches off a binary-weighted share of the ring's capacitance."""
+    codes = sorted(f16)
+    for low, high in zip(codes, codes[1:]):
+        if not f16[high] > f16[low]:
+            raise ValueError(f"f16 does not rise with the code: {f16[low]:.3f} GHz at code {low}, "
+                             f"{f16[high]:.3f} GHz at code {high}; the trim search needs it to")
+
+
+def next_code(f16):
+    """After the first round (f16 at codes 1, 3, 5 and 7, rising), the one code still needed to
+    tell which code lies nearest the window's centre, or None. The nearest code is one of the two
+    that straddle the centre (either one when the centre lies past an end); the window is centred,
+    so when that code lies outside the window every code does. On a rising f16 the rule over
+    these codes keeps what it keeps over all eight."""
+    if WINDOW_CENTRE >= f16[7]:
+        return None
+    below = [code for code in FIRST_CODES if f16[code] <= WINDOW_CENTRE]
+    return below[-1] + 1 if below else 0
+
+
+def evaluate(pool, codes, root, header, netlist, work, tester):
+    """f16 (GHz) at each code, run side by side."""
+    jobs = {code: pool.submit(run, root, header, netlist, work, code, tester) for code in codes}
+    return {code: job.result() for code, job in jobs.items()}
+
+
 def main():
     # runs/band reuses this bench with --corner-conditions: f16 at every code, no rule
     tester = "--corner-conditions" not in sys.argv[1:]
@@ -114,15 +144,20 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {code: pool.submit(run, root, header, netlist, work, code, tester) for code in CODES}
-    f16 = {}
-    for code, job in jobs.items():
-        try:
-            f16[code] = job.result()
-        except (RuntimeError, ValueError) as error:
-            print(error, file=sys.stderr)
-            return 1
+    try:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            if not tester:
+                f16 = evaluate(pool, CODES, root, header, netlist, work, tester)
+            else:
+                f16 = evaluate(pool, FIRST_CODES, root, header, netlist, work, tester)
+                rising(f16)
+                more = next_code(f16)
+                if more is not None:
+                    f16.update(evaluate(pool, [more], root, header, netlist, work, tester))
+                    rising(f16)
+    except (RuntimeError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
 
     if not tester:
         for code in CODES:
@@ -142,7 +177,7 @@ def main():
 
     print(f"window_low_ghz = {WINDOW_LOW:.3f}")
     print(f"window_high_ghz = {WINDOW_HIGH:.3f}")
-    for code in CODES:
+    for code in sorted(f16):
         print(f"f16_code{code}_ghz = {f16[code]:.3f}")
     print(f"rule_code = {rule}")
     print(f"bench_code = {given}")

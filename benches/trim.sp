@@ -22,7 +22,9 @@ rdet det 0 1meg
 
 * A noiseless transient stays balanced: seed the ring with 20 mV.
 .ic v(x1.a1)={vdd-0.19} v(x1.a2)={vdd-0.21}
-.option warn=1 method=gear reltol=1e-4
+* ngspice's default integration and tolerances, as the test-mode bench: gear with reltol=1e-4
+* cost 2.7 times the CPU and read f16 0.13 % lower (tt, code 6: 61.92 against 61.99 GHz).
+.option warn=1
 .save v(o1p) v(o1n)
 .control
 tran 1p 3.5n 0 1p

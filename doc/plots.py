@@ -15,10 +15,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from model import noise, params, ring  # noqa: E402
+import trim  # noqa: E402
 
-WINDOW = (54.45, 68.47)                 # the tester's window of f16 (benches/trim.py)
+WINDOW = (trim.WINDOW_LOW, trim.WINDOW_HIGH)   # the tester's window of f16
 CODES = {"tt": 6, "ss_hot": 7, "ss_cold": 7, "ff_cold": 4}
 
 

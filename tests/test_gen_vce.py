@@ -174,9 +174,9 @@ def test_exit_status_from_command_line(tmp_path):
     assert done.returncode != 0 and "unknown subcircuit" in done.stderr
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("p1, p2", [(1.7, 1.3), (1.3, 1.7)])
 def test_ngspice_reads_the_same(tmp_path, p1, p2):
+    assert shutil.which("ngspice"), "ngspice is not installed: this test cannot run"
     status, out, script = generate(tmp_path, "--source-cell", "nest")
     assert status == 0
     deck = tmp_path / "deck.sp"

@@ -68,7 +68,46 @@ def test_rule_ignores_codes_outside_the_window():
 
 
 def test_window_from_acceptance_drift_and_margin():
-    assert trim.WINDOW_LOW == pytest.approx(48 / 0.908 * 1.03, rel=1e-9)
-    assert trim.WINDOW_HIGH == pytest.approx(72 / 1.021 / 1.03, rel=1e-9)
-    assert trim.WINDOW_LOW == pytest.approx(54.45, abs=0.01)
-    assert trim.WINDOW_HIGH == pytest.approx(68.47, abs=0.01)
+    assert trim.WINDOW_LOW == pytest.approx(48 / (52.90 / 58.10) * 1.03, rel=1e-9)
+    assert trim.WINDOW_HIGH == pytest.approx(72 / (58.69 / 58.10) / 1.03, rel=1e-9)
+    assert trim.WINDOW_LOW == pytest.approx(54.30, abs=0.01)
+    assert trim.WINDOW_HIGH == pytest.approx(69.20, abs=0.01)
+
+
+def searched(f16):
+    """The bench's search on a full table: the first round, then the one code it asks for."""
+    seen = {code: f16[code] for code in trim.FIRST_CODES}
+    trim.rising(seen)
+    more = trim.next_code(seen)
+    if more is not None:
+        seen[more] = f16[more]
+    trim.rising(seen)
+    return trim.pick(seen), len(seen)
+
+
+@pytest.mark.parametrize("seed", range(40))
+def test_search_keeps_what_the_rule_keeps_over_every_code(seed):
+    rng = np.random.default_rng(seed)
+    start = rng.uniform(30.0, 70.0)
+    steps = rng.uniform(0.5, 6.0, size=7)
+    f16 = dict(enumerate(np.concatenate([[start], start + np.cumsum(steps)])))
+    kept, runs = searched(f16)
+    assert kept == trim.pick(f16)
+    assert runs <= 5
+
+
+@pytest.mark.parametrize("table", ["tt", "ss", "ff"])
+def test_search_on_the_dies_recorded_curves(table):
+    # f16 by code at the tester's conditions, shaped as the dies' curves: centre crossed between
+    # codes 5 and 7 (tt), past code 7 (ss), and between 3 and 5 (ff)
+    curves = {"tt": [42.6, 45.0, 47.6, 50.6, 53.8, 57.6, 61.9, 66.9],
+              "ss": [37.0, 39.0, 41.1, 43.4, 46.0, 48.9, 52.0, 58.3],
+              "ff": [46.0, 48.9, 52.0, 55.7, 60.1, 64.9, 70.1, 75.8]}
+    f16 = dict(enumerate(curves[table]))
+    assert searched(f16)[0] == trim.pick(f16)
+
+
+def test_search_refuses_a_falling_curve():
+    f16 = {1: 50.0, 3: 48.0, 5: 55.0, 7: 60.0}
+    with pytest.raises(ValueError, match="does not rise"):
+        trim.rising(f16)
