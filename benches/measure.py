@@ -232,6 +232,20 @@ def settling(time, x, name):
     return float(settled), swing, period
 
 
+def mean_frequency(time, x, settle, least, name):
+    """Mean frequency of x from its rising zero crossings after `settle`, the hysteresis taken
+    from its peak-to-peak there; fewer than `least` full periods fails."""
+    late = time >= settle
+    if np.count_nonzero(late) < 2:
+        raise MeasureError(f"{name}: the record ends before {settle * 1e9:g} ns")
+    edges = rising_edges(time[late], x[late], HYSTERESIS * np.ptp(x[late]))
+    periods = edges.size - 1
+    if periods < least:
+        raise MeasureError(f"{name} gives {max(periods, 0)} periods after {settle * 1e9:g} ns, "
+                           f"{least} needed")
+    return periods / (edges[-1] - edges[0])
+
+
 def window_mean(time, x, start, stop):
     """Time-weighted mean of x over [start, stop] (trapezoids, ends interpolated)."""
     inside = (time > start) & (time < stop)

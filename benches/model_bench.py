@@ -86,12 +86,9 @@ def free_running(folder):
     """(frequency, peak swing at pair B's bases) of the first ring running free."""
     data = table(folder / "free.dat", 3)
     time, s1, base = data[:, 0], data[:, 1], data[:, 2]
-    late = time >= FREE_SETTLE
-    edges = measure.rising_edges(time[late], s1[late], measure.HYSTERESIS * np.ptp(s1[late]))
-    if edges.size - 1 < MIN_FREE_PERIODS:
-        raise BenchError(f"the first ring gives {edges.size - 1} periods after "
-                         f"{FREE_SETTLE * 1e9:g} ns running free, {MIN_FREE_PERIODS} needed")
-    return (edges.size - 1) / (edges[-1] - edges[0]), float(np.ptp(base[late]) / 2)
+    frequency = measure.mean_frequency(time, s1, FREE_SETTLE, MIN_FREE_PERIODS,
+                                       "the first ring running free")
+    return frequency, float(np.ptp(base[time >= FREE_SETTLE]) / 2)
 
 
 # LOCK RUNS

@@ -557,3 +557,18 @@ def test_testmode_drift_off_a_whole_ratio_is_no_settling(tmp_path, capsys):
     assert status == 0
     assert figures["chain_ratio"][0] == pytest.approx(7.4, abs=5e-3)
     assert "chain_ratio slips" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------- free-running frequency
+
+def test_mean_frequency_after_settling():
+    time = np.arange(0.0, 4e-9, 1 / 30e9 / 64)
+    x = STAGE_AMP * ramp(time, 0.2e-9) * square(2 * np.pi * 30e9 * time + 0.5, 3.0)
+    assert measure.mean_frequency(time, x, 1.5e-9, 40, "s1") == pytest.approx(30e9, rel=1e-6)
+
+
+def test_mean_frequency_too_few_periods_fails():
+    time = np.arange(0.0, 4e-9, 1 / 30e9 / 64)
+    x = STAGE_AMP * square(2 * np.pi * 30e9 * time, 3.0)
+    with pytest.raises(measure.MeasureError, match="needed"):
+        measure.mean_frequency(time, x, 1.5e-9, 100, "s1")
