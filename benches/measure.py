@@ -96,6 +96,10 @@ class MeasureError(Exception):
     """A figure that cannot be given; the message says why."""
 
 
+class PadError(MeasureError):
+    """The pad is not driven as stated: off its amplitude, or without edges to count."""
+
+
 # ----------------------------------------------------------------------------- reading
 
 def read_record(path, required, optional=()):
@@ -273,7 +277,7 @@ def chain(path, vdd, vpad):
                            "(not locked, not settled or too short a record)")
     start, stop = counted[-COUNT_PERIODS - 1], counted[-1]
     count, vpad_pp = pad_count(path, time, record["vpad"], start, stop, vpad)
-    ratio = steady(path, "ratio", edges_of(time, record["vpad"], "vpad"),
+    ratio = steady(path, "ratio", pad_edges_of(time, record["vpad"]),
                    counted[-COUNT_PERIODS - 1:], count / COUNT_PERIODS)
     inside = (time >= start) & (time <= stop)
     vout_pp = float(np.ptp(record["vout"][inside]))
@@ -288,9 +292,17 @@ def chain(path, vdd, vpad):
             ("settle_ns", settle * 1e9)]
 
 
+def pad_edges_of(time, vpad_rec):
+    """Rising edges of the pad; a pad that does not move is not driven as stated."""
+    try:
+        return edges_of(time, vpad_rec, "vpad")
+    except MeasureError as error:
+        raise PadError(str(error)) from error
+
+
 def within_pad(time, vpad_rec, edges):
     """The edges that have a pad edge before and after them (so the count can be interpolated)."""
-    pad_edges = edges_of(time, vpad_rec, "vpad")
+    pad_edges = pad_edges_of(time, vpad_rec)
     if pad_edges.size < 2:
         return edges[:0]
     return edges[(edges >= pad_edges[0]) & (edges <= pad_edges[-1])]
@@ -298,19 +310,19 @@ def within_pad(time, vpad_rec, edges):
 
 def pad_count(path, time, vpad_rec, start, stop, vpad):
     """(interpolated pad edges between start and stop, pad peak-to-peak there); the pad check."""
-    pad_edges = edges_of(time, vpad_rec, "vpad")
+    pad_edges = pad_edges_of(time, vpad_rec)
     if pad_edges.size < 2 or pad_edges[0] > start or pad_edges[-1] < stop:
-        raise MeasureError(f"{path}: the pad has no rising edges around the counting window "
-                           f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+        raise PadError(f"{path}: the pad has no rising edges around the counting window "
+                       f"{start * 1e9:.4g} to {stop * 1e9:.4g} ns")
     count = count_between(pad_edges, start, stop)
     inside = (time >= start) & (time <= stop)
     vpad_pp = float(np.ptp(vpad_rec[inside]))
     if vpad_pp > vpad + PAD_OVER_V:
-        raise MeasureError(f"{path}: pad amplitude {vpad_pp * 1e3:.4f} mVpp is above the stated "
-                           f"{vpad * 1e3:.4g} mVpp + {PAD_OVER_V * 1e3:.1f} mV: over-driven")
+        raise PadError(f"{path}: pad amplitude {vpad_pp * 1e3:.4f} mVpp is above the stated "
+                       f"{vpad * 1e3:.4g} mVpp + {PAD_OVER_V * 1e3:.1f} mV: over-driven")
     if vpad_pp < PAD_UNDER * vpad:
-        raise MeasureError(f"{path}: pad amplitude {vpad_pp * 1e3:.4f} mVpp is below "
-                           f"{PAD_UNDER:.0%} of the stated {vpad * 1e3:.4g} mVpp: under-driven")
+        raise PadError(f"{path}: pad amplitude {vpad_pp * 1e3:.4f} mVpp is below "
+                       f"{PAD_UNDER:.0%} of the stated {vpad * 1e3:.4g} mVpp: under-driven")
     return count, vpad_pp
 
 
@@ -355,7 +367,7 @@ def stage1(path, vpad):
                            f"{settle * 1e9:.4g} ns, fewer than the {COUNT_PERIODS + 1} needed")
     start, stop = counted[-COUNT_PERIODS - 1], counted[-1]
     count, vpad_pp = pad_count(path, time, record["vpad"], start, stop, vpad)
-    ratio = steady(path, "ratio1", edges_of(time, record["vpad"], "vpad"),
+    ratio = steady(path, "ratio1", pad_edges_of(time, record["vpad"]),
                    counted[-COUNT_PERIODS - 1:], count / COUNT_PERIODS)
     return [("ratio1", ratio), ("vpad_pp_mv", vpad_pp * 1e3)]
 

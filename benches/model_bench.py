@@ -113,12 +113,12 @@ def divides(work, header, netlist, frequency, log, pads, vpad=VPAD):
             raise measure.MeasureError(f"{counted.size} first-stage edges after it settled")
         counted = counted[-measure.COUNT_PERIODS - 1:]
         pads.append(measure.pad_count(path, time, record["vpad"], counted[0], counted[-1], vpad)[1])
+    except measure.PadError:
+        raise
     except measure.MeasureError as error:
-        if "pad" in str(error):
-            raise BenchError(str(error)) from error
         log.append(f"{frequency / 1e9:.4f} GHz, {vpad * 1e3:.1f} mVpp: not divided ({error})")
         return False
-    pad_edges = measure.edges_of(time, record["vpad"], "vpad")
+    pad_edges = measure.pad_edges_of(time, record["vpad"])
     half = measure.COUNT_PERIODS // 2
     ratios = [measure.count_between(pad_edges, counted[0], counted[half]) / half,
               measure.count_between(pad_edges, counted[half], counted[-1]) / half]

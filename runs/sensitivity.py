@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import measure  # noqa: E402
 import model_bench  # noqa: E402
 
 FREQUENCIES = (40e9, 45e9, 50e9, 60e9, 70e9, 75e9, 80e9)
@@ -43,7 +44,7 @@ def main():
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             found = list(pool.map(lambda f: least(work, header, netlist, f, log), FREQUENCIES))
-    except model_bench.BenchError as error:
+    except (model_bench.BenchError, measure.MeasureError) as error:
         print("\n".join(log), file=sys.stderr)
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1

@@ -253,6 +253,13 @@ def test_pad_out_of_bounds_fails(tmp_path, amplitude, capsys):
     assert "pad amplitude" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("amplitude", [0.26, 0.2420])
+def test_pad_out_of_bounds_raises_pad_error(tmp_path, amplitude):
+    path, _ = chain_file(tmp_path, vpad=amplitude)
+    with pytest.raises(measure.PadError, match="pad amplitude"):
+        measure.chain(str(path), VDD, 0.25)
+
+
 def test_missing_file_fails(tmp_path):
     assert run(["chain", tmp_path / "none.dat", "--vdd", VDD, "--vpad", 0.25]) == (1, {})
 
