@@ -27,10 +27,11 @@ def deck(template, header, netlist, settings=""):
                       Path(header).read_text(), ".end", ""])
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, env=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"ngspice failed in {folder}, see {name}.log")

@@ -421,6 +421,11 @@ def default_file(name):
     return os.path.join(folder, name)
 
 
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     modes = parser.add_subparsers(dest="mode", required=True)
@@ -454,8 +459,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure.py {args.mode}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -41,8 +41,7 @@ def main():
     except (BenchError, measure.MeasureError) as error:
         print(f"testmode bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -2,9 +2,14 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from decks import BenchError, ngspice  # noqa: E402
 
 PROBE = """
 * TAIL PROBE
@@ -37,21 +42,21 @@ def main():
     deck = (args.run / "run.sp").read_text().split(".control")[0]
     deck = "\n".join(line for line in deck.splitlines() if not line.lower().startswith(".save"))
     args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / "tail.sp").write_text(deck + PROBE.format(length=args.length))
     (args.out / "cells.spice").write_text((args.run / "cells.spice").read_text())
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (args.out / ".spiceinit").write_text(kit.read_text() + "set num_threads=1\n")
 
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "tail.sp"], cwd=args.out, env=env,
-                          capture_output=True, text=True)
-    (args.out / "tail.log").write_text(done.stdout + done.stderr)
-    figures = re.findall(r"^(r_tail|i_tail_ma) = (\S+)", done.stdout, re.M)
-    if done.returncode != 0 or len(figures) != 2:
-        print(f"ngspice failed, see {args.out / 'tail.log'}", file=sys.stderr)
+    try:
+        ngspice(args.out, "tail", deck + PROBE.format(length=args.length),
+                env=dict(os.environ, PDK="ihp-sg13g2"))
+    except BenchError as error:
+        print(error, file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
+    figures = re.findall(r"^(r_tail|i_tail_ma) = (\S+)", (args.out / "tail.log").read_text(), re.M)
+    if len(figures) != 2:
+        print(f"no tail figures in {args.out / 'tail.log'}", file=sys.stderr)
+        return 1
+    measure.print_figures((name, float(value)) for name, value in figures)
     return 0
 
 
