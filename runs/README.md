@@ -1,11 +1,11 @@
 # Recorded runs
 
 Sweeps too long for CI are run once with the command named and kept here with their results,
-failures included. Each folder holds a summary.md, the figures as CSV and log.txt with every
-command and what signoff printed for it. The simulators' own run folders (build/runs/) are not
-kept. Every figure is from ngspice; each row says which view it ran on. Records made before
-ilfd1 was extracted in the whole-chip runs (commit 0cd4f41 and earlier) ran on ilfd1's schematic
-with its wire estimates.
+failures included. Each folder holds a summary.md, the figures as CSV and log.txt with every command
+and what signoff printed for it, unless its row says otherwise. The simulators' own run folders
+(build/runs/) are not kept. Every figure is from ngspice; each row says which view it ran on.
+Records made before ilfd1 was extracted in the whole-chip runs (commit 0cd4f41 and earlier) ran on
+ilfd1's schematic with its wire estimates.
 
 | folder | command | what | state |
 |---|---|---|---|
@@ -23,3 +23,8 @@ with its wire estimates.
 | bank_q/ | runs/bank_q/commands (runs/bank_q.toml, bank_unit.sp) | Q and capacitance at 30 GHz of one band-bank capacitor of ilfd1 against finger width, in the schematic's and the extraction's form, at the four corners | done; the bank's 1.6 and 0.92 um fingers hold Q in at tt (14.0 and 15.6 against 13.7 and 13.1 for 0.4 um fingers) |
 | settle/ | `make runs-settle` (runs/settle.py) | the chain's count over every 32-period window of a record with a 14 ns lead-in, at each corner: settle time, the count at the bench's 7 ns lead-in, the output path's drift | run on b5c73d6's cells with ilfd1 extracted: settled (halves within 2e-4) from 3.7-4.7 ns, within 8.8e-5 from the 7 ns lead-in on at every corner |
 | step_bound/ | `make runs-step` (runs/step_bound.py) | chain, test mode and detector at tt against the transient step bound, 0.5 ps as reference | run on b5c73d6's cells with ilfd1 extracted: the chain holds at 1.5 ps (its count's halves 2.5e-4 apart at 2 ps), test mode's f16 -0.25 to -0.30 % at 1 ps and -1.1 % at 2 ps, the detector within 0.04 mV at 2 ps |
+| model/tt, model/attempt_1, model/attempt_2 | `make runs-model` (the model bench at tt) for tt/; the attempts' command is not kept | ilfd1's lock edges at 250 mVpp found by bisection on the extracted stage, and the behavioural model's edges from parameters extracted from block simulations at tt | figures.txt, lock.log and model.json only, with no summary, log or commit named (tt/ added with de995c0, the attempts with 573281a). The stage divides 35.36-80.77 GHz in all three. The model's edges are 39.25-79.61 GHz (attempt 1), 36.65-82.71 GHz (attempt 2) and 36.84-82.51 GHz (tt), so edge_err reads 3.89, 1.948 and 1.743 GHz |
+| sensitivity/ | `make runs-sensitivity` (runs/sensitivity.py, runs/sensitivity.toml) | the least pad amplitude at which the extracted first stage divides at tt, at seven frequencies from 40 to 80 GHz, by bisection from 50 to 400 mVpp | points.csv and lock.log only, with no summary, log or commit named (added with 573281a): 164.8, 110.2, 71.9, 50.0 (the bracket's low end), 71.9, 132.0 and 230.5 mVpp at 40, 45, 50, 60, 70, 75 and 80 GHz |
+| noise/ | `make runs-noise` (runs/noise.py, runs/noise.toml; log.txt shows `--jobs 3`) | the output phase-noise floor at tt, estimated from .noise of each stage on broken rings and the stages' slopes in the chain at 60.5 GHz and 250 mVpp | schematic, ring 1 with ilfd1's extracted wiring as loads and ilfd1 extracted in the chain; no commit named (added with c340d22). Floor -138.6 dBc/Hz, ring 4 dominant at -139.4 dBc/Hz |
+| fault_tail_re/ | commands in log.txt, with tail_current.py and model_figures.py | the planted fault that halves ilfd1's tail emitter resistors: layout checks, tail current, detector_delta, trim_code and the model bench's block figures | run on 889bf2a, clean and with tests/faults/ilfd1_tail_re_halved.patch, ilfd1 extracted: DRC and LVS pass, the tail current rises from 2.97 to 4.74 mA, trim_code reads -1 at tt and ff_cold and 0 at ss_hot, and the patched model bench stopped on its pad check at 84.16 GHz |
+| trim/ | `make runs-trim` (runs/trim_window.py) | the tester's window of f16: each die's trim reading at its kept code against its test-mode records at the four corners | schematic, ilfd1 extracted; no commit named (added with a30ef01). Largest drifts 0.9106 down (ss_hot) and 1.0102 up (ss_cold), which give 54.29-69.20 GHz, where benches/trim.py as run has 54.30-69.20 GHz |
