@@ -243,10 +243,14 @@ def mean_frequency(time, x, settle, least, name):
     if np.count_nonzero(late) < 2:
         raise MeasureError(f"{name}: the record ends before {settle * 1e9:g} ns")
     edges = rising_edges(time[late], x[late], HYSTERESIS * np.ptp(x[late]))
+    return edge_frequency(edges, least, f"{name} after {settle * 1e9:g} ns")
+
+
+def edge_frequency(edges, least, what):
+    """Mean frequency over the full periods between the first and the last edge."""
     periods = edges.size - 1
     if periods < least:
-        raise MeasureError(f"{name} gives {max(periods, 0)} periods after {settle * 1e9:g} ns, "
-                           f"{least} needed")
+        raise MeasureError(f"{what}: {max(periods, 0)} full periods, fewer than the {least} needed")
     return periods / (edges[-1] - edges[0])
 
 
@@ -383,13 +387,10 @@ def testmode(path):
     edges = edges[edges >= start]
     if s1_edges.size >= 2:
         edges = edges[(edges >= s1_edges[0]) & (edges <= s1_edges[-1])]
-    periods = edges.size - 1
-    if periods < MIN_TESTMODE_PERIODS:
-        raise MeasureError(f"{path}: {max(periods, 0)} full vout periods after "
-                           f"{start * 1e9:.4g} ns, fewer than {MIN_TESTMODE_PERIODS}")
-    frequency = periods / (edges[-1] - edges[0])
+    frequency = edge_frequency(edges, MIN_TESTMODE_PERIODS,
+                               f"{path}: vout after {start * 1e9:.4g} ns")
     ratio = steady(path, "chain_ratio", s1_edges, edges,
-                   count_between(s1_edges, edges[0], edges[-1]) / periods)
+                   count_between(s1_edges, edges[0], edges[-1]) / (edges.size - 1))
     return [("f16_ghz", 16 * frequency / 1e9), ("chain_ratio", ratio)]
 
 
