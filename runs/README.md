@@ -10,7 +10,7 @@ ilfd1's schematic with its wire estimates.
 | folder | command | what | state |
 |---|---|---|---|
 | band/ | runs/band_sweep.py with runs/band.toml, on d9bd597 | f16 in test mode at every band code and each ring's own free-running frequency, at the four corners and the tester's conditions | run on the trimmed rings with ring 1's MOS-capacitor bank (schematic, wire estimates in the cells): the rule keeps codes 7, 5 and 2 |
-| lock/250mv, lock/150mv | runs/lock_edges.py | lock-range edges at tt, band code 4, first stage and chain | first cut's figures; superseded by chain_edges.py, not yet run |
+| lock/250mv, lock/150mv | runs/lock_edges.py | lock-range edges at tt, band code 4, first stage and chain | run on the first cut's cells; superseded by chain_edges.py |
 | mismatch/ | `python3 runs/mismatch/detector_samples.py` | the detector's DET difference in 30 fixed-seed samples at tt | run on d9bd597 (schematic with wire estimates, the bench's late pin load): least 310.3 mV |
 | crossings/ | `make runs-crossings` (runs/crossings.py, runs/crossings.toml) | each block's shortest bench at the crossings of supply, temperature and process | run on feae3c5's cells: 80 figures, all met |
 | lock_mismatch/ | `make runs-mismatch` (runs/lock_mismatch.py) | the chain at 60 GHz, 150 mVpp, tt, in 30 fixed-seed samples | run on de34646's cells (ilfd1 as its schematic with wire estimates): 30 of 30 locked, largest VCE 1.406 V |
@@ -26,5 +26,5 @@ ilfd1's schematic with its wire estimates.
 | model/tt, model/attempt_1, model/attempt_2 | `make runs-model` (the model bench at tt) for tt/; the attempts' command is not kept | ilfd1's lock edges at 250 mVpp found by bisection on the extracted stage, and the behavioural model's edges from parameters extracted from block simulations at tt | figures.txt, lock.log and model.json only, with no summary, log or commit named (tt/ added with de995c0, the attempts with 573281a). The stage divides 35.36-80.77 GHz in all three. The model's edges are 39.25-79.61 GHz (attempt 1), 36.65-82.71 GHz (attempt 2) and 36.84-82.51 GHz (tt), so edge_err reads 3.89, 1.948 and 1.743 GHz |
 | sensitivity/ | `make runs-sensitivity` (runs/sensitivity.py, runs/sensitivity.toml) | the least pad amplitude at which the extracted first stage divides at tt, at seven frequencies from 40 to 80 GHz, by bisection from 50 to 400 mVpp | points.csv and lock.log only, with no summary, log or commit named (added with 573281a): 164.8, 110.2, 71.9, 50.0 (the bracket's low end), 71.9, 132.0 and 230.5 mVpp at 40, 45, 50, 60, 70, 75 and 80 GHz |
 | noise/ | `make runs-noise` (runs/noise.py, runs/noise.toml; log.txt shows `--jobs 3`) | the output phase-noise floor at tt, estimated from .noise of each stage on broken rings and the stages' slopes in the chain at 60.5 GHz and 250 mVpp | schematic, ring 1 with ilfd1's extracted wiring as loads and ilfd1 extracted in the chain; no commit named (added with c340d22). Floor -138.6 dBc/Hz, ring 4 dominant at -139.4 dBc/Hz |
-| fault_tail_re/ | commands in log.txt, with tail_current.py and model_figures.py | the planted fault that halves ilfd1's tail emitter resistors: layout checks, tail current, detector_delta, trim_code and the model bench's block figures | run on 889bf2a, clean and with tests/faults/ilfd1_tail_re_halved.patch, ilfd1 extracted: DRC and LVS pass, the tail current rises from 2.97 to 4.74 mA, trim_code reads -1 at tt and ff_cold and 0 at ss_hot, and the patched model bench stopped on its pad check at 84.16 GHz |
+| fault_tail_re/ | commands in log.txt, with tail_current.py and model_figures.py | the planted fault that halves ilfd1's tail emitter resistors: layout checks, tail current, detector_delta, trim_code and the model bench's block figures | run on 889bf2a, clean and with tests/faults/ilfd1_tail_re_halved.patch, ilfd1 extracted: DRC and LVS pass, the tail current rises from 2.97 to 4.74 mA, trim_code reads -1 at tt and ff_cold and 0 at ss_hot, and the patched model bench stopped on its pad check at 84.16 GHz. model_figures.py calls that commit's model/extract.py and does not run on later ones |
 | trim/ | `make runs-trim` (runs/trim_window.py) | the tester's window of f16: each die's trim reading at its kept code against its test-mode records at the four corners | schematic, ilfd1 extracted; no commit named (added with a30ef01). Largest drifts 0.9106 down (ss_hot) and 1.0102 up (ss_cold), which give 54.29-69.20 GHz, where benches/trim.py as run has 54.30-69.20 GHz |

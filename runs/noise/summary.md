@@ -1,6 +1,6 @@
 # Output phase-noise floor (estimate)
 
-The floor is an estimate from .noise at tt, not a simulation of phase noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `python3 runs/noise.py --out runs/noise` (`make runs-noise`) ran the two benches of runs/noise.toml at tt, the edge bench twice, with 60.5 GHz in and 3.78125 GHz out.
+The floor is an estimate from .noise at tt, not a simulation of phase noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `python3 runs/noise.py --out runs/noise --jobs 3` ran the two benches of runs/noise.toml at tt, the edge bench twice, with 60.5 GHz in and 3.78125 GHz out.
 
 - benches/noise.sp linearises every stage at its crossing, on broken rings built from the half cells (ring 1 from ilfd1_half's schematic with ilfd1's extracted wiring as loads, as in the loop-gain bench), every other block schematic. Rings 1 to 4 are opened after pair B as in the loop-gain bench, so each sits balanced and its unstable loop does not enter the small-signal solution. Ring 4's load is predrv, which drives outdrv and the 100 ohm output load, so the output path sits at its crossing. .noise gives the differential noise at each stage's output at its own frequency, and each device's share of it. A stage's own noise is the sum over its devices. The next stage's input devices count with the next stage, and the output load with outdrv.
 - benches/noise_edges.sp is the chain bench at 250 mVpp (schematic, ilfd1 extracted), which also saves predrv's output. The slope is taken at every zero crossing of the last 15 output periods (1 over the root-mean-square of 1/slope). The output runs at 3.78128 GHz. The same bench at a 0.5 ps step bound gives every slope within 0.6 %.
