@@ -23,7 +23,7 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise runs-trim vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise runs-trim runs-soa vce clean
 
 demo: layout
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -65,7 +65,7 @@ datasheet: demo
 	cp build/demo/demo.png doc/img/chain_tt_60g5.png
 	$(PYTHON) doc/plots.py --out doc/img
 
-runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise runs-trim
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise runs-trim runs-soa
 
 # The tester's window's basis (benches/trim.py takes its drifts from this record).
 runs-trim: layout
@@ -89,6 +89,10 @@ runs-step: layout
 
 runs-noise: layout
 	$(PYTHON) runs/noise.py --out runs/noise
+
+# Every HBT's largest VCE at 2.7 V and 125 C, full and short record.
+runs-soa: layout
+	$(PYTHON) runs/soa.py --out runs/soa --jobs 3
 
 runs-ptat: layout
 	$(PYTHON) runs/ptat_op.py --out runs/ptat
@@ -116,7 +120,7 @@ runs-mismatch: layout
 vce:
 	$(PYTHON) benches/gen_vce.py --cells cells --top onard --inst xdut --deck benches/chain.sp \
 	  --source-base xdut.vcs --source-base xdut.vcso --source-cell ptat -o benches/vce_chain.inc \
-	  --script benches/vce_chain.cmd
+	  --script benches/vce_chain.cmd --peaks benches/vce_chain_peaks.cmd
 
 clean:
 	rm -rf build

@@ -38,5 +38,7 @@ wrdata chain.dat vpad s1 s2 s3 s4 vout ivcc
 source benches/vce_chain.cmd
 meas tran vce_max_v max vce_all from=1n
 meas tran vce_min_v min vce_src from=$&t0 to=$tstop_s
+let vce_from = 1n
+source benches/vce_chain_peaks.cmd
 .endc
 .end

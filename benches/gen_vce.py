@@ -234,6 +234,24 @@ def render_script(hbts, sources, command):
     return "\n".join(lines + [".endc"]) + "\n"
 
 
+def render_peaks(hbts, command):
+    """The per-device part: for every HBT a line "vce_peak VALUE NAME", its largest VCE at or
+    after the time in the vector vce_from, which the deck sets before it sources this script."""
+    lines = header(command, [
+        "* Bench-only nutmeg script: run it with 'source' after the deck's last tran, once it has",
+        "* set vce_from. For each HBT it prints \"vce_peak VALUE NAME\", the largest collector-emitter",
+        "* voltage from vce_from to the end of the record.",
+        ])
+    lines += [".control", "let vce_on = time ge vce_from"]
+    terms = {}
+    for hbt in hbts:
+        terms.setdefault(vce(hbt[1], hbt[3]), []).append(hbt[0])
+    for term, names in terms.items():
+        lines.append(f"let vce_peak = vecmax(({term})*vce_on-10*(1-vce_on))")
+        lines += [f"echo vce_peak $&vce_peak {name}" for name in names]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
 def select_sources(hbts, bases, cells):
     """The HBTs whose base is on one of `bases` or that sit below one of `cells`."""
     chosen = []
@@ -263,6 +281,7 @@ def main(argv=None):
                         help="every HBT below an instance of this subcircuit counts as a source")
     parser.add_argument("-o", "--output", required=True, help="include file to write (.save lines)")
     parser.add_argument("--script", required=True, help="nutmeg script to write (the lets)")
+    parser.add_argument("--peaks", help="nutmeg script to write that prints each HBT's largest VCE")
     args = parser.parse_args(argv)
     command = "python3 benches/gen_vce.py " + " ".join(
         shlex.quote(arg) for arg in (sys.argv[1:] if argv is None else argv))
@@ -286,11 +305,14 @@ def main(argv=None):
                                  {cell.lower() for cell in args.source_cell})
         saves = render_saves(hbts, command, list(zip(ports, nets)))
         script = render_script(hbts, sources, command)
+        peaks = render_peaks(hbts, command) if args.peaks else None
     except (GenError, OSError) as error:
         print(f"gen_vce.py: {error}", file=sys.stderr)
         return 1
     pathlib.Path(args.output).write_text(saves)
     pathlib.Path(args.script).write_text(script)
+    if peaks:
+        pathlib.Path(args.peaks).write_text(peaks)
     return 0
 
 

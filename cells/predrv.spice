@@ -25,8 +25,8 @@ XRT ET GND GND rppd w=10u l=3.6u    ; 10-unit emitter resistor
 * 1 mA each keeps the falling edge at ~5 V/ns into outdrv's coupling capacitor and base.
 XQFP VCC CP OP GND npn13G2 Nx=4     ; follower
 XQFN VCC CN ON GND npn13G2 Nx=4     ; matched to XQFP
-XRSP OP SP GND rppd w=2u l=2u       ; 290 ohm: splits the sink's VCE below 1.5 V at 2.7 V
-XRSN ON SN GND rppd w=2u l=2u       ; matched to XRSP
+XRSP OP SP GND rppd w=2u l=3.2u     ; 450 ohm: sink under 1.43 V at 2.7 V and 125 C (290 ohm gave 1.57 V), over 0.41 V at ss_cold
+XRSN ON SN GND rppd w=2u l=3.2u     ; matched to XRSP
 XQSP SP VCSO ESP GND npn13G2 Nx=10  ; 10-unit sink, 1 mA flat
 XRESP ESP GND GND rppd w=10u l=3.6u ; 10-unit emitter resistor
 XQSN SN VCSO ESN GND npn13G2 Nx=10  ; matched to XQSP

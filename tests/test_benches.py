@@ -77,3 +77,12 @@ def test_band_unit_is_ilfd1s_fb0_capacitor():
     unit = device_line(ROOT / "benches" / "loopgain.sp", "xmu1")
     cell = device_line(ROOT / "cells" / "ilfd1_half.spice", "xmc01")
     assert unit[5:] == cell[5:]
+
+
+def test_probe_users_wire_the_chip_as_the_chain():
+    # the VCE probe names the nets of benches/chain.sp's xdut line, so every deck that includes
+    # it must connect the chip the same way
+    users = [path for path in BENCHES if path.suffix == ".sp" and "vce_chain.inc" in path.read_text()]
+    assert {path.name for path in users} >= {"chain.sp", "soa.sp"}
+    wiring = {path.name: device_line(path, "xdut") for path in users}
+    assert len({tuple(words) for words in wiring.values()}) == 1, wiring

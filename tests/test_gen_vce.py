@@ -207,6 +207,69 @@ meas tran vce_min_v find vce_src at=1n
     assert float(found["vce_min_v"]) == pytest.approx((p2 - 0.2) / 3, rel=1e-6)
 
 
+def peak_devices(text):
+    """[device] in the order the per-device script prints them."""
+    return re.findall(r"(?m)^echo vce_peak \$&vce_peak (\S+)$", text)
+
+
+def test_peaks_name_every_hbt_once(tmp_path):
+    peaks = tmp_path / "peaks.cmd"
+    status, out, script = generate(tmp_path, "--peaks", str(peaks))
+    assert status == 0
+    text = peaks.read_text()
+    devices = peak_devices(text)
+    assert len(devices) == 28 and len(set(devices)) == 28
+    assert "xdut.xn1.x1.xq2" in devices and "xdut.xa5.xq4" in devices
+    assert len(re.findall(r"(?m)^let vce_peak = ", text)) == 14   # one per distinct term
+    saved = set(re.findall(r"v\(([^)]*)\)", out.read_text()))
+    assert set(re.findall(r"v\(([^)]*)\)", text)) <= saved
+
+
+def test_no_peaks_unless_asked(tmp_path):
+    status, out, script = generate(tmp_path)
+    assert status == 0 and sorted(path.name for path in tmp_path.iterdir()) == ["vce.cmd", "vce.inc"]
+
+
+@pytest.mark.parametrize("start, early", [("0.5n", False), ("0", True)])
+def test_ngspice_peaks_by_device(tmp_path, start, early):
+    assert shutil.which("ngspice"), "ngspice is not installed: this test cannot run"
+    peaks = tmp_path / "peaks.cmd"
+    status, out, script = generate(tmp_path, "--peaks", str(peaks))
+    assert status == 0
+    p1, p2, lo = 1.3, 1.7, 0.2
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"""gen_vce peaks check
+{STAND_INS}
+.include {CELLS / 'quad.spice'}
+.include {CELLS / 'tcase.spice'}
+.include {out}
+V1 p1 0 pwl(0 0 0.2n 2.0 0.5n {p1})
+V2 p2 0 pwl(0 0 1n {p2})
+V3 lo 0 dc {lo}
+xdut p1 p2 lo 0 tcase
+.save v(p1)
+.control
+set num_threads=1
+tran 10p 1n
+let vce_from = {start}
+source {peaks}
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                          cwd=tmp_path, timeout=60)
+    found = {name: float(value) for value, name in
+             re.findall(r"(?m)^vce_peak\s+(\S+)\s+(\S+)\s*$", done.stdout)}
+    assert len(found) == 28, done.stdout + done.stderr
+    mid = lo + (p2 - lo) / 3
+    first = 2.0 if early else p1                # P1's early pulse only when counted from 0
+    expected = {"xdut.xa3.xq1": first - lo, "xdut.xa3.xq2": (first - lo) / 2, "xdut.xa3.xq3": first,
+                "xdut.xa3.xq4": lo, "xdut.xb1.xq1": p2 - lo, "xdut.xn1.x1.xq1": p2 - mid,
+                "xdut.xn1.x1.xq2": (p2 - mid) / 2, "xdut.xn1.x1.xq4": mid}
+    for device, value in expected.items():
+        assert found[device] == pytest.approx(value, abs=1e-3), device
+
+
 def test_committed_probe_is_current(tmp_path, monkeypatch):
     """benches/vce_chain.inc and .cmd equal what their own command makes from today's cells."""
     committed = ROOT / "benches" / "vce_chain.inc"
@@ -216,9 +279,14 @@ def test_committed_probe_is_current(tmp_path, monkeypatch):
     args = command[2:]
     args[args.index("-o") + 1] = str(tmp_path / "fresh.inc")
     args[args.index("--script") + 1] = str(tmp_path / "fresh.cmd")
+    files = [("vce_chain.inc", "fresh.inc"), ("vce_chain.cmd", "fresh.cmd")]
+    if "--peaks" in args:
+        index = args.index("--peaks") + 1
+        files.append((pathlib.Path(args[index]).name, "fresh_peaks.cmd"))
+        args[index] = str(tmp_path / "fresh_peaks.cmd")
     monkeypatch.chdir(ROOT)
     assert gen_vce.main(args) == 0
-    for name, fresh in (("vce_chain.inc", "fresh.inc"), ("vce_chain.cmd", "fresh.cmd")):
+    for name, fresh in files:
         now = (tmp_path / fresh).read_text().splitlines()
         kept = (ROOT / "benches" / name).read_text().splitlines()
         assert now[2:] == kept[2:], f"benches/{name} is stale: rerun the command on its line 2"
