@@ -301,8 +301,11 @@ Review of the drawn first stage
      - At ss, 2.7 V and 125 C (a point no corner visits) predrv's follower sinks reach 1.532 V
        while the chain divides 64 GHz.
      - serious
-     - Open: to be taken with the margins over the whole operating range.
-     - Listed open (signoff/pending, soa_2v7_125c).
+     - predrv's split resistors raised from 290 to 450 ohm: at 2.7 V and 125 C the sinks read
+       at most 1.429 V, and the largest VCE of any HBT is the detector tail's 1.479 V (ff, 57
+       GHz, ilfd1 extracted).
+     - Row hbt_vce_max_2v7_125c at tt, ss_hot and ff_cold, 57 and 64 GHz, on the chain's record
+       cut at 5 ns (benches/soa.sp); every HBT's largest VCE recorded in runs/soa.
    * - M1
      - The behavioural model's lock edges for the first stage at 250 mVpp against the
        extracted stage's, each found by bisection to 0.25 GHz (row model_agreement).

@@ -96,6 +96,8 @@ Records made outside CI are listed in runs/README.md with the commit and view th
   and 54.8 GHz at ss_hot.
 - The settling of the chain's count at every corner (runs/settle) and the figures against the
   step bound at tt (runs/step_bound), ilfd1 extracted.
+- Every HBT's largest VCE at 2.7 V and 125 C at each process (runs/soa), ilfd1 extracted:
+  1.479 V at most (the detector's tail, ff, 57 GHz), with predrv's sinks next at 1.429 V.
 
 The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 42.62 to 66.86 GHz
 for the typical die, 38.13 to 58.26 GHz for the slow die and 48.17 to 78.03 GHz for the fast die
@@ -177,8 +179,9 @@ logic parts (self-checking bench, reset test, synthesis and timing flow) do not 
   (`kick.inc`), the trim bench (`trim.py`,
   `trim.sp`), the shared fixtures (`input.inc`, `supply.inc`, `detload.inc`, `outload.inc`,
   `band.inc`), the measurement code `measure.py` and the generator of the chain's VCE probes
-  `gen_vce.py` (its output `vce_chain.inc` and `vce_chain.cmd` is committed; `make vce`
-  remakes it).
+  `gen_vce.py` (its output `vce_chain.inc`, `vce_chain.cmd` and the per-device
+  `vce_chain_peaks.cmd` is committed; `make vce` remakes it), and `soa`, the chain's record cut
+  at 5 ns for the HBTs' largest VCE.
 - `signoff/` the configurations (`onard.toml`, kind models, every row; `ilfd1.toml`, kind
   analog, the drawn first stage), the locked limits (a copy, never edited here) and `pending`.
 - `runs/` recorded sweeps with the commands that made them.

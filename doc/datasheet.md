@@ -42,10 +42,11 @@ measured on silicon.
 | Input frequency | 57 to 64 GHz | divides 55 to 66 GHz at tt, ss_cold and ff_cold (runs/lock/chain_250mv, extracted) |
 | Input amplitude at the pad | 150 to 400 mVpp differential | 150 mVpp at 60 GHz and 250 mVpp from 57 to 64 GHz are rows; 400 mVpp is the top of the sensitivity run |
 | Band pins, TEST | 0 to VCC | static during operation |
-| HBT collector-emitter voltage | at most 1.5 V inside | the kit's model holds to 1.6 V; row hbt_vce_max |
+| HBT collector-emitter voltage | at most 1.5 V inside | the kit's model holds to 1.6 V; rows hbt_vce_max and hbt_vce_max_2v7_125c |
 
 The IP carries no ESD protection and no pads. At 2.7 V and 125 C, a point that no corner
-visits, the safe operating area is still open (signoff/pending, soa_2v7_125c).
+visits, the largest HBT VCE is 1.479 V, on the detector's tail at the fast process with 57 GHz
+in, and predrv's follower sinks follow at 1.429 V (runs/soa, ilfd1 extracted).
 
 ## Electrical characteristics
 

@@ -517,3 +517,12 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     the trim bench at three corners (about 18 CPU-minutes), took CI on a clean clone of
     b4274f1 to 35.8 minutes and 182.6 CPU-minutes. Not mended yet (signoff/pending,
     ci_budget); a fault aimed at a cheaper row, or fewer lock runs, are the ways open.
+83. **predrv's follower sinks went over 1.5 V at 2.7 V and 125 C.** No corner visits that
+    point (the corners reach 2.7 V only at -40 C). There, with the chain dividing 64 GHz at
+    250 mVpp, predrv's sinks XQSP and XQSN reached 1.557, 1.537 and 1.573 V at tt, ss and ff
+    (each process at its die's code, ilfd1 extracted). The followers' emitters sit highest when
+    hot, because their VBE falls, and the 290 ohm split resistors took only 0.29 V off the
+    sinks. Fix: 450 ohm split resistors. The sinks now read at most 1.429 V at 2.7 V and 125 C
+    and at least 0.415 V at ss_cold (source_vce_min's worst device stays predrv's tail, 0.339
+    V). The largest VCE at that point is now the detector's tail XQTR, 1.479 V (ff, 57 GHz).
+    Row hbt_vce_max_2v7_125c judges the point at every process (runs/soa).

@@ -23,3 +23,4 @@ with its wire estimates.
 | bank_q/ | runs/bank_q/commands (runs/bank_q.toml, bank_unit.sp) | Q and capacitance at 30 GHz of one band-bank capacitor of ilfd1 against finger width, in the schematic's and the extraction's form, at the four corners | done; the bank's 1.6 and 0.92 um fingers hold Q in at tt (14.0 and 15.6 against 13.7 and 13.1 for 0.4 um fingers) |
 | settle/ | `make runs-settle` (runs/settle.py) | the chain's count over every 32-period window of a record with a 14 ns lead-in, at each corner: settle time, the count at the bench's 7 ns lead-in, the output path's drift | run on b5c73d6's cells with ilfd1 extracted: settled (halves within 2e-4) from 3.7-4.7 ns, within 8.8e-5 from the 7 ns lead-in on at every corner |
 | step_bound/ | `make runs-step` (runs/step_bound.py) | chain, test mode and detector at tt against the transient step bound, 0.5 ps as reference | run on b5c73d6's cells with ilfd1 extracted: the chain holds at 1.5 ps (its count's halves 2.5e-4 apart at 2 ps), test mode's f16 -0.25 to -0.30 % at 1 ps and -1.1 % at 2 ps, the detector within 0.04 mV at 2 ps |
+| soa/ | `make runs-soa` (runs/soa.py) | every HBT's largest VCE at 2.7 V and 125 C at each process (its die's code), 250 mVpp: the chain's full record at 64 GHz and the short record of benches/soa.sp at 57 and 64 GHz | run on faef35e's cells with ilfd1 extracted: largest 1.479 V (detector tail XQTR, ff, 57 GHz), next predrv's sinks at 1.429 V; at 64 GHz the short record reads every device's largest VCE within 3.1 mV of the full record's, ptat's QSH excepted (4-8 mV low at 1.1-1.3 V) |
