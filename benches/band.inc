@@ -3,4 +3,4 @@
 * The corner's die arrives after these lines and a --at band=N sweep after that, so the last
 * value given wins.
 .param die=0
-.param band={die < -0.5 ? 7 : (die > 0.5 ? 4 : 6)}
+.param band={die < -0.5 ? 7 : (die > 0.5 ? 3 : 5)}

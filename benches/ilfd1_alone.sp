@@ -1,5 +1,6 @@
 * ilfd1 alone: does the first stage divide {fin} by 2 at {vpad}?
-.param fin=60.5e9 vpad=0.25 test=0 vsrc={1.25*vpad} rsrc=50 kick=1 tlead=2n tstep=1.5p
+.param fin=60.5e9 vpad=0.25 test=0 vsrc={1.25*vpad} rsrc=50 kick=1 tlead=3n tstep=1.5p
+* A 2 ns lead-in left the slow die at ss_cold, 64 GHz, still pulling in (count halves 2.2e-4 apart).
 .include benches/band.inc
 .include cells/ptat.spice
 .include cells/inbias.spice

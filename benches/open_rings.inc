@@ -45,20 +45,20 @@ vr1t1 r1t1 0 dc 0 ac 0.5
 vr1t2 r1t2 0 dc 0 ac 0.5 180
 cr1t1 r1t1 r1ba1 1
 cr1t2 r1t2 r1ba2 1
-xqr1t0 r1et vcs r1rt0 0 npn13G2 Nx=10
-xrr1t0 r1rt0 0 0 rppd w=10u l=3.6u
-xqr1t1 r1et vcs r1rt1 0 npn13G2 Nx=10
-xrr1t1 r1rt1 0 0 rppd w=10u l=3.6u
-xqr1t2 r1et vcs r1rt2 0 npn13G2 Nx=10
-xrr1t2 r1rt2 0 0 rppd w=10u l=3.6u
+xqr1t0 r1et vcs r1rt0 0 npn13G2 Nx=11
+xrr1t0 r1rt0 0 0 rppd w=11u l=3.6u
+xqr1t1 r1et vcs r1rt1 0 npn13G2 Nx=11
+xrr1t1 r1rt1 0 0 rppd w=11u l=3.6u
+xqr1t2 r1et vcs r1rt2 0 npn13G2 Nx=11
+xrr1t2 r1rt2 0 0 rppd w=11u l=3.6u
 xqr1i1 r1ea vbi r1et 0 npn13G2 Nx=2
 xqr1i2 r1eb vbi r1et 0 npn13G2 Nx=2
-xqr1td0 r1etd vcs r1rtd0 0 npn13G2 Nx=10
-xrr1td0 r1rtd0 0 0 rppd w=10u l=3.6u
-xqr1td1 r1etd vcs r1rtd1 0 npn13G2 Nx=10
-xrr1td1 r1rtd1 0 0 rppd w=10u l=3.6u
-xqr1td2 r1etd vcs r1rtd2 0 npn13G2 Nx=10
-xrr1td2 r1rtd2 0 0 rppd w=10u l=3.6u
+xqr1td0 r1etd vcs r1rtd0 0 npn13G2 Nx=11
+xrr1td0 r1rtd0 0 0 rppd w=11u l=3.6u
+xqr1td1 r1etd vcs r1rtd1 0 npn13G2 Nx=11
+xrr1td1 r1rtd1 0 0 rppd w=11u l=3.6u
+xqr1td2 r1etd vcs r1rtd2 0 npn13G2 Nx=11
+xrr1td2 r1rtd2 0 0 rppd w=11u l=3.6u
 xqr1id1 r1ec vbi r1etd 0 npn13G2 Nx=2
 xqr1id2 vcc vbi r1etd 0 npn13G2 Nx=2
 xqr1f1 vcc r1b1 r1op 0 npn13G2 Nx=1
@@ -95,12 +95,12 @@ vr2t1 r2t1 0 dc 0 ac 0.5
 vr2t2 r2t2 0 dc 0 ac 0.5 180
 cr2t1 r2t1 r2ba1 1
 cr2t2 r2t2 r2ba2 1
-xqr2t0 r2et vcs r2rt0 0 npn13G2 Nx=6
-xrr2t0 r2rt0 0 0 rppd w=6u l=3.6u
+xqr2t0 r2et vcs r2rt0 0 npn13G2 Nx=7
+xrr2t0 r2rt0 0 0 rppd w=7u l=3.6u
 xqr2i1 r2ea vbi r2et 0 npn13G2 Nx=1
 xqr2i2 r2eb vbi r2et 0 npn13G2 Nx=1
-xqr2td0 r2etd vcs r2rtd0 0 npn13G2 Nx=6
-xrr2td0 r2rtd0 0 0 rppd w=6u l=3.6u
+xqr2td0 r2etd vcs r2rtd0 0 npn13G2 Nx=7
+xrr2td0 r2rtd0 0 0 rppd w=7u l=3.6u
 xqr2id1 r2ec vbi r2etd 0 npn13G2 Nx=1
 xqr2id2 vcc vbi r2etd 0 npn13G2 Nx=1
 xqr2f1 vcc r2b1 r2op 0 npn13G2 Nx=1

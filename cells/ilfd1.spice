@@ -5,14 +5,14 @@ xa VCC GND ba1 ba2 a1 a2 bb1 bb2 ea BN2 BN1 BN0 ilfd1_half   ; pair A drives pai
 xb VCC GND bb1 bb2 b1 b2 ba2 ba1 eb BN2 BN1 BN0 ilfd1_half   ; pair B drives pair A crossed
 
 * INJECTION AND TAIL
-xqi1 ea INP et GND npn13G2 Nx=2     ; 1.5 mA average, up to 3 mA when steered
+xqi1 ea INP et GND npn13G2 Nx=2     ; 1.65 mA average, up to 3.3 mA when steered
 xqi2 eb INN et GND npn13G2 Nx=2     ; matched to xqi1
-xqt1 et VCS rt1 GND npn13G2 Nx=10   ; 30 units in three devices: 3 mA at 27 C, PTAT
-xrt1 rt1 GND GND rppd w=10u l=3.6u  ; 10-unit emitter resistor, 0.1 V
-xqt2 et VCS rt2 GND npn13G2 Nx=10
-xrt2 rt2 GND GND rppd w=10u l=3.6u
-xqt3 et VCS rt3 GND npn13G2 Nx=10
-xrt3 rt3 GND GND rppd w=10u l=3.6u
+xqt1 et VCS rt1 GND npn13G2 Nx=11   ; 33 units in three devices: 3.3 mA at 27 C, PTAT; the extra 10 % holds loop gain at ss_cold, code 0, with the smaller phase resistors
+xrt1 rt1 GND GND rppd w=11u l=3.6u  ; 11-unit emitter resistor, 0.1 V
+xqt2 et VCS rt2 GND npn13G2 Nx=11
+xrt2 rt2 GND GND rppd w=11u l=3.6u
+xqt3 et VCS rt3 GND npn13G2 Nx=11
+xrt3 rt3 GND GND rppd w=11u l=3.6u
 
 * FOLLOWERS
 * Pair B drives ilfd2 and pair A the detector. Both pairs are loaded alike to keep the ring

@@ -5,12 +5,12 @@ xrl1 VCC CP GND rppd w=1u l=1.8u    ; 530 ohm: buys back the loop gain the band 
 xrl2 VCC CM GND rppd w=1u l=1.8u    ; matched to xrl1
 
 * PAIR
-xq1 CP BP E GND npn13G2 Nx=1        ; 1.5 mA, just past peak fT
+xq1 CP BP E GND npn13G2 Nx=1        ; 1.65 mA, just past peak fT
 xq2 CM BM E GND npn13G2 Nx=1        ; matched to xq1
 
 * EXCESS PHASE
-xrb1 CP NP GND rppd w=2.5u l=0.5u  ; 80 ohm: the base capacitors give the rest of the phase
-xrb2 CM NM GND rppd w=2.5u l=0.5u  ; matched to xrb1
+xrb1 CP NP GND rppd w=3.2u l=0.5u  ; 62 ohm: the base capacitors give the rest of the phase; 80 ohm left the slow die's ring too slow at 125 C to divide 66 GHz
+xrb2 CM NM GND rppd w=3.2u l=0.5u  ; matched to xrb1
 
 * BAND BANK
 * Each bit is a set of HV NMOS capacitors, gates on both collectors and on both bases, with

@@ -15,8 +15,8 @@ xb VCC GND bb1 bb2 b1 b2 ba2 ba1 eb BN2 BN1 ilfd2_half   ; pair B drives pair A 
 * INJECTION AND TAIL
 xqi1 ea injp et GND npn13G2 Nx=1      ; injection, half the tail on average
 xqi2 eb injn et GND npn13G2 Nx=1      ; matched to xqi1
-xqt et VCS rt GND npn13G2 Nx=6     ; 6 units: 600 uA at 27 C, PTAT
-xrt rt GND GND rppd w=6u l=3.6u   ; 6-unit emitter resistor
+xqt et VCS rt GND npn13G2 Nx=7     ; 7 units: 700 uA at 27 C, PTAT; holds loop gain at ss_hot, code 0, against the falling rhigh
+xrt rt GND GND rppd w=7u l=3.6u   ; 7-unit emitter resistor
 
 * FOLLOWERS
 xqf1 VCC b1 OP GND npn13G2 Nx=1

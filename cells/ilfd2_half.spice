@@ -1,16 +1,16 @@
 .subckt ilfd2_half VCC GND BP BM CP CM NP NM E BN2 BN1
 
 * LOADS
-xrl1 VCC CP GND rppd w=1u l=6.5u   ; 1740 x 300 uA = 0.52 V full steering, for loop gain at code 0
+xrl1 VCC CP GND rppd w=1u l=6.5u   ; 1740 x 350 uA = 0.61 V full steering, for loop gain at code 0
 xrl2 VCC CM GND rppd w=1u l=6.5u   ; matched to xrl1
 
 * PAIR
-xq1 CP BP E GND npn13G2 Nx=1        ; smallest device at 300 uA
+xq1 CP BP E GND npn13G2 Nx=1        ; smallest device at 350 uA
 xq2 CM BM E GND npn13G2 Nx=1        ; matched to xq1
 
 * EXCESS PHASE
-xrb1 CP NP GND rppd w=1u l=3.0u    ; 840 ohm into the next base: holds f0 against the larger loads
-xrb2 CM NM GND rppd w=1u l=3.0u    ; matched to xrb1
+xrb1 CP NP GND rhigh w=1u l=0.47u  ; 840 ohm at 27 C into the next base; rhigh falls 20 % by 125 C, which speeds the ring where it is slowest
+xrb2 CM NM GND rhigh w=1u l=0.47u  ; matched to xrb1
 
 * BAND BANK
 * A MIM capacitor on either collector of the pair, an HV NMOS switch between their

@@ -4,7 +4,7 @@ import pya
 # DEVICE SIZES (cells/ilfd1.spice, cells/ilfd1_half.spice)
 RING_NX = 1
 LOAD_R = ("1u", "1.8u")
-PHASE_R = ("2.5u", "0.5u")
+PHASE_R = ("3.2u", "0.5u")
 BANK_L = "0.45u"
 # bank rows as (width, fingers); FB2's 4 fingers are drawn as two rows each
 COLLECTOR_CAP = {2: ("3.2u", 2), 1: ("3.2u", 2), 0: ("1.6u", 1)}
@@ -12,9 +12,9 @@ BASE_CAP = {2: ("1.84u", 2), 1: ("1.84u", 2), 0: ("0.92u", 1)}
 INVERTER_P = "1u"
 INVERTER_N = "0.5u"
 INJECTION_NX = 2
-TAIL_NX = 10                          # one each side
-TAIL_R = ("10u", "3.6u")
-AXIS_TAIL_NX = 10                     # the third on the axis
+TAIL_NX = 11                          # one each side
+TAIL_R = ("11u", "3.6u")
+AXIS_TAIL_NX = 11                     # the third on the axis
 AXIS_TAIL_R = TAIL_R
 FOLLOWER_NX = 1
 OUT_SINK_NX = 4
