@@ -515,5 +515,35 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
 82. **CI went over its budget.** The model bench (about 11 CPU-minutes, two lock runs at a
     time over eight bisection steps) and the tail-resistor fault, whose trim_code rerun takes
     the trim bench at three corners (about 18 CPU-minutes), took CI on a clean clone of
-    b4274f1 to 35.8 minutes and 182.6 CPU-minutes. Not mended yet (signoff/pending,
-    ci_budget); a fault aimed at a cheaper row, or fewer lock runs, are the ways open.
+    b4274f1 to 35.8 minutes and 182.6 CPU-minutes. Mended in note 83.
+83. **Where CI's time went.** Alone at tt, the model bench took 942 s of CPU, a trim corner
+    420 s for five codes (84 s a code) and the test-mode bench 285 s with 4.7 minutes of wall
+    time for its three records in a row. The trim deck ran gear integration at reltol=1e-4,
+    which no other deck uses: at ngspice's defaults, as the test-mode bench, a code costs
+    31 s and reads f16 0.13 % higher (tt, code 6). Fixes, each checked at tt:
+    - The trim bench runs the defaults and reads codes 1, 3, 5 and 7, then the one code the
+      rule still needs (four or five codes in place of eight). On a rising f16 this keeps
+      what reading every code keeps (tests/test_trim.py, 40 random curves), and the bench
+      fails if the codes it reads do not rise. 120 s of CPU at tt. The tester's window is
+      re-derived from its basis (runs/trim): 54.30-69.20 GHz, which keeps codes 6, 7 and 4.
+    - The test-mode bench runs its three input conditions side by side (benches/testmode.py):
+      same figures to six digits, 1.7 minutes of wall time in place of 4.7.
+    - The model bench searches 16 GHz brackets (28-44 and 72-88 GHz) and simulates a
+      bracket's end only when its search closes on it: twelve lock runs in place of eighteen,
+      484 s of CPU. Its edges moved with the grid: 35.38 and 80.88 GHz, edge_err 1.648 GHz.
+    - The tests run beside the sign-off runs.
+84. **The slow die did not divide 66 GHz at 125 C, and ring 1 was the limit.** The chain at
+    ss_hot, 66 GHz, kept ring 1 at 29.1-29.4 GHz with ring 2 following it at half; ring 1 with
+    its own loads divided 66 GHz until the top's route estimates (10 fF on each output to
+    ilfd2) were added. Speeding ring 2 alone (rhigh phase resistors, which fall 20 % by
+    125 C) did not help. Fix (runs/top_of_band, attempt 3): ring 1's phase resistors go from
+    80 to 62 ohm, about 6 % faster at every corner, and its tail from 3.0 to 3.3 mA, which
+    buys back the loop gain at ss_cold, code 0 (1.43 without it, 1.53 with it). Ring 2 keeps
+    the rhigh resistors and a 700 uA tail. The dies now keep codes 5, 7 and 3, and the slow
+    die's f16 at code 7 reads 61.40 GHz at the tester's conditions, near the window's centre.
+85. **The rppd PCell draws no resistor shorter than 0.5 um.** The phase resistors were first
+    shortened to 0.4 um in the schematic and the layout script; the drawn and extracted
+    resistor stayed at 0.5 um, so LVS would have failed. The width sets their value now.
+86. **ilfd1_alone's 2 ns lead-in was too short for the faster ring.** At ss_cold, 64 GHz, the
+    count's halves came out 2.2e-4 apart. Fix: 3 ns, as stage1.sp's 4 ns showed at tt.
+
