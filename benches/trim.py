@@ -20,8 +20,8 @@ TESTER_VDD = 2.5
 # any corner of the same die (test-mode records over this bench's f16 at the die's code, ilfd1
 # extracted; runs/trim, `make runs-trim`), and by 3 % margin for what those runs do not cover.
 ACCEPT_LOW, ACCEPT_HIGH = 48.0, 72.0
-DRIFT_DOWN = 52.90 / 58.10   # ss_hot's lowest record over the slow die's code 7; tt 59.78 / 62.00
-DRIFT_UP = 58.69 / 58.10     # ss_cold's highest record over the slow die; ff_cold 62.23 / 62.05
+DRIFT_DOWN = 54.99 / 61.40   # ss_hot's lowest record over the slow die's code 7; tt 59.56 / 61.58
+DRIFT_UP = 62.21 / 61.40     # ss_cold's highest record over the slow die; ff_cold 62.61 / 62.51
 MARGIN = 1.03
 WINDOW_LOW = ACCEPT_LOW / DRIFT_DOWN * MARGIN
 WINDOW_HIGH = ACCEPT_HIGH / DRIFT_UP / MARGIN

@@ -68,10 +68,10 @@ def test_rule_ignores_codes_outside_the_window():
 
 
 def test_window_from_acceptance_drift_and_margin():
-    assert trim.WINDOW_LOW == pytest.approx(48 / (52.90 / 58.10) * 1.03, rel=1e-9)
-    assert trim.WINDOW_HIGH == pytest.approx(72 / (58.69 / 58.10) / 1.03, rel=1e-9)
-    assert trim.WINDOW_LOW == pytest.approx(54.30, abs=0.01)
-    assert trim.WINDOW_HIGH == pytest.approx(69.20, abs=0.01)
+    assert trim.WINDOW_LOW == pytest.approx(48 / (54.99 / 61.40) * 1.03, rel=1e-9)
+    assert trim.WINDOW_HIGH == pytest.approx(72 / (62.21 / 61.40) / 1.03, rel=1e-9)
+    assert trim.WINDOW_LOW == pytest.approx(55.20, abs=0.01)
+    assert trim.WINDOW_HIGH == pytest.approx(68.99, abs=0.01)
 
 
 def searched(f16):

@@ -138,9 +138,9 @@ The output phase-noise floor is an estimate from .noise at tt: -138.6 dBc/Hz, ri
 At 27 C and 2.5 V, in test mode with the input terminated, the tester reads f16 (sixteen times
 the output frequency) at every code and keeps the code whose f16 lies inside the tester's window
 nearest its centre. The window is the acceptance window of 48-72 GHz narrowed by the largest
-drift from the tester's reading to any corner of the same die (0.911 down for the slow die at
-ss_hot, 1.010 up for the slow die at ss_cold, test-mode records over trim readings with ilfd1
-extracted, runs/trim) and by 3 % margin: 54.30 to 69.20 GHz, centre 61.75 GHz. The trim bench
+drift from the tester's reading to any corner of the same die (0.896 down for the slow die at
+ss_hot, 1.013 up for the slow die at ss_cold, test-mode records over trim readings with ilfd1
+extracted, runs/trim) and by 3 % margin: 55.20 to 68.99 GHz, centre 62.10 GHz. The trim bench
 (`benches/trim.py`) runs this rule for each corner's die, reading codes 1, 3, 5 and 7 and then
 the one code between them that the rule still needs (f16 rises with the code, which the bench
 checks on the codes it reads; on a rising f16 this keeps what reading every code keeps), and

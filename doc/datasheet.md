@@ -128,10 +128,10 @@ once for each die at test and then held over supply and temperature.
 
 Trim. At 27 C and 2.5 V, with TEST high and the input terminated, read f16 (sixteen times the
 output frequency) at every code and keep the code whose f16 lies inside the tester's window of
-54.30 to 69.20 GHz nearest its centre, 61.75 GHz. The window is the acceptance window of 48 to
+55.20 to 68.99 GHz nearest its centre, 62.10 GHz. The window is the acceptance window of 48 to
 72 GHz narrowed by the largest drift from the tester's reading to any corner of the same die
-(0.911 down for the slow die at ss_hot, 1.010 up for the slow die at ss_cold; runs/trim,
-extracted) and by 3 % margin. The rule keeps code 6 for the typical die, 7 for the slow die and 4 for the
+(0.896 down for the slow die at ss_hot, 1.013 up for the slow die at ss_cold; runs/trim,
+extracted) and by 3 % margin. The rule keeps code 5 for the typical die, 7 for the slow die and 3 for the
 fast die (row trim_code, run S, extracted).
 
 ![f16 against code at each corner](img/ds_f16_by_code.png)

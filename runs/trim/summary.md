@@ -8,9 +8,9 @@ tester reading.
 
 | corner | die | kept code | tester's f16 (GHz) | test mode, least-most (GHz) | drift down | drift up |
 |---|---|---|---|---|---|---|
-| tt | typical | 6 | 61.995 | 59.777-61.138 | 0.9642 | 0.9862 |
-| ss_hot | slow | 7 | 58.096 | 52.903-53.879 | 0.9106 | 0.9274 |
-| ss_cold | slow | 7 | 58.096 | 57.580-58.690 | 0.9911 | 1.0102 |
-| ff_cold | fast | 4 | 62.047 | 61.423-62.231 | 0.9899 | 1.0030 |
+| tt | typical | 5 | 61.583 | 59.564-60.782 | 0.9672 | 0.9870 |
+| ss_hot | slow | 7 | 61.404 | 54.989-56.560 | 0.8955 | 0.9211 |
+| ss_cold | slow | 7 | 61.404 | 60.747-62.214 | 0.9893 | 1.0132 |
+| ff_cold | fast | 3 | 62.511 | 61.838-62.612 | 0.9892 | 1.0016 |
 
-Largest drift down: ss_hot (52.903 / 58.096); up: ss_cold (58.690 / 58.096). With the acceptance window 48-72 GHz and 3 % margin the window is 54.29-69.20 GHz; benches/trim.py as run here has 54.30-69.20 GHz.
+Largest drift down: ss_hot (54.989 / 61.404); up: ss_cold (62.214 / 61.404). With the acceptance window 48-72 GHz and 3 % margin the window is 55.21-68.99 GHz; benches/trim.py as run here has 54.30-69.20 GHz.
