@@ -541,6 +541,7 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     buys back the loop gain at ss_cold, code 0 (1.43 without it, 1.53 with it). Ring 2 keeps
     the rhigh resistors and a 700 uA tail. The dies now keep codes 5, 7 and 3, and the slow
     die's f16 at code 7 reads 61.40 GHz at the tester's conditions, near the window's centre.
+    The tester's window moves to 55.20-68.99 GHz (runs/trim).
 85. **The rppd PCell draws no resistor shorter than 0.5 um.** The phase resistors were first
     shortened to 0.4 um in the schematic and the layout script; the drawn and extracted
     resistor stayed at 0.5 um, so LVS would have failed. The width sets their value now.
@@ -555,3 +556,12 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     and at least 0.415 V at ss_cold (source_vce_min's worst device stays predrv's tail, 0.339
     V). The largest VCE at that point is now the detector's tail XQTR, 1.479 V (ff, 57 GHz).
     Row hbt_vce_max_2v7_125c judges the point at every process (runs/soa).
+88. **The model row was met once the stage changed, not the model.** With ring 1's 62 ohm phase
+    resistors and 3.3 mA tail, the model bench at tt reads the extracted stage's edges at
+    36.38 and 79.88 GHz and the model's at 37.57 and 80.68 GHz: edge_err 1.195 GHz against
+    1.5 (runs/model/tt). The model itself is unchanged, and the excess at the top edge of note
+    80 is smaller on this stage but its cause is still not found. Below its lower edge the
+    stage locks at 3:2 (1.5 pad periods a ring period, runs/model/tt/lock.log), which the bench
+    counts as not divided; the model's lock test counts a 3:2 lock near 20 GHz as divided,
+    so its brackets stay above 28 GHz.
+
