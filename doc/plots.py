@@ -8,6 +8,7 @@ computed here. The output waveform is benches/plot_demo.py's, made by `make demo
 """
 import argparse
 import csv
+import re
 import sys
 from contextlib import contextmanager
 from pathlib import Path
@@ -22,7 +23,19 @@ from model import noise, params, ring  # noqa: E402
 import trim  # noqa: E402
 
 WINDOW = (trim.WINDOW_LOW, trim.WINDOW_HIGH)   # the tester's window of f16
-CODES = {"tt": 6, "ss_hot": 7, "ss_cold": 7, "ff_cold": 4}
+
+
+def band_codes():
+    """Each corner's band code, as benches/band.inc gives it from the die (slow, typical, fast)."""
+    text = (ROOT / "benches/band.inc").read_text()
+    found = re.search(r"\.param band=\{die < -0\.5 \? (\d) : \(die > 0\.5 \? (\d) : (\d)\)\}", text)
+    if not found:
+        sys.exit("doc/plots.py: benches/band.inc's code expression is not the form read here")
+    slow, fast, typical = (int(code) for code in found.groups())
+    return {"tt": typical, "ss_hot": slow, "ss_cold": slow, "ff_cold": fast}
+
+
+CODES = band_codes()
 
 
 def figures(path):

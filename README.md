@@ -23,7 +23,7 @@ first ring alone, so the tester can see the chain follow the first ring.
 Blocks, one hand-written ngspice subcircuit each under `cells/`, with their pin tables in
 `doc/blocks.md`: `ptat`, `inbias`, `ilfd1` to `ilfd4` (each with its ring pair, `ilfd1_half` to
 `ilfd4_half`), `predrv`, `outdrv`, `detector`. The top `cells/onard.spice` wires them.
-ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells in 112.85 x 64.97 um (7332 um2), DRC
+ilfd1 is drawn by `layout/ilfd1.py` from the kit's PCells in 118.40 x 64.97 um (7692 um2), DRC
 clean and LVS matched, and every whole-chip bench simulates its extracted netlist
 (capacitance only). The other blocks are simulated as their schematics, with wire estimates.
 
@@ -34,7 +34,7 @@ clean and LVS matched, and every whole-chip bench simulates its extracted netlis
 Every figure in the table is from ngspice, from the whole `signoff run` of each configuration
 in CI's run on a clean clone of b4274f1 (run S). In signoff/onard.toml ilfd1 is extracted and the
 other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. Only
-model_agreement involves the model, which it compares with the extracted first stage. Every corner runs at its die's band code (tt 6, ss_hot and ss_cold 7, ff_cold 4).
+model_agreement involves the model, which it compares with the extracted first stage. Every corner runs at its die's band code (tt 5, ss_hot and ss_cold 7, ff_cold 3).
 The margin is the least distance of any of the row's values to its limit. A miss is in bold,
 and each stands in signoff/pending with its reason. `make results` writes the table from the
 run's values.
@@ -92,20 +92,24 @@ Records made outside CI are listed in runs/README.md with the commit and view th
   At 150 mVpp at tt (runs/lock/chain_150mv_tt) the edges lie at 39.7-40.0 GHz and 74.6-74.9 GHz.
 - f16 against code and rings 2 to 4 against code: on the schematic with ilfd1's wire
   estimates (runs/band), and with ilfd1 extracted (runs/band/extracted), where the rule keeps
-  codes 7, 6 and 4 and the slow die's f16 at code 7 reads 58.3 GHz at the tester's conditions
-  and 54.8 GHz at ss_hot.
+  codes 5, 7 and 3 and the slow die's f16 at code 7 reads 61.4 GHz at the tester's conditions
+  and 57.3 GHz at ss_hot.
+- The slow die at the top of the band: three recorded attempts (runs/top_of_band); the third,
+  ring 1's 62 ohm phase resistors and 3.3 mA tail with ring 2's rhigh phase resistors, is in
+  the cells.
 - The settling of the chain's count at every corner (runs/settle) and the figures against the
   step bound at tt (runs/step_bound), ilfd1 extracted.
 - Every HBT's largest VCE at 2.7 V and 125 C at each process (runs/soa), ilfd1 extracted:
   1.479 V at most (the detector's tail, ff, 57 GHz), with predrv's sinks next at 1.429 V.
 
-The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 42.62 to 66.86 GHz
-for the typical die, 38.13 to 58.26 GHz for the slow die and 48.17 to 78.03 GHz for the fast die
-(S, ilfd1 extracted), so the rule keeps codes 6, 7 and 4. The slow die sits at the fastest code,
-with no code in reserve above it, after three recorded attempts at the range (runs/ring1,
-signoff/pending, trim_reserve).
+The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 46.2 to 71.0 GHz
+for the typical die, 41.1 to 61.4 GHz for the slow die and 52.5 to 83.5 GHz for the fast die
+(runs/band/extracted, ilfd1 extracted), so the rule keeps codes 5, 7 and 3. The slow die sits at
+the fastest code, with no code in reserve above it, after three recorded attempts at the range
+(runs/ring1, signoff/pending, trim_reserve); its f16 there now lies 0.7 GHz under the window's
+centre.
 
-Extracted, ilfd1 carries 211.9 fF of wiring: 7.9-8.0 fF on each collector, 4.1-5.3 fF on each
+On the drawing before its phase resistors and tails grew (runs/layout), extracted ilfd1 carried 211.9 fF of wiring: 7.9-8.0 fF on each collector, 4.1-5.3 fF on each
 base and 9-15 fF on each bit net (runs/layout). It divides 57, 60.5 and 64 GHz by 2 on its own
 at every corner (stage1_div2 in the table).
 
