@@ -4,4 +4,4 @@ Made by `python3 runs/chain_edges.py --out runs/lock/chain_150mv_tt --vpad 0.15`
 
 | corner | lower edge: not locked / locked (GHz) | upper edge: locked / not locked (GHz) |
 |---|---|---|
-| tt | 39.69 / 40.00 | 74.61 / 74.91 |
+| tt | 40.00 / 40.47 | 74.31 / 74.61 |

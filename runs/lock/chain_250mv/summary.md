@@ -4,7 +4,7 @@ Made by `python3 runs/chain_edges.py --out runs/lock/chain_250mv --vpad 0.25`, e
 
 | corner | lower edge: not locked / locked (GHz) | upper edge: locked / not locked (GHz) |
 |---|---|---|
-| tt | 35.31 / 35.62 | 79.66 / 79.95 |
-| ss_hot | 35.31 / 35.62 | not locked at the inner end (66.00) |
-| ss_cold | 25.94 / 26.25 | 76.09 / 76.39 |
-| ff_cold | 25.31 / 25.62 | 85.94 / 86.25 |
+| tt | 35.62 / 35.94 | 76.39 / 76.69 |
+| ss_hot | 37.81 / 38.12 | 67.78 / 68.08 |
+| ss_cold | 28.44 / 28.75 | 75.50 / 75.80 |
+| ff_cold | 26.88 / 27.19 | 86.88 / 87.19 |
