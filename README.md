@@ -86,10 +86,10 @@ Records made outside CI are listed in runs/README.md with the commit and view th
   (schematic with ilfd1's wire estimates).
 - The chain's lock edges at 250 mVpp: on the schematic with ilfd1's wire estimates
   (runs/lock/chain_250mv_schematic) the lower edges were 22.2-38.4 GHz and the upper edges
-  69.9-85.0 GHz over the four corners. With ilfd1 extracted (runs/lock/chain_250mv) they are
-  25.3-35.6 GHz and 76.1-86.3 GHz at tt, ss_cold and ff_cold, so those corners divide 55-66
-  GHz, but at ss_hot the slow die does not divide 66 GHz (signoff/pending, lock_top_of_band).
-  At 150 mVpp at tt (runs/lock/chain_150mv_tt) the edges lie at 39.7-40.0 GHz and 74.6-74.9 GHz.
+  69.9-85.0 GHz over the four corners. With ilfd1 extracted and the faster ring 1
+  (runs/lock/chain_250mv) they lie at 26.9-38.1 GHz and 67.8-87.2 GHz, so 55-66 GHz divides
+  at every corner; the nearest edge is the slow die's at ss_hot, 67.78-68.08 GHz. At 150 mVpp
+  at tt (runs/lock/chain_150mv_tt) the edges lie at 40.00-40.47 GHz and 74.31-74.61 GHz.
 - f16 against code and rings 2 to 4 against code: on the schematic with ilfd1's wire
   estimates (runs/band), and with ilfd1 extracted (runs/band/extracted), where the rule keeps
   codes 5, 7 and 3 and the slow die's f16 at code 7 reads 61.4 GHz at the tester's conditions

@@ -39,7 +39,7 @@ measured on silicon.
 |---|---|---|
 | Supply VCC | 2.3 to 2.7 V | the corners run at 2.3 V (slow) and 2.7 V (fast) |
 | Temperature | -40 to 125 C | junction temperature of the benches |
-| Input frequency | 57 to 64 GHz | divides 55 to 66 GHz at tt, ss_cold and ff_cold (runs/lock/chain_250mv, extracted) |
+| Input frequency | 57 to 64 GHz | divides 55 to 66 GHz at every corner (runs/lock/chain_250mv, extracted) |
 | Input amplitude at the pad | 150 to 400 mVpp differential | 150 mVpp at 60 GHz and 250 mVpp from 57 to 64 GHz are rows; 400 mVpp is the top of the sensitivity run |
 | Band pins, TEST | 0 to VCC | static during operation |
 | HBT collector-emitter voltage | at most 1.5 V inside | the kit's model holds to 1.6 V; rows hbt_vce_max and hbt_vce_max_2v7_125c |
@@ -51,8 +51,8 @@ in, and predrv's follower sinks follow at 1.429 V (runs/soa, ilfd1 extracted).
 ## Electrical characteristics
 
 The table is the last CI run S at every corner. tt is 2.5 V and 27 C with the typical die at
-band code 6; ss_hot and ss_cold are the slow process at 2.3 V, 125 C and -40 C, with the slow
-die at code 7; ff_cold is the fast process at 2.7 V and -40 C, with the fast die at code 4. In
+band code 5; ss_hot and ss_cold are the slow process at 2.3 V, 125 C and -40 C, with the slow
+die at code 7; ff_cold is the fast process at 2.7 V and -40 C, with the fast die at code 3. In
 configuration onard ilfd1 is extracted and the other blocks are schematics with wire
 estimates; configuration ilfd1 judges the drawn first stage alone. model_agreement compares the
 model with the extracted first stage.
@@ -116,9 +116,9 @@ model takes its parameters from block simulations of the same stage at tt (runs/
 ![Lock range against pad amplitude](img/ds_lock_range.png)
 
 The chain as a whole locks over a narrower range than its first stage, because the later rings
-must follow. At 250 mVpp it divides from 25.3-35.6 GHz up to 76.1-86.3 GHz at tt, ss_cold
-and ff_cold; at 150 mVpp at tt from 39.7-40.0 GHz up to 74.6-74.9 GHz (runs/lock, extracted).
-At ss_hot the slow die does not divide 66 GHz at 250 mVpp (signoff/pending, lock_top_of_band).
+must follow. At 250 mVpp it divides from 26.9-38.1 GHz up to 67.8-87.2 GHz over the four
+corners, and at 150 mVpp at tt from 40.00-40.47 GHz up to 74.31-74.61 GHz (runs/lock,
+extracted). The edge nearest the band is the slow die's at ss_hot, 67.78-68.08 GHz.
 
 ## Band code and production trim
 
