@@ -37,8 +37,8 @@ row at every corner.
        were 22.2-38.4 GHz (lower) and 69.9-85.0 GHz (upper) over the four corners on the
        schematic with ilfd1's wire estimates (runs/lock/chain_250mv_schematic).
      - Rows div16 and lock_60g_150mv at every corner (run S); the chain's lock edges
-       (runs/lock). With ilfd1 extracted they are 25.3-35.6 GHz and 76.1-86.3 GHz at tt,
-       ss_cold and ff_cold, and at ss_hot 66 GHz does not divide (runs/lock/chain_250mv, R25).
+       (runs/lock). With ilfd1 extracted and the faster ring 1 of R25 they are 26.9-38.1 GHz
+       and 67.8-87.2 GHz over the four corners (runs/lock/chain_250mv).
    * - R3
      - A pure two-pole ring is stable; with the model's excess-phase delay off the loop gain at
        360 degrees may stay below 1 and the ring never starts.
@@ -278,9 +278,13 @@ Review of the drawn first stage
        not, so the band's top is within 1 GHz of the first stage's upper edge; ring 1's
        frequency falls 9 % from ss_cold to ss_hot.
      - serious
-     - Open: to be taken with the margins over the whole operating range.
-     - runs/lock/chain_250mv (ilfd1 extracted) shows it still: at ss_hot 66 GHz does not
-       divide at 250 mVpp. Listed open (signoff/pending, lock_top_of_band).
+     - Ring 1's phase resistors from 80 to 62 ohm and its tail from 3.0 to 3.3 mA (the tail
+       holds its loop gain at ss_cold, code 0: 1.53); ring 2's phase resistors in rhigh, which
+       falls 20 % by 125 C, with a 700 uA tail. Three recorded attempts, the third kept (design
+       note 84). The dies keep codes 5, 7 and 3.
+     - runs/lock/chain_250mv (make runs-lock, ilfd1 extracted): 55-66 GHz divides at every
+       corner, the nearest edge 67.78-68.08 GHz at ss_hot; runs/top_of_band (attempts);
+       runs/band/extracted (f16 against code); rows div16 and lock_54_66 in CI.
    * - R26
      - Sign-off took 59 minutes and 396 CPU-minutes on 8 cores (about 200 minutes on two
        cores): every record point sat on the 1 ps bound, the pad amplitude forced a second
@@ -310,9 +314,11 @@ Review of the drawn first stage
      - The behavioural model's lock edges for the first stage at 250 mVpp against the
        extracted stage's, each found by bisection to 0.25 GHz (row model_agreement).
      - serious
-     - Three recorded attempts (design notes 78-80): 3.89, 1.95 and 1.74 GHz against 1.5.
-       Listed out of reach with its best figure (signoff/pending).
-     - model bench in CI at tt; runs/model/attempt_1, attempt_2 and tt.
+     - Three recorded attempts on the earlier ring 1 (design notes 78-80): 3.89, 1.95 and
+       1.74 GHz against 1.5. On the faster ring 1 of R25 the same model reads 1.195 GHz (design
+       note 88), so the row is met; the excess at the top edge is smaller, its cause not found.
+     - model bench in CI at tt; runs/model/tt (remade on the faster ring 1), attempt_1 and
+       attempt_2.
    * - M2
      - The model's parameters must follow the circuit, not a typed-in run: a slip in the
        first stage has to move them.

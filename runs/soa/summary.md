@@ -4,15 +4,15 @@
 
 | process (corner) | record | largest VCE (V) | at (ns) | device | next device | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt (tt) | chain, 64 GHz | 1.4207 | 2.72 | xdut.xdet.xqtr 1.4207 | xdut.xpd.xqsp 1.4013 | 107 |
-| tt (tt) | soa, 64 GHz | 1.4207 | 2.72 | xdut.xdet.xqtr 1.4207 | xdut.xpd.xqsp 1.4013 | 46 |
-| tt (tt) | soa, 57 GHz | 1.4387 | 2.62 | xdut.xdet.xqtr 1.4387 | xdut.xpd.xqsn 1.4086 | 47 |
-| ss (ss_hot) | chain, 64 GHz | 1.4093 | 4.24 | xdut.xod.xq2 (xq1) 1.4093 | xdut.xdet.xqtr 1.3773 | 120 |
-| ss (ss_hot) | soa, 64 GHz | 1.4093 | 4.24 | xdut.xod.xq2 (xq1) 1.4093 | xdut.xdet.xqtr 1.3773 | 50 |
-| ss (ss_hot) | soa, 57 GHz | 1.4075 | 3.75 | xdut.xod.xq1 (xq2) 1.4075 | xdut.xdet.xqtr 1.3985 | 55 |
-| ff (ff_cold) | chain, 64 GHz | 1.4627 | 2.83 | xdut.xdet.xqtr 1.4627 | xdut.xpd.xqsp 1.4216 | 110 |
-| ff (ff_cold) | soa, 64 GHz | 1.4627 | 2.83 | xdut.xdet.xqtr 1.4627 | xdut.xpd.xqsp 1.4216 | 45 |
-| ff (ff_cold) | soa, 57 GHz | 1.4788 | 2.89 | xdut.xdet.xqtr 1.4788 | xdut.xpd.xqsp 1.4289 | 46 |
+| tt (tt) | chain, 64 GHz | 1.4224 | 2.66 | xdut.xdet.xqtr 1.4224 | xdut.x1.xqf2 1.4103 | 145 |
+| tt (tt) | soa, 64 GHz | 1.4224 | 2.66 | xdut.xdet.xqtr 1.4224 | xdut.x1.xqf2 1.4103 | 75 |
+| tt (tt) | soa, 57 GHz | 1.4405 | 2.84 | xdut.xdet.xqtr 1.4405 | xdut.x1.xqf2 1.4268 | 70 |
+| ss (ss_hot) | chain, 64 GHz | 1.4091 | 4.29 | xdut.xod.xq1 (xq2) 1.4091 | xdut.x1.xqf2 1.3951 | 173 |
+| ss (ss_hot) | soa, 64 GHz | 1.4091 | 4.29 | xdut.xod.xq1 (xq2) 1.4091 | xdut.x1.xqf2 1.3949 | 67 |
+| ss (ss_hot) | soa, 57 GHz | 1.4072 | 1.03 | xdut.x1.xqf2 1.4072 | xdut.xod.xq2 1.4072 | 76 |
+| ff (ff_cold) | chain, 64 GHz | 1.4638 | 2.87 | xdut.xdet.xqtr 1.4638 | xdut.x1.xqf2 1.4275 | 179 |
+| ff (ff_cold) | soa, 64 GHz | 1.4638 | 2.87 | xdut.xdet.xqtr 1.4638 | xdut.x1.xqf2 1.4275 | 91 |
+| ff (ff_cold) | soa, 57 GHz | 1.4814 | 2.90 | xdut.xdet.xqtr 1.4814 | xdut.x1.xqf2 1.4409 | 88 |
 
 The first device's matched partner is named with it. CPU is the user time of one `signoff sim` of the record, the extraction of ilfd1 included.
 
@@ -20,6 +20,6 @@ The short record against the full one at 64 GHz, device by device (short less fu
 
 | process | devices | the same to 0.05 mV | lowest | next lowest | chain's figures, full record |
 |---|---|---|---|---|---|
-| tt | 113 of 113 | 88 | xdut.xbias.xqsh -7.5 mV | xdut.x4.xqi2 -2.1 mV | ratio 15.9999, vout_pp_mv 433.335, p_mw 62.9713 |
-| ss | 113 of 113 | 94 | xdut.xbias.xqsh -4.2 mV | xdut.x4.xqi2 -3.1 mV | ratio 15.9999, vout_pp_mv 430.285, p_mw 57.391 |
-| ff | 113 of 113 | 89 | xdut.xbias.xqsh -6.4 mV | xdut.xdet.xqm1 -1.0 mV | ratio 15.9999, vout_pp_mv 437.312, p_mw 69.7193 |
+| tt | 113 of 113 | 91 | xdut.xbias.xqsh -6.7 mV | xdut.x4.xqi2 -2.2 mV | ratio 15.9999, vout_pp_mv 433.135, p_mw 64.3803 |
+| ss | 113 of 113 | 87 | xdut.x4.xqi2 -4.0 mV | xdut.x4.xqi1 -4.0 mV | ratio 16, vout_pp_mv 430.296, p_mw 58.6696 |
+| ff | 113 of 113 | 88 | xdut.xbias.xqsh -7.8 mV | xdut.x3.xqi2 -1.1 mV | ratio 15.9999, vout_pp_mv 436.923, p_mw 71.2779 |
