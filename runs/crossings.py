@@ -10,13 +10,12 @@ Usage: python3 runs/crossings.py --out runs/crossings [--jobs 3]
 Writes OUT/figures.csv, OUT/summary.md and OUT/log.txt. Schematic figures (or extracted, for a
 block that the configuration gives a layout).
 """
-import argparse
 import csv
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from sweep_lib import parallel, sim  # noqa: E402
+from sweep_lib import command_line, parallel, sim  # noqa: E402
 
 CONFIG = "runs/crossings.toml"
 PROCESS_CROSSINGS = ["ss_fast_supply_cold", "ff_slow_supply_hot"]
@@ -41,13 +40,8 @@ def verdict(name, value):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--collect", action="store_true",
-                        help="judge the output folders of an earlier run again, simulating nothing")
-    args = parser.parse_args()
-    os.makedirs(args.out, exist_ok=True)
+    args, _ = command_line(__doc__.split("\n\n")[0], jobs=3,
+                           collect="judge the output folders of an earlier run again, simulating nothing")
     log = open(os.path.join(args.out, "log.txt"), "w")
 
     def run(job):

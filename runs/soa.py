@@ -6,7 +6,6 @@ record of benches/soa.sp at 57 and 64 GHz, 250 mVpp at the pad.
 Usage: python3 runs/soa.py --out runs/soa [--jobs 3] [--collect]
 Writes OUT/vce_by_device.csv (largest first), OUT/summary.md and OUT/log.txt.
 """
-import argparse
 import csv
 import os
 import re
@@ -14,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(__file__))
-from sweep_lib import parallel, sim, view_of  # noqa: E402
+from sweep_lib import command_line, parallel, sim, view_of  # noqa: E402
 
 CONFIG = "signoff/onard.toml"
 LIMIT = 1.5
@@ -43,14 +42,8 @@ def read_run(folder, bench):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--collect", action="store_true",
-                        help="read the output folders of an earlier run again, simulating nothing")
-    args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    args, out = command_line(__doc__.split("\n\n")[0], jobs=3,
+                             collect="read the output folders of an earlier run again, simulating nothing")
 
     def run(job):
         process, corner, bench, fin = job

@@ -73,12 +73,14 @@ def parallel(jobs, fn, workers=4):
         return list(ex.map(fn, jobs))
 
 
-def command_line(description, jobs=4):
-    """(arguments, output folder) of a recorded run that takes --out and --jobs; the folder is
-    made."""
+def command_line(description, jobs=4, collect=None):
+    """(arguments, output folder) of a recorded run that takes --out and --jobs, and --collect
+    with that help text when collect is given; the folder is made."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--out", required=True)
     parser.add_argument("--jobs", type=int, default=jobs)
+    if collect:
+        parser.add_argument("--collect", action="store_true", help=collect)
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
