@@ -306,7 +306,7 @@ Review of the drawn first stage
        while the chain divides 64 GHz.
      - serious
      - predrv's split resistors raised from 290 to 450 ohm: at 2.7 V and 125 C the sinks read
-       at most 1.429 V, and the largest VCE of any HBT is the detector tail's 1.479 V (ff, 57
+       at most 1.426 V, and the largest VCE of any HBT is the detector tail's 1.481 V (ff, 57
        GHz, ilfd1 extracted).
      - Row hbt_vce_max_2v7_125c at tt, ss_hot and ff_cold, 57 and 64 GHz, on the chain's record
        cut at 5 ns (benches/soa.sp); every HBT's largest VCE recorded in runs/soa.

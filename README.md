@@ -100,7 +100,8 @@ Records made outside CI are listed in runs/README.md with the commit and view th
 - The settling of the chain's count at every corner (runs/settle) and the figures against the
   step bound at tt (runs/step_bound), ilfd1 extracted.
 - Every HBT's largest VCE at 2.7 V and 125 C at each process (runs/soa), ilfd1 extracted:
-  1.479 V at most (the detector's tail, ff, 57 GHz), with predrv's sinks next at 1.429 V.
+  1.481 V at most (the detector's tail, ff, 57 GHz), with ring 1's follower xqf2 next at 1.441 V
+  and predrv's sinks at 1.426 V.
 
 The trim bench reads f16 from code 0 to code 7 at the tester's conditions as 46.2 to 71.0 GHz
 for the typical die, 41.1 to 61.4 GHz for the slow die and 52.5 to 83.5 GHz for the fast die

@@ -45,8 +45,10 @@ measured on silicon.
 | HBT collector-emitter voltage | at most 1.5 V inside | the kit's model holds to 1.6 V; rows hbt_vce_max and hbt_vce_max_2v7_125c |
 
 The IP carries no ESD protection and no pads. At 2.7 V and 125 C, a point that no corner
-visits, the largest HBT VCE is 1.479 V, on the detector's tail at the fast process with 57 GHz
-in, and predrv's follower sinks follow at 1.429 V (runs/soa, ilfd1 extracted).
+visits, the largest HBT VCE is 1.481 V, on the detector's tail at the fast process with 57 GHz
+in; ring 1's output follower follows at 1.441 V and predrv's follower sinks at 1.426 V (runs/soa,
+ilfd1 extracted). The chip then draws 64-71 mW at 2.7 V, over the 60 mW that the specification
+states at 2.5 V and 27 C.
 
 ## Electrical characteristics
 

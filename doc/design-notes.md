@@ -555,7 +555,9 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     sinks. Fix: 450 ohm split resistors. The sinks now read at most 1.429 V at 2.7 V and 125 C
     and at least 0.415 V at ss_cold (source_vce_min's worst device stays predrv's tail, 0.339
     V). The largest VCE at that point is now the detector's tail XQTR, 1.479 V (ff, 57 GHz).
-    Row hbt_vce_max_2v7_125c judges the point at every process (runs/soa).
+    Row hbt_vce_max_2v7_125c judges the point at every process (runs/soa). With the faster
+    ring 1 of note 84 the record reads the sinks at 1.426 V and XQTR at 1.481 V, with ring 1's
+    output follower xqf2 between them at 1.441 V (runs/soa, remade).
 88. **The model row was met once the stage changed, not the model.** With ring 1's 62 ohm phase
     resistors and 3.3 mA tail, the model bench at tt reads the extracted stage's edges at
     36.38 and 79.88 GHz and the model's at 37.57 and 80.68 GHz: edge_err 1.195 GHz against

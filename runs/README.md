@@ -28,5 +28,5 @@ ilfd1's schematic with its wire estimates.
 | noise/ | `make runs-noise` (runs/noise.py, runs/noise.toml; log.txt shows `--jobs 3`) | the output phase-noise floor at tt, estimated from .noise of each stage on broken rings and the stages' slopes in the chain at 60.5 GHz and 250 mVpp | schematic, ring 1 with ilfd1's extracted wiring as loads and ilfd1 extracted in the chain; no commit named (added with c340d22). Floor -138.6 dBc/Hz, ring 4 dominant at -139.4 dBc/Hz |
 | fault_tail_re/ | commands in log.txt, with tail_current.py and model_figures.py | the planted fault that halves ilfd1's tail emitter resistors: layout checks, tail current, detector_delta, trim_code and the model bench's block figures | run on 889bf2a, clean and with tests/faults/ilfd1_tail_re_halved.patch, ilfd1 extracted: DRC and LVS pass, the tail current rises from 2.97 to 4.74 mA, trim_code reads -1 at tt and ff_cold and 0 at ss_hot, and the patched model bench stopped on its pad check at 84.16 GHz. model_figures.py calls that commit's model/extract.py and does not run on later ones |
 | trim/ | `make runs-trim` (runs/trim_window.py) | the tester's window of f16: each die's trim reading at its kept code against its test-mode records at the four corners | schematic, ilfd1 extracted; no commit named (added with a30ef01). Largest drifts 0.9106 down (ss_hot) and 1.0102 up (ss_cold), which give 54.29-69.20 GHz, where benches/trim.py as run has 54.30-69.20 GHz |
-| soa/ | `make runs-soa` (runs/soa.py) | every HBT's largest VCE at 2.7 V and 125 C at each process (its die's code), 250 mVpp: the chain's full record at 64 GHz and the short record of benches/soa.sp at 57 and 64 GHz | run on faef35e's cells with ilfd1 extracted: largest 1.479 V (detector tail XQTR, ff, 57 GHz), next predrv's sinks at 1.429 V; at 64 GHz the short record reads every device's largest VCE within 3.1 mV of the full record's, ptat's QSH excepted (4-8 mV low at 1.1-1.3 V) |
+| soa/ | `make runs-soa` (runs/soa.py) | every HBT's largest VCE at 2.7 V and 125 C at each process (its die's code), 250 mVpp: the chain's full record at 64 GHz and the short record of benches/soa.sp at 57 and 64 GHz | run on c0e7d72's cells with ilfd1 extracted: largest 1.481 V (detector tail XQTR, ff, 57 GHz), next ring 1's follower xqf2 at 1.441 V and predrv's sinks at 1.426 V; at 64 GHz the short record reads every device's largest VCE within 4.0 mV of the full record's, ptat's QSH excepted (6.7-7.8 mV low) |
 | top_of_band/ | commands and output in log.txt | three attempts at the slow die's upper lock edge at ss_hot: loop-gain bench, chain at 66 and 68 GHz, trim at the three dies | attempt 3 kept (design note 84) |
