@@ -85,7 +85,7 @@ row at every corner.
    * - R9
      - The plan's current sum was wrong.
      - minor
-     - Re-added; the chain draws 50.8 mW at tt (row power, run S, ilfd1 extracted), see
+     - Re-added; the chain draws 51.8 mW at tt (row power, run S, ilfd1 extracted), see
        README.
      - Row power.
    * - R10
@@ -198,7 +198,7 @@ Review of the first cut and of the revised plan
      - measure.py testmode also prints chain_ratio, the first ring's edges over the output's
        periods in the last half of each record.
      - Project row testmode_chain_ratio 7.99-8.01 (run S); tests/test_measure.py. The planted
-       fault ring_uncrossed (ring 2 left uncrossed) makes it read 5.32 to 7.46 over the four corners (run S, faults
+       fault ring_uncrossed (ring 2 left uncrossed) makes it read 5.85 to 7.90 over the four corners (run S, faults
        check): caught at every corner.
    * - R18
      - Pads DC-terminated in 50 ohm to ground pull 1.4 mA through the base resistors and
@@ -264,7 +264,7 @@ Review of the drawn first stage
        self-heating (about 3 and 5 ns), so the chain's lead-in is 7 ns (design note 74).
      - measure.py fails a run whose count over the two halves of its window differs by more
        than 2e-4 (tests/test_measure.py, both ways); runs/settle (settle time and drift at
-       every corner); div16 and testmode_chain_ratio (run S): 15.9999 to 16.0000 and 7.99989 to 7.99995.
+       every corner); div16 and testmode_chain_ratio (run S): 15.9998 to 16.0000 and 7.99988 to 7.99995.
    * - R24
      - ring_loop_gain judged rings 2 to 4 on copies in benches/loopgain.sp, and the copies of
        ilfd3 and ilfd4 carried 3 kohm follower sinks where the cells carry 4.5 kohm.
@@ -294,13 +294,13 @@ Review of the drawn first stage
        the chain, 1 ps for test mode and trim, 2 ps for the detector), shorter test-mode and
        detector records, trim_code on three corners, and a bank of 62 wider fingers (design
        notes 73 and 75).
-     - runs/step_bound; CI on a clean clone, measured and stated in the README: 20.3 minutes and 118.5 CPU-minutes on 8 cores (clean clone of cd14f30).
+     - runs/step_bound; CI on a clean clone, measured and stated in the README: 20.5 minutes and 145.6 CPU-minutes on 8 cores (clean clone of 58fe0bd, run S), after b4274f1's 35.8 minutes and 182.6 CPU-minutes were cut (design note 83).
    * - R27
      - `make demo` failed on a fresh clone, because the chain needs build/layout/ilfd1.gds.
      - minor
      - demo builds the layout first, and the README names the Python packages to install.
      - On a fresh clone of b5c73d6 with an empty HOME, the pip line and `make demo` passed;
-       `make test` is what CI runs (clean clone of cd14f30, passed).
+       `make test` is what CI runs (clean clone of 58fe0bd, passed).
    * - R28
      - At ss, 2.7 V and 125 C (a point no corner visits) predrv's follower sinks reach 1.532 V
        while the chain divides 64 GHz.

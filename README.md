@@ -32,7 +32,7 @@ clean and LVS matched, and every whole-chip bench simulates its extracted netlis
 ## Results
 
 Every figure in the table is from ngspice, from the whole `signoff run` of each configuration
-in CI's run on a clean clone of b4274f1 (run S). In signoff/onard.toml ilfd1 is extracted and the
+in CI's run on a clean clone of 58fe0bd (run S). In signoff/onard.toml ilfd1 is extracted and the
 other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. Only
 model_agreement involves the model, which it compares with the extracted first stage. Every corner runs at its die's band code (tt 5, ss_hot and ss_cold 7, ff_cold 3).
 The margin is the least distance of any of the row's values to its limit. A miss is in bold,
@@ -43,24 +43,25 @@ run's values.
 | configuration: row | tt | ss_hot | ss_cold | ff_cold | limit | margin |
 |---|---|---|---|---|---|---|
 | onard: function_tt | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
-| onard: div16 | 15.9999 to 16.0000 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
+| onard: div16 | 15.9999 | 15.9998 to 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0098 |
 | onard: lock_60g_150mv | 15.9999 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
-| onard: lock_60g_150mv_mismatch | 15.9999 to 16.0000 |  |  |  | 15.99 to 16.01 | 0.0099 |
-| onard: testmode_f16 | 59.78 to 61.14 | 52.90 to 53.88 | 57.58 to 58.69 | 61.42 to 62.23 | 48 to 72 GHz | 4.90 |
-| onard: detector_delta | 350.33 | 325.38 | 321.87 | 366.19 | >= 100 mV | 221.87 |
-| onard: detector_delta_mismatch | 300.79 to 405.96 |  |  |  | >= 100 mV | 200.79 |
-| onard: vout_swing | 432.25 to 432.41 | 425.24 to 425.90 | 427.91 to 428.52 | 440.67 to 441.78 | >= 300 mV | 125.24 |
-| onard: power | 50.82 |  |  |  | <= 60 mW | 9.18 |
+| onard: lock_60g_150mv_mismatch | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: testmode_f16 | 59.56 to 60.78 | 54.99 to 56.56 | 60.75 to 62.21 | 61.84 to 62.61 | 48 to 72 GHz | 6.99 |
+| onard: detector_delta | 350.62 | 318.33 | 311.98 | 365.72 | >= 100 mV | 211.98 |
+| onard: detector_delta_mismatch | 299.63 to 405.86 |  |  |  | >= 100 mV | 199.63 |
+| onard: vout_swing | 434.58 to 434.91 | 427.40 to 428.02 | 430.74 to 431.26 | 443.62 to 444.06 | >= 300 mV | 127.40 |
+| onard: power | 51.80 |  |  |  | <= 60 mW | 8.20 |
 | onard: bias_settle | 0.00 | 0.00 | 0.00 | 0.00 | <= 2 us | 2.00 |
-| onard: model_agreement | 1.743 |  |  |  | <= 1.5 GHz | **-0.243** |
+| onard: model_agreement | 1.195 |  |  |  | <= 1.5 GHz | 0.305 |
 | onard: lock_54_66 | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
-| onard: ring_loop_gain | 1.820 to 2.061 | 1.576 to 1.909 | 1.615 to 2.126 | 1.940 to 2.195 | >= 1.5 | 0.076 |
-| onard: hbt_vce_max | 1.335 to 1.342 | 1.344 to 1.353 | 1.385 to 1.402 | 1.446 to 1.452 | <= 1.5 V | 0.048 |
-| onard: hbt_vce_max_mismatch | 1.312 to 1.360 |  |  |  | <= 1.5 V | 0.140 |
-| onard: source_vce_min | 0.503 | 0.474 to 0.476 | 0.338 to 0.342 | 0.489 to 0.490 | >= 0.3 V | 0.038 |
 | onard: trim_code | 0.00 | 0.00 |  | 0.00 | = 0 | 0.00 |
-| onard: testmode_chain_ratio | 7.9999 | 7.9999 to 8.0000 | 7.9999 | 7.9999 | 7.99 to 8.01 | 0.0099 |
-| ilfd1: stage1_div2 | 1.99996 to 2.00003 | 1.99996 to 2.00000 | 1.99998 to 2.00001 | 1.99996 to 2.00001 | 1.999 to 2.001 | 0.00096 |
+| onard: ring_loop_gain | 1.731 to 2.192 | 1.574 to 2.062 | 1.530 to 2.308 | 1.767 to 2.302 | >= 1.5 | 0.030 |
+| onard: hbt_vce_max | 1.339 to 1.345 | 1.394 to 1.404 | 1.390 to 1.400 | 1.435 to 1.436 | <= 1.5 V | 0.064 |
+| onard: hbt_vce_max_2v7_125c | 1.422 to 1.441 | 1.407 to 1.409 |  | 1.464 to 1.481 | <= 1.5 V | 0.019 |
+| onard: hbt_vce_max_mismatch | 1.315 to 1.391 |  |  |  | <= 1.5 V | 0.109 |
+| onard: source_vce_min | 0.495 to 0.496 | 0.427 to 0.429 | 0.339 to 0.342 | 0.485 to 0.486 | >= 0.3 V | 0.039 |
+| onard: testmode_chain_ratio | 7.9999 | 7.9999 | 7.9999 to 8.0000 | 7.9999 | 7.99 to 8.01 | 0.0099 |
+| ilfd1: stage1_div2 | 1.99995 to 1.99998 | 1.99997 to 2.00002 | 1.99994 to 2.00002 | 1.99999 to 2.00004 | 1.999 to 2.001 | 0.00094 |
 <!-- end of results table -->
 
 Loop gain is judged on broken rings built from the rings' half cells. Ring 1's are ilfd1_half's
@@ -72,8 +73,8 @@ ring's first pair starts the rings. The chain counts 32 output periods after a 7
 measure.py fails a run whose count over the two halves of those periods differs by more than
 2e-4. The lead-in is set by the bias lines and the HBTs' self-heating, which settle over a few
 nanoseconds once the rings start (design note 74, runs/settle). The division ratios therefore
-read 15.9999 to 16.0000 at every corner and sample (run S, six digits as measure.py prints
-them), where they read 15.9957 to 15.9979 before, and the test-mode chain ratio 7.99989 to
+read 15.9998 to 16.0000 at every corner and sample (run S, six digits as measure.py prints
+them), where they read 15.9957 to 15.9979 before, and the test-mode chain ratio 7.99988 to
 7.99995 (7.9948 to 7.9972 before).
 
 Records made outside CI are listed in runs/README.md with the commit and view they ran on:
@@ -117,24 +118,27 @@ at every corner (stage1_div2 in the table).
 Three planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first
 ring, and detector_delta fails at every corner (design notes 63 and 70). A cross-over wire
 swapped in layout/ilfd1.py makes LVS fail. Ring 2's cross-over left uncrossed lets rings 3 and
-4 run free, and testmode_chain_ratio reads 5.32 to 7.46 over the four corners, so it fails at every corner
-(design note 76).
+4 run free, and testmode_chain_ratio reads 5.85 to 7.90 over the four corners, so it fails at
+every corner (design note 76). A fourth planted fault halves ilfd1's tail emitter resistors in
+schematic and layout alike (LVS still matches); the first ring then runs about 5 % fast and
+trim_code reads -1 at tt, ss_hot and ff_cold (runs/fault_tail_re for the figures on the earlier
+ring 1).
 
-CI runs `make test`. On a clean clone of b4274f1 with a copy of the shared documents beside it
-and an empty HOME, `.ci/run` passed (rc 0) in 35.8 minutes and 182.6 CPU-minutes (user time) on
-this machine's 8 cores. That is over the 30 minutes and 180 CPU-minutes that CI allows, and on two
-cores it would need at least 91 minutes. The model bench (about 11 CPU-minutes) and the fault
-ilfd1_tail_re_halved, whose trim reruns take about 18, were added since cd14f30 (20.3 minutes,
-118.5 CPU-minutes); the overrun stands in signoff/pending (ci_budget). ilfd1 ends SIGNOFF PASS
-and onard SIGNOFF OPEN, with model_agreement (1.743 GHz against 1.5, out of reach after three
-recorded attempts) the only row open and all three of its faults caught. A fourth planted fault
-halves ilfd1's tail emitter resistors in schematic and layout alike (LVS still matches); the
-first ring then runs about 5 % fast and trim_code fails at tt and ff_cold (runs/fault_tail_re).
+CI runs `make test`. On a clean clone of 58fe0bd with a copy of the shared documents beside it
+and an empty HOME, `.ci/run` passed (rc 0) in 20.5 minutes and 145.6 CPU-minutes (user time) on
+this machine's 8 cores, inside the 30 minutes and 180 CPU-minutes that CI allows; on two cores
+the same CPU time needs at least 73 minutes, inside CI's 120. ilfd1 and onard both end
+SIGNOFF PASS, every row met and every planted fault caught. The list in signoff/pending holds
+one open item of the review, trim_reserve, which no row judges. Against b4274f1 (35.8 minutes,
+182.6 CPU-minutes) the trim bench reads only the codes its rule needs and runs ngspice's default
+integration, the test-mode records and the tests run side by side, and the model bench makes
+twelve lock runs in place of eighteen (design note 83); row hbt_vce_max_2v7_125c adds about 5
+CPU-minutes.
 
 The behavioural model (`model/`, run by the `model` bench through `benches/model_bench.py`) and
 the datasheet (`doc/datasheet.md`, curves from `make datasheet`) are described in the datasheet.
 The output phase-noise floor is an estimate from .noise at tt: -138.6 dBc/Hz, ring 4 dominant
-(runs/noise).
+(runs/noise, on the ring 1 before its 62 ohm phase resistors and 3.3 mA tail; not remade).
 
 ![ONARD chain at tt dividing 60.5 GHz: pad input and output (ilfd1 extracted, other blocks schematic; make demo remakes it)](doc/img/chain_tt_60g5.png)
 
@@ -178,11 +182,12 @@ logic parts (self-checking bench, reset test, synthesis and timing flow) do not 
 ## Layout of the repository
 
 - `cells/` the circuits, `layout/` the drawing script of ilfd1 and its picture script.
-- `benches/` the ngspice decks (`chain`, `stage1`, `testmode`, `detector`, `startup`,
-  `loopgain`, `ilfd1_alone`, and `ptat`, the bias cell's operating point), the pad pre-run and
-  record that the decks driving the pad include (`record.inc`), the whole chip's ring start
-  (`kick.inc`), the trim bench (`trim.py`,
-  `trim.sp`), the shared fixtures (`input.inc`, `supply.inc`, `detload.inc`, `outload.inc`,
+- `benches/` the ngspice decks (`chain`, `stage1`, `detector`, `startup`, `loopgain`,
+  `ilfd1_alone`, and `ptat`, the bias cell's operating point), the pad pre-run and record that
+  the decks driving the pad include (`record.inc`), the whole chip's ring start (`kick.inc`),
+  the command benches that run several decks side by side (`testmode.py` with `testmode.sp`,
+  one record for each input condition; `trim.py` with `trim.sp`; `model_bench.py` with
+  `model_block.sp` and `model_lock.sp`; their shared deck and run helpers in `decks.py`), the shared fixtures (`input.inc`, `supply.inc`, `detload.inc`, `outload.inc`,
   `band.inc`), the measurement code `measure.py` and the generator of the chain's VCE probes
   `gen_vce.py` (its output `vce_chain.inc`, `vce_chain.cmd` and the per-device
   `vce_chain_peaks.cmd` is committed; `make vce` remakes it), and `soa`, the chain's record cut

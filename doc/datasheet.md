@@ -10,7 +10,7 @@ three-bit band code, set once per die at test, centres the rings' free-running f
 Every figure here is from ngspice. Each names its run and says whether it comes from the
 transistors with the first stage (ilfd1) drawn and extracted, from the schematic, or from the
 behavioural model. Run S is the whole `signoff run` of each configuration in CI's run on a clean
-clone of b4274f1; the
+clone of 58fe0bd; the
 other runs are recorded under `runs/` with the commands that made them. Nothing here was
 measured on silicon.
 
@@ -52,7 +52,7 @@ states at 2.5 V and 27 C.
 
 ## Electrical characteristics
 
-The table is the last CI run S at every corner. tt is 2.5 V and 27 C with the typical die at
+The table is CI's run S at every corner. tt is 2.5 V and 27 C with the typical die at
 band code 5; ss_hot and ss_cold are the slow process at 2.3 V, 125 C and -40 C, with the slow
 die at code 7; ff_cold is the fast process at 2.7 V and -40 C, with the fast die at code 3. In
 configuration onard ilfd1 is extracted and the other blocks are schematics with wire
@@ -63,32 +63,33 @@ model with the extracted first stage.
 | configuration: row | tt | ss_hot | ss_cold | ff_cold | limit | margin |
 |---|---|---|---|---|---|---|
 | onard: function_tt | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
-| onard: div16 | 15.9999 to 16.0000 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
+| onard: div16 | 15.9999 | 15.9998 to 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0098 |
 | onard: lock_60g_150mv | 15.9999 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
-| onard: lock_60g_150mv_mismatch | 15.9999 to 16.0000 |  |  |  | 15.99 to 16.01 | 0.0099 |
-| onard: testmode_f16 | 59.78 to 61.14 | 52.90 to 53.88 | 57.58 to 58.69 | 61.42 to 62.23 | 48 to 72 GHz | 4.90 |
-| onard: detector_delta | 350.33 | 325.38 | 321.87 | 366.19 | >= 100 mV | 221.87 |
-| onard: detector_delta_mismatch | 300.79 to 405.96 |  |  |  | >= 100 mV | 200.79 |
-| onard: vout_swing | 432.25 to 432.41 | 425.24 to 425.90 | 427.91 to 428.52 | 440.67 to 441.78 | >= 300 mV | 125.24 |
-| onard: power | 50.82 |  |  |  | <= 60 mW | 9.18 |
+| onard: lock_60g_150mv_mismatch | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: testmode_f16 | 59.56 to 60.78 | 54.99 to 56.56 | 60.75 to 62.21 | 61.84 to 62.61 | 48 to 72 GHz | 6.99 |
+| onard: detector_delta | 350.62 | 318.33 | 311.98 | 365.72 | >= 100 mV | 211.98 |
+| onard: detector_delta_mismatch | 299.63 to 405.86 |  |  |  | >= 100 mV | 199.63 |
+| onard: vout_swing | 434.58 to 434.91 | 427.40 to 428.02 | 430.74 to 431.26 | 443.62 to 444.06 | >= 300 mV | 127.40 |
+| onard: power | 51.80 |  |  |  | <= 60 mW | 8.20 |
 | onard: bias_settle | 0.00 | 0.00 | 0.00 | 0.00 | <= 2 us | 2.00 |
-| onard: model_agreement | 1.743 |  |  |  | <= 1.5 GHz | **-0.243** |
+| onard: model_agreement | 1.195 |  |  |  | <= 1.5 GHz | 0.305 |
 | onard: lock_54_66 | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
-| onard: ring_loop_gain | 1.820 to 2.061 | 1.576 to 1.909 | 1.615 to 2.126 | 1.940 to 2.195 | >= 1.5 | 0.076 |
-| onard: hbt_vce_max | 1.335 to 1.342 | 1.344 to 1.353 | 1.385 to 1.402 | 1.446 to 1.452 | <= 1.5 V | 0.048 |
-| onard: hbt_vce_max_mismatch | 1.312 to 1.360 |  |  |  | <= 1.5 V | 0.140 |
-| onard: source_vce_min | 0.503 | 0.474 to 0.476 | 0.338 to 0.342 | 0.489 to 0.490 | >= 0.3 V | 0.038 |
 | onard: trim_code | 0.00 | 0.00 |  | 0.00 | = 0 | 0.00 |
-| onard: testmode_chain_ratio | 7.9999 | 7.9999 to 8.0000 | 7.9999 | 7.9999 | 7.99 to 8.01 | 0.0099 |
-| ilfd1: stage1_div2 | 1.99996 to 2.00003 | 1.99996 to 2.00000 | 1.99998 to 2.00001 | 1.99996 to 2.00001 | 1.999 to 2.001 | 0.00096 |
+| onard: ring_loop_gain | 1.731 to 2.192 | 1.574 to 2.062 | 1.530 to 2.308 | 1.767 to 2.302 | >= 1.5 | 0.030 |
+| onard: hbt_vce_max | 1.339 to 1.345 | 1.394 to 1.404 | 1.390 to 1.400 | 1.435 to 1.436 | <= 1.5 V | 0.064 |
+| onard: hbt_vce_max_2v7_125c | 1.422 to 1.441 | 1.407 to 1.409 |  | 1.464 to 1.481 | <= 1.5 V | 0.019 |
+| onard: hbt_vce_max_mismatch | 1.315 to 1.391 |  |  |  | <= 1.5 V | 0.109 |
+| onard: source_vce_min | 0.495 to 0.496 | 0.427 to 0.429 | 0.339 to 0.342 | 0.485 to 0.486 | >= 0.3 V | 0.039 |
+| onard: testmode_chain_ratio | 7.9999 | 7.9999 | 7.9999 to 8.0000 | 7.9999 | 7.99 to 8.01 | 0.0099 |
+| ilfd1: stage1_div2 | 1.99995 to 1.99998 | 1.99997 to 2.00002 | 1.99994 to 2.00002 | 1.99999 to 2.00004 | 1.999 to 2.001 | 0.00094 |
 <!-- end of results table -->
 
 Rows in bold are not met and stand in signoff/pending with their reasons.
 
 ## Power
 
-At 2.5 V and 27 C the chip draws 50.8 mW while dividing 60.5 GHz (row power, run S,
-extracted). Ring 1 takes about 4.2 mA, rings 2 to 4 about 2 mA together, the detector about
+At 2.5 V and 27 C the chip draws 51.8 mW while dividing 60.5 GHz (row power, run S,
+extracted). Ring 1 takes about 4.5 mA, rings 2 to 4 about 2.1 mA together, the detector about
 2.4 mA, predrv about 3 mA and outdrv 8 mA in its tail.
 
 ## Input and output
@@ -101,7 +102,7 @@ tunes out the pads and the core's input near 60 GHz. The pad amplitude, read bet
 is the amplitude that every row states.
 
 The output stage is a CML pair with 50 ohm back-terminations to a shared common-mode
-resistor. It gives 425 to 442 mVpp into 100 ohm differential with 100 fF a side at every corner
+resistor. It gives 427 to 444 mVpp into 100 ohm differential with 100 fF a side at every corner
 (row vout_swing, run S).
 
 ![Output into 100 ohm at tt, 60.5 GHz in (extracted ilfd1, other blocks schematic)](img/chain_tt_60g5.png)
@@ -151,14 +152,15 @@ testmode_chain_ratio, run S).
 Inside its lock range the divider passes the input's phase noise down by 20 log10(16), 24.1 dB,
 and adds a white floor of its own. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the floor is an estimate from .noise of the chain's stages at tt
-(runs/noise) and the curve is the model's: the power sum of the divided input and the floor.
+(runs/noise, made on the ring 1 before its 62 ohm phase resistors and 3.3 mA tail, not remade)
+and the curve is the model's: the power sum of the divided input and the floor.
 
 ![Output against input phase noise](img/ds_phase_noise.png)
 
 ## Layout
 
 ilfd1, the first stage with its injection pair, followers and band bank, is drawn by
-`layout/ilfd1.py` from the kit's PCells in 112.85 x 64.97 um (7332 um2), symmetric about the
+`layout/ilfd1.py` from the kit's PCells in 118.40 x 64.97 um (7692 um2, run S), symmetric about the
 differential axis. It is DRC clean and LVS matched (configuration ilfd1, run S), and every
 whole-chip bench simulates its capacitance-only extraction. The other blocks are not drawn yet.
 
@@ -171,4 +173,6 @@ injection pair steers (`model/ring.py`, with its equations at the top). Its para
 block simulations that the model bench makes at the same corner: the stage transfers at several
 tail currents, the injection pair's steering and its roll-off with frequency, the pad-to-base
 transfer, and the ring's free-running frequency and swing. Row model_agreement compares its lock
-edges at 250 mVpp with the extracted first stage's, found by bisection to 0.25 GHz.
+edges at 250 mVpp with the extracted first stage's, found by bisection to 0.25 GHz: 36.38 and
+79.88 GHz for the stage, 37.57 and 80.68 GHz for the model, edge_err 1.195 GHz (run S and
+runs/model/tt).
