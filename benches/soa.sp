@@ -18,9 +18,9 @@ xin inp inn padp padn input_net
 * PRE-RUN AND RECORD
 * The chain's record cut at 5 ns. Every HBT's largest VCE over the chain's full record falls in
 * its first 5 ns (2.6-4.3 ns for the largest), while the bias lines and the HBTs' self-heating
-* settle after the rings start, so this record reads the same maxima, within 3 mV. Only ptat's
-* shunt device QSH creeps on with its self-heating, 4-8 mV over the rest of the record at
-* 1.1-1.3 V (runs/soa).
+* settle after the rings start, so this record reads each process's largest the same and every
+* other device within 4 mV. Only ptat's shunt device QSH creeps on with its self-heating,
+* 6.7-7.8 mV over the rest of the record at 1.1-1.2 V (runs/soa).
 set span = 32
 set window = 32
 .endc

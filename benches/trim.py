@@ -4,12 +4,14 @@ rule needs at the tester's conditions, the code the rule keeps, and the code tha
 gives. With --corner-conditions (runs/band), f16 at every code at the corner's own conditions."""
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+import measure
+from decks import ngspice
 
 # TESTER'S CONDITIONS
 TESTER_TEMP = 27
@@ -58,43 +60,35 @@ def frequency(path):
     """Mean frequency of the first ring's output after SETTLE, from its rising zero crossings."""
     data = np.loadtxt(path, skiprows=1)
     time, s1 = data[:, 0], data[:, 1]
-    late = time >= SETTLE
-    time, s1 = time[late], s1[late]
-    swing = np.ptp(s1)
+    swing = np.ptp(s1[time >= SETTLE])
     if not swing > 0.02:
         raise ValueError(f"{path}: the first ring does not oscillate ({swing * 1e3:.1f} mVpp)")
-    rising = np.nonzero((s1[:-1] < 0) & (s1[1:] >= 0))[0]
-    edges = time[rising] - s1[rising] * (time[rising + 1] - time[rising]) / (s1[rising + 1] - s1[rising])
-    if edges.size - 1 < MIN_PERIODS:
-        raise ValueError(f"{path}: {edges.size - 1} periods after {SETTLE * 1e9:g} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    try:
+        return measure.mean_frequency(time, s1, SETTLE, MIN_PERIODS, "s1")
+    except measure.MeasureError as error:
+        raise ValueError(f"{path}: {error}") from error
 
 
 def run(root, header, netlist, work, code, tester):
     folder = work / f"code{code}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "trim.sp").write_text(deck(root, header, netlist, code, tester))
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not (folder / "trim.dat").exists():
-        raise RuntimeError(f"ngspice failed at code {code}, see {folder / 'trim.log'}")
+    ngspice(folder, "trim", deck(root, header, netlist, code, tester))
+    if not (folder / "trim.dat").exists():
+        raise RuntimeError(f"ngspice wrote no record at code {code}, see {folder / 'trim.log'}")
     return 2 * frequency(folder / "trim.dat") / 1e9
 
 
 def bench_code(root, work, die):
     """The code that benches/band.inc gives this die, as ngspice evaluates it for every deck."""
     folder = work / "band"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "band.sp").write_text("\n".join([
+    ngspice(folder, "band", "\n".join([
         "* band code of the die",
         f".include {root / 'benches/band.inc'}",
         f".param die={die}",
         "vband code 0 {band}",
         "rband code 0 1",
         ".control", "op", "print v(code)", ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "band.sp"], cwd=folder, capture_output=True, text=True)
-    found = re.search(r"v\(code\)\s*=\s*(\S+)", done.stdout)
-    if done.returncode != 0 or not found:
+    found = re.search(r"v\(code\)\s*=\s*(\S+)", (folder / "band.log").read_text())
+    if not found:
         raise RuntimeError(f"band.inc gave no code for die {die}")
     return int(round(float(found.group(1))))
 

@@ -39,7 +39,7 @@ def test_stopped_ring_fails(tmp_path):
 
 
 def test_too_few_periods_fail(tmp_path):
-    with pytest.raises(ValueError, match="periods after"):
+    with pytest.raises(ValueError, match="full periods, fewer than"):
         trim.frequency(record(tmp_path / "trim.dat", 5e9))
 
 
