@@ -21,8 +21,8 @@ VPAD = 0.25                         # V peak-to-peak at the pad
 RESOLUTION = 0.25e9                 # bisection stops when the bracket is this narrow
 # Fixed brackets, inner end first: the inner end must divide and the outer must not. Each is
 # 16 GHz wide, so six halvings reach RESOLUTION. They hold the edges at 250 mVpp that
-# runs/sensitivity puts near 35 and 81 GHz (least pad amplitude 165 mVpp at 40 GHz, 231 at 80)
-# with 7 GHz to spare on either side.
+# runs/sensitivity puts near 36 and 80 GHz (least pad amplitude 170 mVpp at 40 GHz, 258 at 80)
+# with about 8 GHz to spare on either side.
 BRACKETS = {"lower": (44e9, 28e9), "upper": (72e9, 88e9)}
 LOCKED = (1.999, 2.001)             # input over first-stage frequency that counts as divided
 STEERING_POINTS = ("-20u", "-15u", "-10u", "-5u", "0", "5u", "10u", "15u", "20u")

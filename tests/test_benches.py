@@ -86,3 +86,19 @@ def test_probe_users_wire_the_chip_as_the_chain():
     assert {path.name for path in users} >= {"chain.sp", "soa.sp"}
     wiring = {path.name: device_line(path, "xdut") for path in users}
     assert len({tuple(words) for words in wiring.values()}) == 1, wiring
+
+
+def tail_units(text, pattern):
+    return sum(int(units) for units in re.findall(pattern + r"\S* \S+ npn13G2 Nx=(\d+)", text, re.M))
+
+
+@pytest.mark.parametrize("ring", [1, 2, 3, 4])
+def test_broken_rings_carry_their_cells_tail(ring):
+    # open_rings.inc rebuilds each ring's tail beside its half cells, once for the loop and once
+    # for the dummy stage; both must have as many units as the ring cell's own tail
+    cell = (ROOT / f"cells/ilfd{ring}.spice").read_text()
+    bench = (ROOT / "benches/open_rings.inc").read_text()
+    own = tail_units(cell, r"^xqt\d* et VCS rt")
+    assert own > 0
+    assert tail_units(bench, rf"^xqr{ring}t\d+ r{ring}et vcs r{ring}rt") == own
+    assert tail_units(bench, rf"^xqr{ring}td\d+ r{ring}etd vcs r{ring}rtd") == own
