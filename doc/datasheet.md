@@ -47,8 +47,8 @@ measured on silicon.
 The IP carries no ESD protection and no pads. At 2.7 V and 125 C, a point that no corner
 visits, the largest HBT VCE is 1.481 V, on the detector's tail at the fast process with 57 GHz
 in; ring 1's output follower follows at 1.441 V and predrv's follower sinks at 1.426 V (runs/soa,
-ilfd1 extracted). The chip then draws 64-71 mW at 2.7 V, over the 60 mW that the specification
-states at 2.5 V and 27 C.
+ilfd1 extracted). The chip then draws 64-71 mW at 2.7 V (same record), over the 60 mW that
+the specification states at 2.5 V and 27 C.
 
 ## Electrical characteristics
 
@@ -103,7 +103,7 @@ is the amplitude that every row states.
 
 The output stage is a CML pair with 50 ohm back-terminations to a shared common-mode
 resistor. It gives 427 to 444 mVpp into 100 ohm differential with 100 fF a side at every corner
-(row vout_swing, run S).
+(row vout_swing, run S, ilfd1 extracted).
 
 ![Output into 100 ohm at tt, 60.5 GHz in (extracted ilfd1, other blocks schematic)](img/chain_tt_60g5.png)
 
@@ -174,5 +174,5 @@ block simulations that the model bench makes at the same corner: the stage trans
 tail currents, the injection pair's steering and its roll-off with frequency, the pad-to-base
 transfer, and the ring's free-running frequency and swing. Row model_agreement compares its lock
 edges at 250 mVpp with the extracted first stage's, found by bisection to 0.25 GHz: 36.38 and
-79.88 GHz for the stage, 37.57 and 80.68 GHz for the model, edge_err 1.195 GHz (run S and
-runs/model/tt).
+79.88 GHz for the extracted stage, 37.57 and 80.68 GHz for the model, edge_err 1.195 GHz (run S
+and runs/model/tt).
