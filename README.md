@@ -32,7 +32,7 @@ clean and LVS matched, and every whole-chip bench simulates its extracted netlis
 ## Results
 
 Every figure in the table is from ngspice, from the whole `signoff run` of each configuration
-in CI's run on a clean clone of 58fe0bd (run S). In signoff/onard.toml ilfd1 is extracted and the
+in CI's run on a clean clone of 1ca259b (run S). In signoff/onard.toml ilfd1 is extracted and the
 other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. Only
 model_agreement involves the model, which it compares with the extracted first stage. Every corner runs at its die's band code (tt 5, ss_hot and ss_cold 7, ff_cold 3).
 The margin is the least distance of any of the row's values to its limit. A miss is in bold,
@@ -124,10 +124,12 @@ schematic and layout alike (LVS still matches); the first ring then runs about 5
 trim_code reads -1 at tt, ss_hot and ff_cold (runs/fault_tail_re for the figures on the earlier
 ring 1).
 
-CI runs `make test`. On a clean clone of 58fe0bd with a copy of the shared documents beside it
-and an empty HOME, `.ci/run` passed (rc 0) in 20.5 minutes and 145.6 CPU-minutes (user time) on
+CI runs `make test`. On a clean clone of 1ca259b with a copy of the shared documents beside it
+and an empty HOME, `.ci/run` passed (rc 0) in 22.0 minutes and 156.2 CPU-minutes (user time) on
 this machine's 8 cores, inside the 30 minutes and 180 CPU-minutes that CI allows; on two cores
-the same CPU time needs at least 73 minutes, inside CI's 120. ilfd1 and onard both end
+the same CPU time needs at least 79 minutes, inside CI's 120. (The run before it, on 58fe0bd,
+took 20.5 minutes and 145.6 CPU-minutes.) The commits after 1ca259b add one pytest test of
+the loop-gain bench's ring tails, which passes here, and change comments and documents only. ilfd1 and onard both end
 SIGNOFF PASS, every row met and every planted fault caught. The list in signoff/pending holds
 one open item of the review, trim_reserve, which no row judges. Against b4274f1 (35.8 minutes,
 182.6 CPU-minutes) the trim bench reads only the codes its rule needs and runs ngspice's default
