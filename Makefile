@@ -23,7 +23,7 @@ build/layout/ilfd1.gds: layout/ilfd1.py
 layout-png: build/layout/ilfd1.gds
 	$(KLAYOUT) -r layout/plot.py
 
-.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise runs-trim runs-soa vce clean
+.PHONY: layout layout-png demo test pytest signoff pending results datasheet runs runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-model-step runs-sensitivity runs-noise runs-trim runs-soa vce clean
 
 demo: layout
 	signoff sim signoff/onard.toml chain --corner tt --samples 0 --at fin=60.5e9 --at vpad=0.25 --out build/demo
@@ -65,7 +65,7 @@ datasheet: demo
 	cp build/demo/demo.png doc/img/chain_tt_60g5.png
 	$(PYTHON) doc/plots.py --out doc/img
 
-runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-sensitivity runs-noise runs-trim runs-soa
+runs: runs-band runs-lock runs-crossings runs-mismatch runs-ptat runs-settle runs-step runs-model runs-model-step runs-sensitivity runs-noise runs-trim runs-soa
 
 # The tester's window's basis (benches/trim.py takes its drifts from this record).
 runs-trim: layout
@@ -105,6 +105,14 @@ runs-model: layout
 	mkdir -p runs/model/tt
 	cp build/runs/model/spec/model/tt/model.json build/runs/model/spec/model/tt/figures.txt \
 	  build/runs/model/spec/model/tt/lock.log runs/model/tt/
+
+# The model bench's lock runs and free-running ring against finer step bounds.
+runs-model-step: layout
+	rm -rf build/runs/model_step
+	signoff sim runs/model_step.toml model_step --corner tt --samples 0 --out build/runs/model_step
+	mkdir -p runs/model/step
+	cp build/runs/model_step/spec/model_step/tt/step.md build/runs/model_step/spec/model_step/tt/lock.log \
+	  runs/model/step/
 
 runs-sensitivity: layout
 	rm -rf build/runs/sensitivity

@@ -78,8 +78,7 @@ TESTMODE_WINDOW = 0.5   # last fraction of a test-mode record that is measured
 GRID_PER_PERIOD = 32    # envelope grid points per period of the stage
 ENVELOPE_PERIODS = 2    # envelope window, in periods of the stage
 MIN_ROWS = 16
-PAD_OVER_V = 0.0        # the pad amplitude may not exceed vpad at all (V)
-PAD_UNDER = 0.97        # and be as low as this fraction of vpad
+PAD_BAND = (0.97, 1.0)  # pad amplitude over vpad: never over-driven, at most 3 % under
 STEADY = 2e-4           # largest difference of a ratio between the halves of its window
 SLIP = 1e-2             # a larger difference is an output that does not follow its reference
 
@@ -312,8 +311,9 @@ def within_pad(time, vpad_rec, edges):
     return edges[(edges >= pad_edges[0]) & (edges <= pad_edges[-1])]
 
 
-def pad_count(path, time, vpad_rec, start, stop, vpad):
-    """(interpolated pad edges between start and stop, pad peak-to-peak there); the pad check."""
+def pad_count(path, time, vpad_rec, start, stop, vpad, band=PAD_BAND):
+    """(interpolated pad edges between start and stop, pad peak-to-peak there); the pad check,
+    which fails a pad amplitude outside band (fractions of vpad)."""
     pad_edges = pad_edges_of(time, vpad_rec)
     if pad_edges.size < 2 or pad_edges[0] > start or pad_edges[-1] < stop:
         raise PadError(f"{path}: the pad has no rising edges around the counting window "
@@ -321,12 +321,12 @@ def pad_count(path, time, vpad_rec, start, stop, vpad):
     count = count_between(pad_edges, start, stop)
     inside = (time >= start) & (time <= stop)
     vpad_pp = float(np.ptp(vpad_rec[inside]))
-    if vpad_pp > vpad + PAD_OVER_V:
-        raise PadError(f"{path}: pad amplitude {vpad_pp * 1e3:.4f} mVpp is above the stated "
-                       f"{vpad * 1e3:.4g} mVpp + {PAD_OVER_V * 1e3:.1f} mV: over-driven")
-    if vpad_pp < PAD_UNDER * vpad:
+    if vpad_pp > band[1] * vpad:
+        raise PadError(f"{path}: pad amplitude {vpad_pp * 1e3:.4f} mVpp is above "
+                       f"{band[1]:.0%} of the stated {vpad * 1e3:.4g} mVpp: over-driven")
+    if vpad_pp < band[0] * vpad:
         raise PadError(f"{path}: pad amplitude {vpad_pp * 1e3:.4f} mVpp is below "
-                       f"{PAD_UNDER:.0%} of the stated {vpad * 1e3:.4g} mVpp: under-driven")
+                       f"{band[0]:.0%} of the stated {vpad * 1e3:.4g} mVpp: under-driven")
     return count, vpad_pp
 
 

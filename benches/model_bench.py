@@ -18,12 +18,15 @@ from decks import BenchError, deck, ngspice, table  # noqa: E402
 from model import extract, params, ring  # noqa: E402
 
 VPAD = 0.25                         # V peak-to-peak at the pad
+PAD_BAND = (0.99, 1.01)             # of vpad, as model_lock.sp holds the pad
 RESOLUTION = 0.25e9                 # bisection stops when the bracket is this narrow
 # Fixed brackets, inner end first: the inner end must divide and the outer must not. Each is
-# 16 GHz wide, so six halvings reach RESOLUTION. They hold the edges at 250 mVpp that
-# runs/sensitivity puts near 36 and 80 GHz (least pad amplitude 170 mVpp at 40 GHz, 258 at 80)
-# with about 8 GHz to spare on either side.
-BRACKETS = {"lower": (44e9, 28e9), "upper": (72e9, 88e9)}
+# 8 GHz wide, so five halvings reach RESOLUTION, and holds the edges at 250 mVpp, 35.6 and
+# 80.4 GHz at tt, with 3.6 GHz or more to spare on either side.
+BRACKETS = {"lower": (40e9, 32e9), "upper": (76e9, 84e9)}
+# Lock runs bound the step at one fiftieth of an input period. Eight steps a period moved the
+# upper edge 1 GHz low; the edges stand at a hundred (runs/model/step).
+STEPS_PER_PERIOD = 50
 LOCKED = (1.999, 2.001)             # input over first-stage frequency that counts as divided
 STEERING_POINTS = ("-20u", "-15u", "-10u", "-5u", "0", "5u", "10u", "15u", "20u")
 FREE_SETTLE = 1.5e-9                # free-running periods are counted after this
@@ -92,16 +95,19 @@ def free_running(folder):
 
 
 # LOCK RUNS
-def divides(work, header, netlist, frequency, log, pads, vpad=VPAD):
+def divides(work, header, netlist, frequency, log, pads, vpad=VPAD, per_period=STEPS_PER_PERIOD):
     """Does the first stage divide `frequency` by 2 at the pad amplitude vpad? Yes when each
     half of the last 32 counted first-stage periods spans 1.999 to 2.001 pad periods, so a ring
     that beats against the input by 0.05 % of its frequency or more is not divided. A ring that
-    never settles or gives too few periods counts as no; a pad off its amplitude fails the
-    bench."""
+    never settles or gives too few periods counts as no; a pad more than 1 % off its amplitude
+    fails the bench."""
     folder = work / (f"lock_{frequency / 1e9:.4f}" if vpad == VPAD
                      else f"lock_{frequency / 1e9:.4f}_{vpad * 1e3:.1f}mv")
+    if per_period != STEPS_PER_PERIOD:
+        folder = folder.with_name(f"{folder.name}_n{per_period}")
+    step = 1 / (per_period * frequency)
     ngspice(folder, "lock", deck("benches/model_lock.sp", header, netlist,
-                                 f".param fin={frequency:.6g} vpad={vpad:.6g}"))
+                                 f".param fin={frequency:.6g} vpad={vpad:.6g} tstep={step:.6g}"))
     path = folder / "stage1.dat"
     record = measure.read_record(path, measure.STAGE1_COLUMNS)
     time = record["time"]
@@ -112,7 +118,8 @@ def divides(work, header, netlist, frequency, log, pads, vpad=VPAD):
         if counted.size < measure.COUNT_PERIODS + 1:
             raise measure.MeasureError(f"{counted.size} first-stage edges after it settled")
         counted = counted[-measure.COUNT_PERIODS - 1:]
-        pads.append(measure.pad_count(path, time, record["vpad"], counted[0], counted[-1], vpad)[1])
+        pads.append(measure.pad_count(path, time, record["vpad"], counted[0], counted[-1], vpad,
+                                      PAD_BAND)[1])
     except measure.PadError:
         raise
     except measure.MeasureError as error:
@@ -156,6 +163,22 @@ def stage_edges(work, header, netlist, log, pads):
         return {side: job.result() for side, job in found.items()}
 
 
+def fitted(folder, temp):
+    """The model's parameters from one block run, the tail node and kappa calibrated on the
+    free-running ring."""
+    p = block_parameters(folder, temp)
+    f0, swing = free_running(folder)
+    p["f0_hz"], p["swing_peak_v"] = float(f0), swing
+    p["kappa"], p["tau_e_s_per_v"] = extract.calibrate(p, f0, swing)
+    return p
+
+
+def model_edges(p, vpad):
+    """The model's (lower, upper) edges at vpad, searched inside the stage's brackets."""
+    return ring.edges(p, vpad, [BRACKETS["lower"][0], BRACKETS["upper"][0]],
+                      [BRACKETS["lower"][1], BRACKETS["upper"][1]])
+
+
 def edge_error(model, stage):
     """The larger distance between the model's and the stage's (lower, upper) edges."""
     return max(abs(model[0] - stage[0]), abs(model[1] - stage[1]))
@@ -173,18 +196,14 @@ def main():
                                  deck("benches/model_block.sp", header, netlist))
             found = stage_edges(work, header, netlist, log, pads)
             blocks.result()
-        p = block_parameters(work / "block", temp)
-        f0, swing = free_running(work / "block")
-        p["f0_hz"], p["swing_peak_v"] = float(f0), swing
-        p["kappa"], p["tau_e_s_per_v"] = extract.calibrate(p, f0, swing)
+        p = fitted(work / "block", temp)
         params.save(p, work / "model.json")
         gain, crossing = loop_figures(work / "block")
-        # the model gets the pad amplitude that the transistor runs had (0.97 to 1 of VPAD)
+        # the model gets the pad amplitude that the transistor runs had
         if not pads:
             raise BenchError("no lock run measured its pad amplitude")
         vpad = float(np.mean(pads))
-        model = ring.edges(p, vpad, [BRACKETS["lower"][0], BRACKETS["upper"][0]],
-                           [BRACKETS["lower"][1], BRACKETS["upper"][1]])
+        model = model_edges(p, vpad)
     except (BenchError, ValueError, measure.MeasureError) as error:
         print("\n".join(log), file=sys.stderr)
         print(f"model bench: {error}", file=sys.stderr)
@@ -192,9 +211,9 @@ def main():
     (work / "lock.log").write_text("\n".join(sorted(log)) + "\n")
 
     stage = {side: sum(found[side]) / 2 for side in found}
-    figures = [("f0_ghz", f0 / 1e9), ("loop_gain", gain), ("loop_crossing_ghz", crossing / 1e9),
-               ("swing_peak_mv", swing * 1e3), ("tail_node_ff_per_ma", p["tau_e_s_per_v"] * 1e12),
-               ("kappa", p["kappa"])]
+    figures = [("f0_ghz", p["f0_hz"] / 1e9), ("loop_gain", gain),
+               ("loop_crossing_ghz", crossing / 1e9), ("swing_peak_mv", p["swing_peak_v"] * 1e3),
+               ("tail_node_ff_per_ma", p["tau_e_s_per_v"] * 1e12), ("kappa", p["kappa"])]
     for side in ("lower", "upper"):
         divided, undivided = found[side]
         figures += [(f"stage_{side}_divided_ghz", divided / 1e9),

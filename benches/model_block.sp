@@ -1,16 +1,10 @@
 * ONARD first stage for the behavioural model: tail steering, stage transfers, pad and tail transfers, free-running frequency
-.param fin=60e9 vpad=0 vsrc=0 rsrc=50 test=0 kick=1 idc=0 acs=0 acq=0 acp=0 acc=0
+.param fin=60e9 vpad=0 vsrc=0 rsrc=50 test=0 kick=1 idc=0 acs=0 acq=0 acp=0 acc=0 tfree=0.25p
 .include benches/supply.inc
 .include benches/detload.inc
 
-* FIRST STAGE AND ITS LOADS
-* ilfd2 and the detector load ring 1 as in the chip; the input is terminated.
-xin inp inn padp padn input_net
-xbias vcc 0 vcs vcso vbi ptat
-xinb vcc 0 vbi inp inn ijp ijn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
-x1 vcc 0 ijp ijn vcs bn2 bn1 bn0 o1p o1n d1p d1n ilfd1
-x2 vcc 0 o1p o1n vcs vbi bn2 bn1 o2p o2n ilfd2
-xdet vcc 0 d1p d1n vcs vcso det detector
+* The input is terminated.
+.include benches/stage1_loads.inc
 
 * PROBES
 * idc across the injection bases steers the tails at DC. The AC sources drive one stage's
@@ -21,9 +15,10 @@ istb x1.bb1 x1.bb2 dc 0 ac {acq}
 ipad padp padn dc 0 ac {acp}
 icm1 0 x1.a1 dc 0 ac {acc}
 icm2 0 x1.a2 dc 0 ac {acc}
-ik1 x1.a1 x1.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
 
+vpr_tfree pr_tfree 0 {tfree}
 .option warn=1 maxwarns=20
+.save v(pr_tfree)
 .save v(vcc) v(ijp) v(ijn) v(padp) v(padn) v(o1p) v(o1n) v(x1.a1) v(x1.a2) v(x1.b1) v(x1.b2)
 + v(x1.ba1) v(x1.ba2) v(x1.bb1) v(x1.bb2)
 .control
@@ -81,9 +76,13 @@ ac dec 20 1e8 1.2e11
 wrdata collector.dat real(v(x1.a1)) imag(v(x1.a1))
 
 * FREE-RUNNING
+* A 1.5 ps step bound read the frequency 0.65 % low; 0.25 ps reads it within 0.1 % of 0.125 ps.
 alterparam acc = 0
 reset
-tran 1.5p 3.5n
+op
+let tfree = v(pr_tfree)
+set tfree_s = "$&tfree"
+tran $tfree_s 3.5n
 let s1 = v(o1p)-v(o1n)
 let yb = v(x1.bb1)-v(x1.bb2)
 wrdata free.dat s1 yb

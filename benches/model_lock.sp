@@ -1,16 +1,9 @@
 * ONARD first stage dividing {fin} at {vpad}: one lock run of the model bench
-.param fin=60e9 vpad=0.25 vsrc={1.25*vpad} rsrc=50 test=0 kick=1 tlead=3n tstep=1.5p
+.param fin=60e9 vpad=0.25 vsrc={1.25*vpad} rsrc=50 test=0 kick=1 tlead=3n tstep={1/(50*fin)}
 .include benches/supply.inc
 .include benches/detload.inc
 
-* FIRST STAGE AND ITS LOADS
-xin inp inn padp padn input_net
-xbias vcc 0 vcs vcso vbi ptat
-xinb vcc 0 vbi inp inn ijp ijn test fb2 fb1 fb0 bn2 bn1 bn0 inbias
-x1 vcc 0 ijp ijn vcs bn2 bn1 bn0 o1p o1n d1p d1n ilfd1
-x2 vcc 0 o1p o1n vcs vbi bn2 bn1 o2p o2n ilfd2
-xdet vcc 0 d1p d1n vcs vcso det detector
-ik1 x1.a1 x1.a2 pulse(0 {kick*200u} 0 1p 1p 5p)
+.include benches/stage1_loads.inc
 
 .option warn=1 maxwarns=20
 .save v(padp) v(padn) v(o1p) v(o1n)
@@ -19,9 +12,15 @@ set wr_singlescale
 set wr_vecnames
 
 * PRE-RUN AND RECORD
-* 32 first-stage periods after the lead-in, the pad read over all of them
+* 32 first-stage periods after the lead-in, the pad read over all of them and held within 1 %
+* of vpad, since the lower edge moves with it. Two short pre-runs take out the pad's compression.
 set span = 64
 set window = 64
+set pad_low = 0.99
+set pad_high = 1.01
+set pad_aim = 1
+set pre_runs = 2
+set pre_stop = 0.75n
 .endc
 .include benches/record.inc
 .control

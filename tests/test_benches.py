@@ -102,3 +102,23 @@ def test_broken_rings_carry_their_cells_tail(ring):
     assert own > 0
     assert tail_units(bench, rf"^xqr{ring}t\d+ r{ring}et vcs r{ring}rt") == own
     assert tail_units(bench, rf"^xqr{ring}td\d+ r{ring}etd vcs r{ring}rtd") == own
+
+
+def test_model_decks_load_the_first_stage_as_the_top_does():
+    # the route estimates on ring 1's outputs must be the top's, nodes renamed to the stage's
+    for name in ("xw1", "xw2", "xw3", "xw4"):
+        cell = [word.lower() for word in device_line(ROOT / "cells/onard.spice", name)[1:]]
+        load = [word.lower() for word in device_line(ROOT / "benches/stage1_loads.inc", name)[1:]]
+        assert ["gnd" if word == "0" else word for word in load] == cell, name
+    for deck in ("model_block.sp", "model_lock.sp"):
+        assert ".include benches/stage1_loads.inc" in (ROOT / "benches" / deck).read_text()
+
+
+def test_model_lock_deck_holds_the_pad_as_the_bench_judges_it():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    text = (ROOT / "benches/model_lock.sp").read_text()
+    low = float(re.search(r"^set pad_low = (\S+)", text, re.M).group(1))
+    high = float(re.search(r"^set pad_high = (\S+)", text, re.M).group(1))
+    assert (low, high) == model_bench.PAD_BAND
