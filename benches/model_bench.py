@@ -56,6 +56,7 @@ def block_parameters(folder, temp):
     transit = [extract.transit(shares[stage], fast[stage]) for stage in "ab"]
     centre = STEERING_POINTS.index("0")
     tau1 = [slow[stage][centre] for stage in "ab"]
+    load = [extract.slow_load(shares["b"], slow["a"]), extract.slow_load(shares["a"], slow["b"])]
 
     pad = table(folder / "pad.dat", 5)
     collector = table(folder / "collector.dat", 3)
@@ -68,6 +69,7 @@ def block_parameters(folder, temp):
         "swing_v": float(swing),
         "rho_v": rho,
         "tau1_s": [float(t) for t in tau1],
+        "tau1_per_i0_s": load,
         "tau2_s": [t[0] for t in transit],
         "tau2_per_i0_s": [t[1] for t in transit],
         "steer_v": [float(v) for v in steer_v],
@@ -213,7 +215,8 @@ def main():
     stage = {side: sum(found[side]) / 2 for side in found}
     figures = [("f0_ghz", p["f0_hz"] / 1e9), ("loop_gain", gain),
                ("loop_crossing_ghz", crossing / 1e9), ("swing_peak_mv", p["swing_peak_v"] * 1e3),
-               ("tail_node_ff_per_ma", p["tau_e_s_per_v"] * 1e12), ("kappa", p["kappa"])]
+               ("tail_node_ff_per_ma", p["tau_e_s_per_v"] * 1e12), ("kappa", p["kappa"]),
+               ("collector_load_ps_per_i0", float(np.mean(p["tau1_per_i0_s"])) * 1e12)]
     for side in ("lower", "upper"):
         divided, undivided = found[side]
         figures += [(f"stage_{side}_divided_ghz", divided / 1e9),

@@ -76,7 +76,7 @@ ac dec 20 1e8 1.2e11
 wrdata collector.dat real(v(x1.a1)) imag(v(x1.a1))
 
 * FREE-RUNNING
-* A 1.5 ps step bound read the frequency 0.65 % low; 0.25 ps reads it within 0.1 % of 0.125 ps.
+* A 1.5 ps step bound read the frequency 0.7 % low; 0.25 ps reads it within 0.02 % of 0.125 ps.
 alterparam acc = 0
 reset
 op

@@ -64,16 +64,29 @@ def degeneration(share, gain, swing, vt):
     return rho
 
 
-def transit(share, tau_fast):
-    """(tau2, tau2 per I0): the fast pole's time constant as a straight line in the tail current."""
-    share, tau_fast = np.asarray(share, float), np.asarray(tau_fast, float)
+def current_line(share, tau, what):
+    """(value at zero current, slope per I0) of a time constant as a straight line in a tail
+    current `share` (of I0), fitted over TRANSIT_RANGE."""
+    share, tau = np.asarray(share, float), np.asarray(tau, float)
     used = (share >= TRANSIT_RANGE[0]) & (share <= TRANSIT_RANGE[1])
     if used.sum() < 3:
-        raise ValueError("fewer than 3 transit points inside the fitted range of tail currents")
-    slope, offset = np.polyfit(share[used], tau_fast[used], 1)
+        raise ValueError(f"fewer than 3 {what} points inside the fitted range of tail currents")
+    slope, offset = np.polyfit(share[used], tau[used], 1)
+    return float(offset), float(slope)
+
+
+def transit(share, tau_fast):
+    """(tau2, tau2 per I0): the fast pole's time constant as a straight line in the tail current."""
+    offset, slope = current_line(share, tau_fast, "transit")
     if not offset > 0:
         raise ValueError(f"the transit lag extrapolates to {offset:.3g} s at zero current")
-    return float(offset), float(slope)
+    return offset, slope
+
+
+def slow_load(next_share, tau_slow):
+    """The collector pole's rise per I0 of the next pair's tail: that pair's diffusion charge
+    loads the node. From the slow poles at the steering points, against the next pair's share."""
+    return current_line(next_share, tau_slow, "collector-pole")[1]
 
 
 def loop_gain(frequency, transfer_a, transfer_b):

@@ -13,6 +13,7 @@ SCALARS = {
 }
 PAIRS = {
     "tau1_s": (1e-13, 1e-9),        # collector pole, pair A and pair B
+    "tau1_per_i0_s": (-1e-11, 1e-11),   # its rise with the next pair's tail
     "tau2_s": (1e-15, 1e-10),       # transit lag at zero tail current
     "tau2_per_i0_s": (-1e-11, 1e-10),
 }

@@ -4,10 +4,18 @@ Each stage k (pair A, then pair B) follows
 
     tau2(m_k) dw_k/dt = x_k - w_k                  internal base, transit lag
     n_k = m_k + tau_e/2 tanh(w_k/V_k) dw_k/dt      tail current reaching the pair
-    tau1 dy_k/dt = -y_k - S n_k tanh(w_k/V_k)      collector node, seen at the next base
+    tau1_k dy_k/dt = -y_k - S n_k tanh(w_k/V_k)    collector node, seen at the next base
 
 with V_k = 2 VT + m_k rho the width of the degenerated pair's transition, x_A = -y_B (the
-cross-over) and x_B = y_A. Currents are in units of the balanced tail current I0 and S = RL I0.
+cross-over) and x_B = y_A. The collector node carries the next pair's bases, whose diffusion
+charge follows that pair's current while it conducts in its linear region:
+
+    tau1_k = kappa (tau1 + c (m_j sech^2(w_j/V_j) - 1))    j the next pair
+
+where c is the slow pole's rise per I0 of the next pair's tail in the stage transfers. At rest
+it gives the small-signal pole, the node feeding a starved pair runs fast, and a fully switched
+next pair loads its node with nothing. Currents are in units of the balanced tail current I0
+and S = RL I0.
 The tail node follows the larger base, so its capacitance Ce adds Ce dv_e/dt to the pair's
 current, with tau_e = Ce/I0. The injection pair steers the two tails in antiphase,
 
@@ -48,6 +56,7 @@ def run(p, fin, vpad, periods=LEAD_PERIODS, window=WINDOW_PERIODS, free=False):
         amplitude = np.zeros_like(fin)
     step = 1.0 / (STEPS_PER_PERIOD * fin)
     tau1 = [tau * p["kappa"] for tau in p["tau1_s"]]
+    load = [c * p["kappa"] for c in p["tau1_per_i0_s"]]
     tau2a, tau2b = p["tau2_s"], p["tau2_per_i0_s"]
     swing, rho, tau_e = p["swing_v"], p["rho_v"], p["tau_e_s_per_v"]
 
@@ -61,7 +70,9 @@ def run(p, fin, vpad, periods=LEAD_PERIODS, window=WINDOW_PERIODS, free=False):
         sb = np.tanh(wb / (2 * vt + mb * rho))
         na = ma + tau_e / 2 * sa * dwa
         nb = mb + tau_e / 2 * sb * dwb
-        return (dwa, (-ya - swing * na * sa) / tau1[0], dwb, (-yb - swing * nb * sb) / tau1[1])
+        ta = tau1[0] + load[0] * (mb * (1 - sb ** 2) - 1)
+        tb = tau1[1] + load[1] * (ma * (1 - sa ** 2) - 1)
+        return (dwa, (-ya - swing * na * sa) / ta, dwb, (-yb - swing * nb * sb) / tb)
 
     state = (np.full(fin.shape, 0.01), np.zeros(fin.shape), np.zeros(fin.shape), np.zeros(fin.shape))
     t = np.zeros(fin.shape)

@@ -25,7 +25,7 @@ def hard_ring(**changes):
     p = {
         "temp_c": 27.0, "swing_v": 1.0, "rho_v": 0.0, "kappa": 1.0, "tau_e_s_per_v": 0.0,
         "f0_hz": 30e9, "swing_peak_v": 0.5,
-        "tau1_s": [TAU1, TAU1], "tau2_s": [TAU2, TAU2], "tau2_per_i0_s": [0.0, 0.0],
+        "tau1_s": [TAU1, TAU1], "tau1_per_i0_s": [0.0, 0.0], "tau2_s": [TAU2, TAU2], "tau2_per_i0_s": [0.0, 0.0],
         "base_freq_hz": [1e9, 200e9], "base_per_pad": [1.0, 1.0],
         "tail_freq_hz": [1e9, 200e9], "tail_rolloff": [1.0, 1.0],
         "steer_v": [-STEER, STEER], "steer_share": [-0.999999, 0.999999],
@@ -166,6 +166,23 @@ def test_transit_line():
     offset, slope = extract.transit(share, 0.9e-12 + 0.35e-12 * share)
     assert offset == pytest.approx(0.9e-12, rel=1e-6)
     assert slope == pytest.approx(0.35e-12, rel=1e-6)
+
+
+def test_slow_load_is_the_line_in_the_next_pairs_tail():
+    next_share = np.array([1.65, 1.5, 1.35, 1.0, 0.65, 0.5, 0.35])
+    slow = 27e-12 + 2.3e-12 * (next_share - 1)
+    assert extract.slow_load(next_share, slow) == pytest.approx(2.3e-12, rel=1e-6)
+    assert extract.slow_load(next_share[::-1], slow[::-1]) == pytest.approx(2.3e-12, rel=1e-6)
+
+
+def test_next_pair_load_speeds_a_free_ring():
+    # Balanced tails load each node with c only while the next pair passes through its linear
+    # region, so the swinging ring sees less than the small-signal pole and runs faster.
+    p = hard_ring(rho_v=0.05)
+    plain = ring.run(p, np.array([60e9]), np.array([0.0]), free=True)[1][0]
+    loaded = ring.run(dict(p, tau1_per_i0_s=[2e-12, 2e-12]), np.array([60e9]), np.array([0.0]),
+                      free=True)[1][0]
+    assert loaded > 1.01 * plain
 
 
 def test_loop_gain_of_two_known_stages():
