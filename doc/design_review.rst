@@ -314,11 +314,9 @@ Review of the drawn first stage
      - The behavioural model's lock edges for the first stage at 250 mVpp against the
        extracted stage's, each found by bisection to 0.25 GHz (row model_agreement).
      - serious
-     - Three recorded attempts on the earlier ring 1 (design notes 78-80): 3.89, 1.95 and
-       1.74 GHz against 1.5. On the faster ring 1 of R25 the same model reads 1.195 GHz (design
-       note 88), so the row is met; the excess at the top edge is smaller, its cause not found.
-     - model bench in CI at tt; runs/model/tt (remade on the faster ring 1), attempt_1 and
-       attempt_2.
+     - The collector pole follows the next pair's tail (design note 90): 1.227 GHz with ring 1
+       loaded as the top loads it. The model's excess at the top edge is not explained.
+     - model bench in CI at tt; runs/model/tt, runs/model/before, runs/model/step.
    * - M2
      - The model's parameters must follow the circuit, not a typed-in run: a slip in the
        first stage has to move them.
@@ -335,4 +333,9 @@ Review of the drawn first stage
        must read 1.999-2.001 input periods per ring period in each half of the window.
      - tests/test_model.py (Adler-type width at two small amplitudes, within 25 % and in
        proportion).
+   * - M4
+     - The model bench must load ring 1 as the chip does and hold the pad at 250 mVpp.
+     - minor
+     - Route estimates included, pad within 1 %, steps checked (design note 89).
+     - tests/test_benches.py; runs/model/step.
 

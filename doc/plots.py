@@ -78,8 +78,8 @@ def sensitivity(plt, p, out):
     with plot(plt, out / "ds_sensitivity.png", "input frequency (GHz)",
               "least pad amplitude (mVpp)", "First stage at tt: least pad amplitude that divides",
               legend_size=8) as ax:
-        ax.plot(fins / 1e9, model * 1e3, label="model")
-        ax.plot(*least_amplitudes(), "o", label="ilfd1 extracted (ngspice)")
+        ax.plot(fins / 1e9, model * 1e3, label="model, ring 1 loaded as in the top")
+        ax.plot(*least_amplitudes(), "o", label="ilfd1 extracted, no route loads (ngspice)")
 
 
 def locked_span(fins, divided, centre):
@@ -107,9 +107,9 @@ def lock_range(plt, p, stage, out):
               legend_at="upper center") as ax:
         ax.plot(lower / 1e9, amplitudes * 1e3, color="C0", label="model")
         ax.plot(upper / 1e9, amplitudes * 1e3, color="C0")
-        ax.plot(*least_amplitudes(), "o", color="C1", label="ilfd1 extracted, least amplitude")
+        ax.plot(*least_amplitudes(), "o", color="C1", label="ilfd1 extracted, no route loads")
         ax.plot([stage["stage_lower_ghz"], stage["stage_upper_ghz"]], [stage["vpad_pp_mv"]] * 2,
-                "s", color="C2", label="ilfd1 extracted, edges (model bench)")
+                "s", color="C2", label="ilfd1 extracted and loaded, edges")
         ax.axvspan(57, 64, color="0.85", zorder=0, label="57-64 GHz")
 
 

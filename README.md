@@ -189,8 +189,9 @@ logic parts (self-checking bench, reset test, synthesis and timing flow) do not 
   the decks driving the pad include (`record.inc`), the whole chip's ring start (`kick.inc`),
   the command benches that run several decks side by side (`testmode.py` with `testmode.sp`,
   one record for each input condition; `trim.py` with `trim.sp`; `model_bench.py` with
-  `model_block.sp` and `model_lock.sp`; their shared deck and run helpers in `decks.py`), the shared fixtures (`input.inc`, `supply.inc`, `detload.inc`, `outload.inc`,
-  `band.inc`), the measurement code `measure.py` and the generator of the chain's VCE probes
+  `model_block.sp` and `model_lock.sp`, which load ring 1 as the top does through
+  `stage1_loads.inc`; their shared deck and run helpers in `decks.py`), the shared fixtures
+  (`input.inc`, `supply.inc`, `detload.inc`, `outload.inc`, `band.inc`), the measurement code `measure.py` and the generator of the chain's VCE probes
   `gen_vce.py` (its output `vce_chain.inc`, `vce_chain.cmd` and the per-device
   `vce_chain_peaks.cmd` is committed; `make vce` remakes it), and `soa`, the chain's record cut
   at 5 ns for the HBTs' largest VCE.

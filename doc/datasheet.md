@@ -110,9 +110,11 @@ resistor. It gives 427 to 444 mVpp into 100 ohm differential with 100 fF a side 
 ## Sensitivity and lock range
 
 The first stage sets how far the divider locks. The curves show the least pad amplitude at
-which ilfd1 divides by two, from the behavioural model (line) and from the extracted first
-stage with its loads (points, runs/sensitivity), and its lock range against pad amplitude. The
-model takes its parameters from block simulations of the same stage at tt (runs/model/tt).
+which ilfd1 divides by two, and its lock range against pad amplitude. The line is the
+behavioural model, with its parameters from block simulations at tt of ring 1 loaded as the top
+loads it (runs/model/tt). The points are the extracted first stage loaded by ilfd2 and the
+detector, without the top's route estimates (runs/sensitivity). The squares are the extracted
+stage's edges at 250 mVpp with the route estimates as well (runs/model/tt).
 
 ![Least pad amplitude that divides against frequency](img/ds_sensitivity.png)
 
@@ -169,10 +171,20 @@ whole-chip bench simulates its capacitance-only extraction. The other blocks are
 ## Behavioural model
 
 `model/` holds the first stage as a ring of two degenerated differential pairs whose tails the
-injection pair steers (`model/ring.py`, with its equations at the top). Its parameters come from
-block simulations that the model bench makes at the same corner: the stage transfers at several
-tail currents, the injection pair's steering and its roll-off with frequency, the pad-to-base
-transfer, and the ring's free-running frequency and swing. Row model_agreement compares its lock
-edges at 250 mVpp with the extracted first stage's, found by bisection to 0.25 GHz: 36.38 and
-79.88 GHz for the extracted stage, 37.57 and 80.68 GHz for the model, edge_err 1.195 GHz (run S
-and runs/model/tt).
+injection pair steers (`model/ring.py`, with its equations at the top). Each collector pole
+carries the next pair's diffusion charge, which follows that pair's tail while the pair
+conducts in its linear region. The parameters come from block simulations that the model bench
+makes at the same corner: the stage transfers at several tail currents, the injection pair's
+steering and its roll-off with frequency, the pad-to-base transfer, and the ring's free-running
+frequency and swing. The bench loads ring 1 as the top does, with ilfd2, the detector and the
+route estimates, and holds the pad within 1 % of 250 mVpp. Row model_agreement compares the
+model's lock edges at 250 mVpp with the extracted first stage's, found by bisection to 0.25 GHz
+from a ring started from rest:
+
+| at tt, 250 mVpp | lower edge (GHz) | upper edge (GHz) |
+|---|---|---|
+| extracted first stage | 35.38 | 80.38 |
+| model | 35.77 | 81.60 |
+
+edge_err is 1.227 GHz against 1.5 (runs/model/tt, model bench at tt). The model sits 1.2 GHz
+high at the top edge, where the cause of its excess is not found (design note 90).

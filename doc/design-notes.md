@@ -567,3 +567,39 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     counts as not divided; the model's lock test counts a 3:2 lock near 20 GHz as divided,
     so its brackets stay above 28 GHz.
 
+89. **The model bench judged a first stage lighter than the chip's.** Its decks loaded ilfd1
+    with ilfd2 and the detector but not the top's route estimates (10 fF on each of o1p and o1n,
+    5 fF on each of d1p and d1n). It accepted a pad from 0.97 to 1.00 of 250 mVpp and ran the
+    model at the lock runs' mean, about 246 mVpp. Its 1.5 ps step bound read the free-running
+    ring 0.7 % slow, and at 80 GHz, eight steps an input period, it moved the upper edge about
+    1 GHz low. Fix: both decks include benches/stage1_loads.inc, whose route loads a test ties
+    to cells/onard.spice. Two short pre-runs and, where needed, further records hold the pad
+    within 1 % of 250 mVpp. Lock runs are bounded at 1/(50 fin) and the free-running ring at
+    0.25 ps. Every bracket end reads the same at 1/(100 fin), and f0 moves 0.02 % at 0.125 ps
+    (runs/model/step). The unchanged model then missed the row at 1.852 GHz, its lower edge
+    37.23 GHz against the stage's 35.38 (runs/model/before). The search brackets are 8 GHz
+    wide now (40-32 and 76-84 GHz), so each side takes five halvings. The bench costs about
+    1070 CPU-s at tt, against 484 s before.
+90. **The model left the 2:1 lock 1.9 GHz above the stage.** Both hold a 2:1 lock well below
+    the lower edge that the bench finds from rest. The stage, locked at 36 GHz and stepped to
+    33 GHz, kept dividing. The model, stepped down from a lock, kept dividing to 35 GHz. Both
+    scratch runs were not kept. The edge is therefore where a ring started from rest falls into
+    2:1 rather than 3:2, and it is set by how the ring behaves with its tails held apart. With
+    the tails held at 0.49 and 1.51 I0 by the block deck's steering current, the stage ran
+    free at 29.66 GHz and the model at 30.33 GHz (scratch runs). The stage transfers showed the
+    cause. Each stage's slow pole rises with the next pair's tail, from 25.1 to 29.0 ps over
+    0.35 to 1.65 I0, because the next pair's diffusion charge loads the node. The model held
+    the pole fixed. Fix: the collector pole follows the next pair's tail while that pair
+    conducts in its linear region (the sech^2 of its transition), with the slope fitted from
+    the stage transfers at the steering points (2.27 ps per I0). The model's edges move to
+    35.77 and 81.60 GHz against the stage's 35.38 and 80.38, and edge_err is 1.227 GHz
+    (runs/model/tt). With pads 1 % either side and other start-up seeds, the model's upper edge
+    reads 81.35-81.70 GHz (scratch runs), so edge_err stays under 1.33 GHz. The model's excess
+    at the top edge (note 80) is larger now and its cause is still not found. At 60-80 GHz and
+    250 mVpp the model's tail modulation lies within 4 % of the one read from the stage's
+    collectors with its ring running (scratch runs).
+    These were also tried on scratch copies and not kept:
+    - The tail transfer applied to each harmonic of the steering left the lower edge at
+      37.18 GHz.
+    - The pole load without the linear-region factor gave 36.18 and 82.27 GHz.
+    - A collector capacitance that falls with the swing raised the lower edge to 37.6-38.1 GHz.
