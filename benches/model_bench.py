@@ -3,6 +3,7 @@
 transistors by bisection, and the model's edges from parameters that this run extracts from
 block simulations of the same stage at the same corner."""
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,9 +25,9 @@ RESOLUTION = 0.25e9                 # bisection stops when the bracket is this n
 # 8 GHz wide, so five halvings reach RESOLUTION, and holds the edges at 250 mVpp, 35.6 and
 # 80.4 GHz at tt, with 3.6 GHz or more to spare on either side.
 BRACKETS = {"lower": (40e9, 32e9), "upper": (76e9, 84e9)}
-# Lock runs bound the step at one fiftieth of an input period. Eight steps a period moved the
-# upper edge 1 GHz low; the edges stand at a hundred (runs/model/step).
-STEPS_PER_PERIOD = 50
+# Lock runs bound the step at 1/35 of an input period. Eight steps a period moved the upper
+# edge 1 GHz low; the bracket ends read the same at a hundred (runs/model/step).
+STEPS_PER_PERIOD = 35
 LOCKED = (1.999, 2.001)             # input over first-stage frequency that counts as divided
 STEERING_POINTS = ("-20u", "-15u", "-10u", "-5u", "0", "5u", "10u", "15u", "20u")
 FREE_SETTLE = 1.5e-9                # free-running periods are counted after this
@@ -97,12 +98,21 @@ def free_running(folder):
 
 
 # LOCK RUNS
+def pad_straddles(log_text, band=PAD_BAND):
+    """True when the deck's records put the pad both over and under its band (the ratios that
+    record.inc echoes): at the lower edge the ring falls into 2:1 or 3:2 with the source, and
+    the two states load the pad differently, so no source holds it within the band."""
+    ratios = [float(value) for value in re.findall(r"^pad_ratio_\w+ = (\S+)$", log_text, re.M)]
+    return any(r > band[1] for r in ratios) and any(r < band[0] for r in ratios)
+
+
 def divides(work, header, netlist, frequency, log, pads, vpad=VPAD, per_period=STEPS_PER_PERIOD):
     """Does the first stage divide `frequency` by 2 at the pad amplitude vpad? Yes when each
     half of the last 32 counted first-stage periods spans 1.999 to 2.001 pad periods, so a ring
     that beats against the input by 0.05 % of its frequency or more is not divided. A ring that
-    never settles or gives too few periods counts as no; a pad more than 1 % off its amplitude
-    fails the bench."""
+    never settles or gives too few periods counts as no, and so does a pad that its records put
+    both over and under its band; any other pad more than 1 % off its amplitude fails the
+    bench."""
     folder = work / (f"lock_{frequency / 1e9:.4f}" if vpad == VPAD
                      else f"lock_{frequency / 1e9:.4f}_{vpad * 1e3:.1f}mv")
     if per_period != STEPS_PER_PERIOD:
@@ -122,8 +132,12 @@ def divides(work, header, netlist, frequency, log, pads, vpad=VPAD, per_period=S
         counted = counted[-measure.COUNT_PERIODS - 1:]
         pads.append(measure.pad_count(path, time, record["vpad"], counted[0], counted[-1], vpad,
                                       PAD_BAND)[1])
-    except measure.PadError:
-        raise
+    except measure.PadError as error:
+        if not pad_straddles((folder / "lock.log").read_text()):
+            raise
+        log.append(f"{frequency / 1e9:.4f} GHz, {vpad * 1e3:.1f} mVpp: not divided (the ring changes "
+                   f"state with the source and no record holds the pad in its band: {error})")
+        return False
     except measure.MeasureError as error:
         log.append(f"{frequency / 1e9:.4f} GHz, {vpad * 1e3:.1f} mVpp: not divided ({error})")
         return False

@@ -1,5 +1,5 @@
 * ONARD first stage dividing {fin} at {vpad}: one lock run of the model bench
-.param fin=60e9 vpad=0.25 vsrc={1.25*vpad} rsrc=50 test=0 kick=1 tlead=3n tstep={1/(50*fin)}
+.param fin=60e9 vpad=0.25 vsrc={1.25*vpad} rsrc=50 test=0 kick=1 tlead=3n tstep={1/(35*fin)}
 .include benches/supply.inc
 .include benches/detload.inc
 

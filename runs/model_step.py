@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Recorded run: the model bench's figures against its transient step bounds. The first stage's
-edges are bisected as the bench does (one fiftieth of an input period), then the bracket ends
+edges are bisected as the bench does, then the bracket ends
 that close each search are run again at one hundredth; the block deck's free-running ring is
 run at the bench's 0.25 ps, at 0.125 ps and at the earlier 1.5 ps, and the model is fitted to
 each. Run as a command bench of runs/model_step.toml (make runs-model-step), so signoff supplies
@@ -22,6 +22,7 @@ from decks import BenchError, deck, ngspice  # noqa: E402
 
 FREE_STEPS = ("0.25p", "0.125p", "1.5p")     # the bench's first
 REFERENCE_PER_PERIOD = 100
+BENCH = model_bench.STEPS_PER_PERIOD
 
 
 def block(work, header, netlist, step):
@@ -59,7 +60,7 @@ def main():
              f"(extracted ilfd1 with its loads as the top loads it). Pads {min(pads) * 1e3:.1f} to "
              f"{max(pads) * 1e3:.1f} mVpp over every lock run, mean {vpad * 1e3:.1f}.\n",
              "## Lock runs\n",
-             f"| side | frequency (GHz) | 1/(50 fin) | 1/({REFERENCE_PER_PERIOD} fin) |", "|---|---|---|---|"]
+             f"| side | frequency (GHz) | 1/({BENCH} fin) | 1/({REFERENCE_PER_PERIOD} fin) |", "|---|---|---|---|"]
     for (side, frequency), divided in zip(ends, again):
         bench = "divides" if frequency == found[side][0] else "does not divide"
         lines.append(f"| {side} | {frequency / 1e9:.4f} | {bench} | "
@@ -71,7 +72,7 @@ def main():
         error = model_bench.edge_error(edge, stage)
         lines.append(f"| {step} | {p['f0_hz'] / 1e9:.3f} | {p['swing_peak_v'] * 1e3:.1f} | "
                      f"{p['kappa']:.3f} | {edge[0] / 1e9:.3f} | {edge[1] / 1e9:.3f} | {error / 1e9:.3f} |")
-    lines += ["", f"Stage edges at 1/(50 fin): {stage[0] / 1e9:.3f} and {stage[1] / 1e9:.3f} GHz.", ""]
+    lines += ["", f"Stage edges at 1/({BENCH} fin): {stage[0] / 1e9:.3f} and {stage[1] / 1e9:.3f} GHz.", ""]
     (work / "step.md").write_text("\n".join(lines))
     print("\n".join(lines))
     agree = all(divided == (frequency == found[side][0])

@@ -122,3 +122,15 @@ def test_model_lock_deck_holds_the_pad_as_the_bench_judges_it():
     low = float(re.search(r"^set pad_low = (\S+)", text, re.M).group(1))
     high = float(re.search(r"^set pad_high = (\S+)", text, re.M).group(1))
     assert (low, high) == model_bench.PAD_BAND
+
+
+def test_a_pad_on_both_sides_of_its_band_straddles():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    both = "pad_ratio_first = 0.974196\npad_ratio_record_2 = 1.02544\npad_ratio_record_3 = 0.975422\n"
+    assert model_bench.pad_straddles(both)
+    assert model_bench.pad_straddles("pad_ratio_first = 1.02\npad_ratio_record_2 = 0.98\n")
+    assert not model_bench.pad_straddles("pad_ratio_first = 0.97\npad_ratio_record_2 = 0.985\n")
+    assert not model_bench.pad_straddles("pad_ratio_first = 0.995\n")
+    assert not model_bench.pad_straddles("")
