@@ -183,8 +183,8 @@ from a ring started from rest:
 
 | at tt, 250 mVpp | lower edge (GHz) | upper edge (GHz) |
 |---|---|---|
-| extracted first stage | 35.38 | 80.38 |
-| model | 35.77 | 81.60 |
+| extracted first stage | 35.63 | 80.38 |
+| model | 35.79 | 81.60 |
 
 edge_err is 1.227 GHz against 1.5 (runs/model/tt, model bench at tt). The model sits 1.2 GHz
 high at the top edge, where the cause of its excess is not found (design note 90).

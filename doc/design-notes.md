@@ -574,12 +574,10 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     ring 0.7 % slow, and at 80 GHz, eight steps an input period, it moved the upper edge about
     1 GHz low. Fix: both decks include benches/stage1_loads.inc, whose route loads a test ties
     to cells/onard.spice. Two short pre-runs and, where needed, further records hold the pad
-    within 1 % of 250 mVpp. Lock runs are bounded at 1/(50 fin) and the free-running ring at
-    0.25 ps. Every bracket end reads the same at 1/(100 fin), and f0 moves 0.02 % at 0.125 ps
-    (runs/model/step). The unchanged model then missed the row at 1.852 GHz, its lower edge
-    37.23 GHz against the stage's 35.38 (runs/model/before). The search brackets are 8 GHz
-    wide now (40-32 and 76-84 GHz), so each side takes five halvings. The bench costs about
-    1070 CPU-s at tt, against 484 s before.
+    within 1 % of 250 mVpp. Lock runs were bounded at 1/(50 fin) and the free-running ring at
+    0.25 ps, where f0 moves 0.02 % at 0.125 ps. The unchanged model then missed the row at
+    1.852 GHz, its lower edge 37.23 GHz against the stage's 35.38 (runs/model/before). The
+    search brackets are 8 GHz wide now (40-32 and 76-84 GHz), so each side takes five halvings.
 90. **The model left the 2:1 lock 1.9 GHz above the stage.** Both hold a 2:1 lock well below
     the lower edge that the bench finds from rest. The stage, locked at 36 GHz and stepped to
     33 GHz, kept dividing. The model, stepped down from a lock, kept dividing to 35 GHz. Both
@@ -592,8 +590,9 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     the pole fixed. Fix: the collector pole follows the next pair's tail while that pair
     conducts in its linear region (the sech^2 of its transition), with the slope fitted from
     the stage transfers at the steering points (2.27 ps per I0). The model's edges move to
-    35.77 and 81.60 GHz against the stage's 35.38 and 80.38, and edge_err is 1.227 GHz
-    (runs/model/tt). With pads 1 % either side and other start-up seeds, the model's upper edge
+    35.79 and 81.60 GHz against the stage's 35.63 and 80.38, and edge_err is 1.227 GHz
+    (runs/model/tt). With the tails held apart as above, the mended model runs at 29.83 GHz
+    (scratch run). With pads 1 % either side and other start-up seeds, the model's upper edge
     reads 81.35-81.70 GHz (scratch runs), so edge_err stays under 1.33 GHz. The model's excess
     at the top edge (note 80) is larger now and its cause is still not found. At 60-80 GHz and
     250 mVpp the model's tail modulation lies within 4 % of the one read from the stage's
@@ -603,3 +602,17 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
       37.18 GHz.
     - The pole load without the linear-region factor gave 36.18 and 82.27 GHz.
     - A collector capacitance that falls with the swing raised the lower edge to 37.6-38.1 GHz.
+91. **The model bench made CI's wall time 28.8 minutes.** At 1/(50 fin) the bench took about
+    1070 CPU-s at tt, against 484 s before, and it starts late in the run, after every locked
+    row before it, so CI on a clean clone of 39cb5f2 took 28.8 minutes and 167.1 CPU-minutes.
+    Fix: lock runs at 1/(35 fin). Scratch runs at 1/35, 1/50 and 1/100 of an input period
+    divided 80.25 GHz and 35.625-35.75 GHz at all three, and 80.375 GHz at 1/100 alone. The
+    bracket ends of the bench's search read the same at 1/100 but one (runs/model/step).
+92. **A point at the lower edge could not hold its pad.** At 35.5 GHz the first record fell
+    into the 3:2 lock with the pad at 0.974 of 250 mVpp; the source raised 2.6 % gave the 2:1
+    lock with the pad at 1.025, and back again. The two locks load the pad differently, so at
+    the edge no source holds it within 1 %, and the bench stopped on its pad check. Fix: a
+    point whose records put the pad both over and under its band counts as not divided, which
+    places the lower edge at 35.63 GHz (runs/model/tt). At 1/(100 fin) the same point held its
+    pad in the 2:1 lock and divided (runs/model/step), so the lower edge is known to one
+    bisection step. The row is set by the upper edge.

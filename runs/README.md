@@ -23,8 +23,8 @@ ilfd1's schematic with its wire estimates.
 | bank_q/ | runs/bank_q/commands (runs/bank_q.toml, bank_unit.sp) | Q and capacitance at 30 GHz of one band-bank capacitor of ilfd1 against finger width, in the schematic's and the extraction's form, at the four corners | done; the bank's 1.6 and 0.92 um fingers hold Q in at tt (14.0 and 15.6 against 13.7 and 13.1 for 0.4 um fingers) |
 | settle/ | `make runs-settle` (runs/settle.py) | the chain's count over every 32-period window of a record with a 14 ns lead-in, at each corner: settle time, the count at the bench's 7 ns lead-in, the output path's drift | run on b5c73d6's cells with ilfd1 extracted: settled (halves within 2e-4) from 3.7-4.7 ns, within 8.8e-5 from the 7 ns lead-in on at every corner |
 | step_bound/ | `make runs-step` (runs/step_bound.py) | chain, test mode and detector at tt against the transient step bound, 0.5 ps as reference | run on b5c73d6's cells with ilfd1 extracted: the chain holds at 1.5 ps (its count's halves 2.5e-4 apart at 2 ps), test mode's f16 -0.25 to -0.30 % at 1 ps and -1.1 % at 2 ps, the detector within 0.04 mV at 2 ps |
-| model/tt, model/before, model/attempt_1, model/attempt_2 | `make runs-model` (the model bench at tt) for tt/, the same on dd2e373 for before/; the attempts' command is not kept | ilfd1's lock edges at 250 mVpp found by bisection on the extracted stage, and the behavioural model's edges from parameters extracted from block simulations at tt | figures.txt, lock.log and model.json only, with no summary or log. tt/ and before/ load ring 1 as the top does (route estimates included) and hold the pad within 1 % of 250 mVpp: the stage divides 35.38-80.38 GHz. before/ is the model without the next pair's load on the collector pole: 37.23-80.35 GHz, edge_err 1.852 GHz. tt/, on 941e9cd's cells and model: 35.77-81.60 GHz, edge_err 1.227 GHz. The attempts (added with 573281a) ran on the earlier ring 1 and a bench without the route estimates, whose stage divided 35.36-80.77 GHz: the model's edges were 39.25-79.61 GHz (attempt 1) and 36.65-82.71 GHz (attempt 2), edge_err 3.89 and 1.948 GHz |
-| model/step/ | `make runs-model-step` (runs/model_step.py, runs/model_step.toml) | the model bench's bracket ends at 1/(100 fin) against the bench's 1/(50 fin), and the free-running ring and the model's edges at 0.125, 0.25 (the bench's) and 1.5 ps | step.md and lock.log only; run on 941e9cd's cells and model: every bracket end reads the same at 1/(100 fin), f0 30.483 against 30.488 GHz at 0.125 ps (30.268 at 1.5 ps), the model's edges within 0.015 GHz |
+| model/tt, model/before, model/attempt_1, model/attempt_2 | `make runs-model` (the model bench at tt) for tt/, the same on dd2e373 for before/; the attempts' command is not kept | ilfd1's lock edges at 250 mVpp found by bisection on the extracted stage, and the behavioural model's edges from parameters extracted from block simulations at tt | figures.txt, lock.log and model.json only, with no summary or log. tt/ and before/ load ring 1 as the top does (route estimates included) and hold the pad within 1 % of 250 mVpp: before/, on dd2e373 (lock runs at 1/(50 fin)), reads the stage at 35.38-80.38 GHz and the model without the next pair's load on the collector pole at 37.23-80.35 GHz, edge_err 1.852 GHz. tt/, on 2e47899's cells, bench and model (lock runs at 1/(35 fin); a point whose records put the pad on both sides of its band counts as not divided): the stage 35.63-80.38 GHz, the model 35.79-81.60 GHz, edge_err 1.227 GHz. The attempts (added with 573281a) ran on the earlier ring 1 and a bench without the route estimates, whose stage divided 35.36-80.77 GHz: the model's edges were 39.25-79.61 GHz (attempt 1) and 36.65-82.71 GHz (attempt 2), edge_err 3.89 and 1.948 GHz |
+| model/step/ | `make runs-model-step` (runs/model_step.py, runs/model_step.toml) | the model bench's bracket ends at 1/(100 fin) against the bench's 1/(35 fin), and the free-running ring and the model's edges at 0.125, 0.25 (the bench's) and 1.5 ps | step.md and lock.log only; run on 2e47899's cells, bench and model: the bracket ends read the same at 1/(100 fin) but 35.5 GHz, which divides there with its pad held in the 2:1 lock (design note 92); f0 30.483 against 30.488 GHz at 0.125 ps (30.268 at 1.5 ps), the model's edges within 0.035 GHz |
 | sensitivity/ | `make runs-sensitivity` (runs/sensitivity.py, runs/sensitivity.toml) | the least pad amplitude at which the extracted first stage divides at tt, at seven frequencies from 40 to 80 GHz, by bisection from 50 to 400 mVpp | points.csv and lock.log only, with no summary or log; remade on c0e7d72's cells with the model bench of then, whose first stage is loaded by ilfd2 and the detector without the top's route estimates, its pad accepted from 0.97 to 1 of the stated amplitude and its step bound 1.5 ps: 170.3, 110.2, 71.9, 50.0 (the bracket's low end), 77.3, 148.4 and 257.8 mVpp at 40, 45, 50, 60, 70, 75 and 80 GHz. A remake on 941e9cd's bench (route estimates, pad within 1 %) stopped at 40 GHz and 50 mVpp, where three records left the pad at 49.39 mVpp, under its 1 % band |
 | noise/ | `make runs-noise` (runs/noise.py, runs/noise.toml; log.txt shows `--jobs 3`) | the output phase-noise floor at tt, estimated from .noise of each stage on broken rings and the stages' slopes in the chain at 60.5 GHz and 250 mVpp | schematic, ring 1 with ilfd1's extracted wiring as loads and ilfd1 extracted in the chain; no commit named (added with c340d22). Floor -138.6 dBc/Hz, ring 4 dominant at -139.4 dBc/Hz |
 | fault_tail_re/ | commands in log.txt, with tail_current.py and model_figures.py | the planted fault that halves ilfd1's tail emitter resistors: layout checks, tail current, detector_delta, trim_code and the model bench's block figures | run on 889bf2a, clean and with tests/faults/ilfd1_tail_re_halved.patch, ilfd1 extracted: DRC and LVS pass, the tail current rises from 2.97 to 4.74 mA, trim_code reads -1 at tt and ff_cold and 0 at ss_hot, and the patched model bench stopped on its pad check at 84.16 GHz. model_figures.py calls that commit's model/extract.py and does not run on later ones |
