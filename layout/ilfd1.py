@@ -205,14 +205,20 @@ rh = rppd(DET_SINK_R, qh["x"], EMITTER_R_Y)
 # COLLECTOR WIRING
 # The ring collectors leave their bars on Metal2 at once, through flat pads that clear the
 # emitter's Metal1 and Metal2, and climb straight through their bank column to the load.
+# A lone pad keeps FLAT (Metal2-5 minimum area). Collector Metal2 that runs over an emitter's
+# 1.85 um Metal2 strap (pair B's and the output follower's, 1.2 um of run each) is STRAP high:
+# 0.26 um clear of the pair's strap and 0.245 um of the flipped follower's (Mn.e: 0.24 um beside
+# a line wider than 0.39 um over a run longer than 1 um, the run taken over the whole line).
 FLAT = {1: (0.3, 0.105), 2: (0.3, 0.145)}
+STRAP = 0.1                           # half height: Via1 + 0.005 above and below (Mn.c)
+COLLECTOR_PADS = {1: FLAT[1], 2: (0.3, STRAP)}
 
 
 def collector_riser(q, load):
     x = q["x"]
     load_y = sum(load["bottom_box"][1::2]) / 2
-    via(half, x, q["cy"], 1, 2, pads=FLAT)
-    box(half, METAL[2], x - 0.3, q["cy"] - 0.145, x + 0.3, load_y)
+    via(half, x, q["cy"], 1, 2, pads=COLLECTOR_PADS)
+    box(half, METAL[2], x - 0.3, q["cy"] - STRAP, x + 0.3, load_y)
     via(half, x, load_y, 1, 2, columns=2)
 
 
@@ -233,10 +239,10 @@ box(half, METAL[1], rba["bottom_box"][0], rba["bottom_box"][1], DROP_A, rba["bot
 # COLLECTOR B: load, band bank, output follower, phase resistor
 xb = qb["x"]
 collector_riser(qb, rlb)
-box(half, METAL[2], xb, qb["cy"] - 0.13, qf["x"], qb["cy"] + 0.14)
-via(half, qf["x"], qf["by"] + 0.01, 1, 2, pads=FLAT)
+box(half, METAL[2], xb, qb["cy"] - STRAP, qf["x"], qb["cy"] + STRAP)
+via(half, qf["x"], qf["by"] + 0.01, 1, 2, pads=COLLECTOR_PADS)
 DROP_B = xb - 1.2
-via(half, DROP_B, qb["cy"], 2, 4, pads={2: FLAT[2]})
+via(half, DROP_B, qb["cy"], 2, 4, pads={2: COLLECTOR_PADS[2]})
 wire(half, 4, [(DROP_B, qb["cy"]), (DROP_B, B_TRACK_Y)])
 via(half, DROP_B, B_TRACK_Y, 3, 4)
 wire(half, 3, [(DROP_B, B_TRACK_Y), (rbb["x"], B_TRACK_Y)])

@@ -5,7 +5,11 @@ failures included. Each folder holds a summary.md, the figures as CSV and log.tx
 and what signoff printed for it, unless its row says otherwise. The simulators' own run folders
 (build/runs/) are not kept. Every figure is from ngspice; each row says which view it ran on.
 Records made before ilfd1 was extracted in the whole-chip runs (commit 0cd4f41 and earlier) ran on
-ilfd1's schematic with its wire estimates.
+ilfd1's schematic with its wire estimates. Every record that ran with ilfd1 extracted ran on a
+drawing whose ring collectors' Metal2 pads and strap to the output follower were 0.27 to 0.29 um
+high, 0.215 to 0.23 um from the emitter straps; the present drawing (0.2 um high, 0.245 to 0.265 um
+clear) extracts at most 0.043 fF less on any one capacitor and 0.093 fF less on any net (b1 and
+b2), 0.24 of 218.2 fF of wiring in all. None of those records was remade on it.
 
 | folder | command | what | state |
 |---|---|---|---|
