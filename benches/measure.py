@@ -30,7 +30,11 @@ Definitions (all times are the record's own, interpolated where a crossing falls
 - Final swing of a signal: its peak-to-peak over the last 25 % of the record's time.
 - Rising edge: the signal was below -10 % of its final swing, then rises above +10 %; the edge
   time is the last zero crossing before it passes +10 % (hysteresis, so noise near zero adds
-  no edge).
+  no edge). The crossing is the root of the cubic through the two rows on either side of it
+  (linear at the record's ends, or where the cubic's root leaves the two rows' interval). On a
+  record with rows 1.5 ps apart, a straight line between rows moves the pad count over each
+  first-stage period at 60.5 GHz by up to 3.4e-4 (2.1e-4 rms), in a pattern that beats with the
+  row grid and can set the halves of a settled count 2e-4 apart; the cubic leaves 3.7e-5 rms.
 - Envelope of a stage: peak-to-peak over a window of two of its own periods (period = median
   edge spacing in the last 25 %), the window centred on the time it is given for.
 - Settling time of a stage: the first time from which its envelope stays at or above 80 % of
@@ -188,9 +192,34 @@ def rising_edges(time, x, hysteresis):
     above = marked[1:][turns]                       # first row above +hysteresis after a low
     last_low = np.maximum.accumulate(np.where(x <= 0, np.arange(x.size), -1))
     before = last_low[above - 1]                    # last row at or below zero before it
+    return crossing_times(time, x, before)
+
+
+def crossing_times(time, x, before):
+    """Times at which x crosses zero between rows `before` and `before + 1`: the root of the
+    cubic through rows before - 1 to before + 2, found by Newton's method from the straight
+    line's root; the straight line's root where those rows do not exist or the cubic's root
+    leaves the interval."""
     x0, x1 = x[before], x[before + 1]
-    t0, t1 = time[before], time[before + 1]
-    return t0 + (t1 - t0) * (-x0) / (x1 - x0)
+    t0, step = time[before], time[before + 1] - time[before]
+    line = -x0 / (x1 - x0)                          # the root as a fraction of the step
+    times = t0 + step * line
+    inner = np.nonzero((before >= 1) & (before + 2 < x.size))[0]
+    if inner.size == 0:
+        return times
+    rows = before[inner]
+    nodes = np.stack([(time[rows + k] - time[rows]) / step[inner] for k in (-1, 0, 1, 2)], axis=1)
+    values = np.stack([x[rows + k] for k in (-1, 0, 1, 2)], axis=1)
+    c = np.linalg.solve(nodes[:, :, None] ** np.arange(4), values[:, :, None])[:, :, 0]
+    root = line[inner]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        for _ in range(8):
+            value = ((c[:, 3] * root + c[:, 2]) * root + c[:, 1]) * root + c[:, 0]
+            slope = (3 * c[:, 3] * root + 2 * c[:, 2]) * root + c[:, 1]
+            root = root - value / slope
+    good = np.isfinite(root) & (root >= 0) & (root <= 1)
+    times[inner[good]] = t0[inner[good]] + step[inner[good]] * root[good]
+    return times
 
 
 def edges_of(time, x, name):

@@ -438,6 +438,27 @@ def test_rising_edges_hysteresis():
     assert np.allclose(edges, [1, 2, 3], atol=0.02)
 
 
+def test_edges_between_rows_follow_the_signal():
+    # a 60.5 GHz sine on the benches' 1.5 ps rows: a straight line between rows is up to 8 fs
+    # off the true crossing; the cubic through four rows is within 1 fs
+    freq, phase = 60.5e9, 0.3
+    time = np.arange(0, 2e-9, 1.5e-12)
+    edges = measure.rising_edges(time, np.sin(2 * np.pi * freq * time + phase), 0.1)
+    turn = phase / (2 * np.pi)
+    exact = (np.round(edges * freq + turn) - turn) / freq
+    assert edges.size == 121
+    # the last crossing has one row after it, so it takes the straight line
+    assert np.max(np.abs(edges[:-1] - exact[:-1])) < 1e-15
+    assert 1e-15 < abs(edges[-1] - exact[-1]) < 10e-15
+
+
+def test_edge_at_the_record_start_is_linear():
+    # no row before the crossing: the straight line between the two rows is taken
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    x = np.array([-1.0, 1.0, 1.0, -1.0])
+    assert measure.rising_edges(time, x, 0.5) == pytest.approx([0.5])
+
+
 def test_sliding_max_matches_brute_force():
     rng = np.random.default_rng(3)
     x = rng.standard_normal(101)

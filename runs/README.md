@@ -9,7 +9,10 @@ ilfd1's schematic with its wire estimates. Every record that ran with ilfd1 extr
 drawing whose ring collectors' Metal2 pads and strap to the output follower were 0.27 to 0.29 um
 high, 0.215 to 0.23 um from the emitter straps; the present drawing (0.2 um high, 0.245 to 0.265 um
 clear) extracts at most 0.043 fF less on any one capacitor and 0.093 fF less on any net (b1 and
-b2), 0.24 of 218.2 fF of wiring in all. None of those records was remade on it.
+b2), 0.24 of 218.2 fF of wiring in all. None of those records was remade on it. Every record
+here was measured with edge times on a straight line between rows, where benches/measure.py now
+takes the cubic through four rows; on the records of one whole CI run that moves ratio1 by up to
+4e-5, the chain's ratio by up to 2.4e-5 and f16 by up to 3e-7 of itself.
 
 | folder | command | what | state |
 |---|---|---|---|
