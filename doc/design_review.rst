@@ -198,7 +198,7 @@ Review of the first cut and of the revised plan
      - measure.py testmode also prints chain_ratio, the first ring's edges over the output's
        periods in the last half of each record.
      - Project row testmode_chain_ratio 7.99-8.01 (run S); tests/test_measure.py. The planted
-       fault ring_uncrossed (ring 2 left uncrossed) makes it read 5.85 to 7.90 over the four corners (run S, faults
+       fault ring_uncrossed (ring 2 left uncrossed) makes it read 5.85 to 7.92 over the four corners (run S, faults
        check): caught at every corner.
    * - R18
      - Pads DC-terminated in 50 ohm to ground pull 1.4 mA through the base resistors and
@@ -264,7 +264,7 @@ Review of the drawn first stage
        self-heating (about 3 and 5 ns), so the chain's lead-in is 7 ns (design note 74).
      - measure.py fails a run whose count over the two halves of its window differs by more
        than 2e-4 (tests/test_measure.py, both ways); runs/settle (settle time and drift at
-       every corner); div16 and testmode_chain_ratio (run S): 15.9998 to 16.0000 and 7.99988 to 7.99995.
+       every corner); div16 and testmode_chain_ratio (run S): 15.9998 to 16.0000 and 7.99988 to 7.99994.
    * - R24
      - ring_loop_gain judged rings 2 to 4 on copies in benches/loopgain.sp, and the copies of
        ilfd3 and ilfd4 carried 3 kohm follower sinks where the cells carry 4.5 kohm.
@@ -294,13 +294,13 @@ Review of the drawn first stage
        the chain, 1 ps for test mode and trim, 2 ps for the detector), shorter test-mode and
        detector records, trim_code on three corners, and a bank of 62 wider fingers (design
        notes 73 and 75).
-     - runs/step_bound; CI on a clean clone, measured and stated in the README: 22.0 minutes and 156.2 CPU-minutes on 8 cores (clean clone of 1ca259b, run S), after b4274f1's 35.8 minutes and 182.6 CPU-minutes were cut (design note 83).
+     - runs/step_bound; CI on a clean clone, measured and stated in the README: 25.8 minutes and 169.5 CPU-minutes on 8 cores (clean clone of d78e401, run S), after b4274f1's 35.8 minutes and 182.6 CPU-minutes were cut (design note 83) and the model bench's lock runs set to 1/(35 fin) (design note 91).
    * - R27
      - `make demo` failed on a fresh clone, because the chain needs build/layout/ilfd1.gds.
      - minor
      - demo builds the layout first, and the README names the Python packages to install.
      - On a fresh clone of b5c73d6 with an empty HOME, the pip line and `make demo` passed;
-       `make test` is what CI runs (clean clone of 1ca259b, passed).
+       `make test` is what CI runs (clean clone of d78e401, passed).
    * - R28
      - At ss, 2.7 V and 125 C (a point no corner visits) predrv's follower sinks reach 1.532 V
        while the chain divides 64 GHz.
@@ -314,8 +314,9 @@ Review of the drawn first stage
      - The behavioural model's lock edges for the first stage at 250 mVpp against the
        extracted stage's, each found by bisection to 0.25 GHz (row model_agreement).
      - serious
-     - The collector pole follows the next pair's tail (design note 90): 1.227 GHz with ring 1
-       loaded as the top loads it. The model's excess at the top edge is not explained.
+     - The collector pole follows the next pair's tail (design note 90): 1.336 GHz with ring 1
+       loaded as the top loads it (run S; 1.227 GHz in runs/model/tt, on the drawing before
+       the collectors' Metal2 was narrowed). The model's excess at the top edge is not explained.
      - model bench in CI at tt; runs/model/tt, runs/model/before, runs/model/step.
    * - M2
      - The model's parameters must follow the circuit, not a typed-in run: a slip in the

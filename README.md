@@ -32,11 +32,12 @@ clean and LVS matched, and every whole-chip bench simulates its extracted netlis
 ## Results
 
 Every figure in the table is from ngspice, from the whole `signoff run` of each configuration
-in CI's run on a clean clone of 1ca259b (run S). In signoff/onard.toml ilfd1 is extracted and the
+in CI's run on a clean clone of d78e401 (run S). In signoff/onard.toml ilfd1 is extracted and the
 other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. Only
 model_agreement involves the model, which it compares with the extracted first stage. Every corner runs at its die's band code (tt 5, ss_hot and ss_cold 7, ff_cold 3).
 The margin is the least distance of any of the row's values to its limit. A miss is in bold,
-and each stands in signoff/pending with its reason. `make results` writes the table from the
+and each stands in signoff/pending with its reason. bias_loop_margin has no bench yet, so it has
+no value; it stands in signoff/pending as not built. `make results` writes the table from the
 run's values.
 
 <!-- results table: made by doc/results_table.py from the last signoff run; do not edit -->
@@ -45,23 +46,24 @@ run's values.
 | onard: function_tt | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
 | onard: div16 | 15.9999 | 15.9998 to 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0098 |
 | onard: lock_60g_150mv | 15.9999 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
-| onard: lock_60g_150mv_mismatch | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
-| onard: testmode_f16 | 59.56 to 60.78 | 54.99 to 56.56 | 60.75 to 62.21 | 61.84 to 62.61 | 48 to 72 GHz | 6.99 |
-| onard: detector_delta | 350.62 | 318.33 | 311.98 | 365.72 | >= 100 mV | 211.98 |
-| onard: detector_delta_mismatch | 299.63 to 405.86 |  |  |  | >= 100 mV | 199.63 |
-| onard: vout_swing | 434.58 to 434.91 | 427.40 to 428.02 | 430.74 to 431.26 | 443.62 to 444.06 | >= 300 mV | 127.40 |
+| onard: lock_60g_150mv_mismatch | 15.9999 to 16.0000 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: testmode_f16 | 59.61 to 60.83 | 55.04 to 56.61 | 60.81 to 62.28 | 61.87 to 62.65 | 48 to 72 GHz | 7.04 |
+| onard: detector_delta | 350.56 | 318.19 | 311.79 | 365.69 | >= 100 mV | 211.79 |
+| onard: detector_delta_mismatch | 299.52 to 405.80 |  |  |  | >= 100 mV | 199.52 |
+| onard: vout_swing | 434.59 to 434.90 | 427.40 to 428.02 | 430.74 to 431.26 | 443.63 to 444.05 | >= 300 mV | 127.40 |
 | onard: power | 51.80 |  |  |  | <= 60 mW | 8.20 |
 | onard: bias_settle | 0.00 | 0.00 | 0.00 | 0.00 | <= 2 us | 2.00 |
-| onard: model_agreement | 1.195 |  |  |  | <= 1.5 GHz | 0.305 |
+| onard: bias_loop_margin | | | | | >= 45 deg | no value |
+| onard: model_agreement | 1.336 |  |  |  | <= 1.5 GHz | 0.164 |
 | onard: lock_54_66 | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
 | onard: trim_code | 0.00 | 0.00 |  | 0.00 | = 0 | 0.00 |
 | onard: ring_loop_gain | 1.731 to 2.192 | 1.574 to 2.062 | 1.530 to 2.308 | 1.767 to 2.302 | >= 1.5 | 0.030 |
-| onard: hbt_vce_max | 1.339 to 1.345 | 1.394 to 1.404 | 1.390 to 1.400 | 1.435 to 1.436 | <= 1.5 V | 0.064 |
+| onard: hbt_vce_max | 1.339 to 1.345 | 1.394 to 1.404 | 1.390 to 1.400 | 1.435 to 1.437 | <= 1.5 V | 0.063 |
 | onard: hbt_vce_max_2v7_125c | 1.422 to 1.441 | 1.407 to 1.409 |  | 1.464 to 1.481 | <= 1.5 V | 0.019 |
 | onard: hbt_vce_max_mismatch | 1.315 to 1.391 |  |  |  | <= 1.5 V | 0.109 |
-| onard: source_vce_min | 0.495 to 0.496 | 0.427 to 0.429 | 0.339 to 0.342 | 0.485 to 0.486 | >= 0.3 V | 0.039 |
-| onard: testmode_chain_ratio | 7.9999 | 7.9999 | 7.9999 to 8.0000 | 7.9999 | 7.99 to 8.01 | 0.0099 |
-| ilfd1: stage1_div2 | 1.99995 to 1.99998 | 1.99997 to 2.00002 | 1.99994 to 2.00002 | 1.99999 to 2.00004 | 1.999 to 2.001 | 0.00094 |
+| onard: source_vce_min | 0.495 to 0.496 | 0.428 to 0.429 | 0.339 to 0.342 | 0.485 to 0.486 | >= 0.3 V | 0.039 |
+| onard: testmode_chain_ratio | 7.9999 | 7.9999 | 7.9999 | 7.9999 | 7.99 to 8.01 | 0.0099 |
+| ilfd1: stage1_div2 | 2.00000 | 1.99998 to 1.99999 | 1.99999 to 2.00000 | 2.00000 | 1.999 to 2.001 | 0.00098 |
 <!-- end of results table -->
 
 Loop gain is judged on broken rings built from the rings' half cells. Ring 1's are ilfd1_half's
@@ -75,7 +77,7 @@ measure.py fails a run whose count over the two halves of those periods differs 
 nanoseconds once the rings start (design note 74, runs/settle). The division ratios therefore
 read 15.9998 to 16.0000 at every corner and sample (run S, six digits as measure.py prints
 them), where they read 15.9957 to 15.9979 before, and the test-mode chain ratio 7.99988 to
-7.99995 (7.9948 to 7.9972 before).
+7.99994 (7.9948 to 7.9972 before).
 
 Records made outside CI are listed in runs/README.md with the commit and view they ran on:
 
@@ -118,24 +120,22 @@ at every corner (stage1_div2 in the table).
 Three planted faults run with S. ilfd1's ring cross-over left uncrossed latches the first
 ring, and detector_delta fails at every corner (design notes 63 and 70). A cross-over wire
 swapped in layout/ilfd1.py makes LVS fail. Ring 2's cross-over left uncrossed lets rings 3 and
-4 run free, and testmode_chain_ratio reads 5.85 to 7.90 over the four corners, so it fails at
+4 run free, and testmode_chain_ratio reads 5.85 to 7.92 over the four corners, so it fails at
 every corner (design note 76). A fourth planted fault halves ilfd1's tail emitter resistors in
 schematic and layout alike (LVS still matches); the first ring then runs about 5 % fast and
 trim_code reads -1 at tt, ss_hot and ff_cold (runs/fault_tail_re for the figures on the earlier
 ring 1).
 
-CI runs `make test`. On a clean clone of 1ca259b with a copy of the shared documents beside it
-and an empty HOME, `.ci/run` passed (rc 0) in 22.0 minutes and 156.2 CPU-minutes (user time) on
-this machine's 8 cores, inside the 30 minutes and 180 CPU-minutes that CI allows; on two cores
-the same CPU time needs at least 79 minutes, inside CI's 120. (The run before it, on 58fe0bd,
-took 20.5 minutes and 145.6 CPU-minutes.) The commits after 1ca259b add one pytest test of
-the loop-gain bench's ring tails, which passes here, and change comments and documents only. ilfd1 and onard both end
-SIGNOFF PASS, every row met and every planted fault caught. The list in signoff/pending holds
-one open item of the review, trim_reserve, which no row judges. Against b4274f1 (35.8 minutes,
-182.6 CPU-minutes) the trim bench reads only the codes its rule needs and runs ngspice's default
-integration, the test-mode records and the tests run side by side, and the model bench makes
-twelve lock runs in place of eighteen (design note 83); row hbt_vce_max_2v7_125c adds about 5
-CPU-minutes.
+CI runs `make test`. On a clean clone of d78e401 with a copy of the shared documents beside it
+and an empty HOME, `.ci/run` passed (rc 0) in 25.8 minutes and 169.5 CPU-minutes (user time, with
+0.6 more of system time) on this machine's 8 cores, inside the 30 minutes and 180 CPU-minutes that
+CI allows; on two cores the same CPU time needs at least 85 minutes, inside CI's 120. The commits
+after d78e401 change documents only. ilfd1 ends SIGNOFF PASS. onard
+ends SIGNOFF OPEN: every row that has a bench is met and every planted fault caught, and
+bias_loop_margin, whose bench is not built, is the one open row. signoff/pending also holds
+trim_reserve and trim_bench_loads, and the review's items that no run covers yet (R29 to R31,
+R33 to R36, D1 to D5). The model bench takes 8.5 minutes of the run's wall time, from about 14
+minutes in (design note 91: at 1/(50 fin) it made the run on 39cb5f2 28.8 minutes long).
 
 The behavioural model (`model/`, run by the `model` bench through `benches/model_bench.py`) and
 the datasheet (`doc/datasheet.md`, curves from `make datasheet`) are described in the datasheet.

@@ -10,7 +10,7 @@ three-bit band code, set once per die at test, centres the rings' free-running f
 Every figure here is from ngspice. Each names its run and says whether it comes from the
 transistors with the first stage (ilfd1) drawn and extracted, from the schematic, or from the
 behavioural model. Run S is the whole `signoff run` of each configuration in CI's run on a clean
-clone of 1ca259b; the
+clone of d78e401; the
 other runs are recorded under `runs/` with the commands that made them. Nothing here was
 measured on silicon.
 
@@ -65,23 +65,24 @@ model with the extracted first stage.
 | onard: function_tt | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
 | onard: div16 | 15.9999 | 15.9998 to 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0098 |
 | onard: lock_60g_150mv | 15.9999 | 15.9999 | 15.9999 | 16.0000 | 15.99 to 16.01 | 0.0099 |
-| onard: lock_60g_150mv_mismatch | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
-| onard: testmode_f16 | 59.56 to 60.78 | 54.99 to 56.56 | 60.75 to 62.21 | 61.84 to 62.61 | 48 to 72 GHz | 6.99 |
-| onard: detector_delta | 350.62 | 318.33 | 311.98 | 365.72 | >= 100 mV | 211.98 |
-| onard: detector_delta_mismatch | 299.63 to 405.86 |  |  |  | >= 100 mV | 199.63 |
-| onard: vout_swing | 434.58 to 434.91 | 427.40 to 428.02 | 430.74 to 431.26 | 443.62 to 444.06 | >= 300 mV | 127.40 |
+| onard: lock_60g_150mv_mismatch | 15.9999 to 16.0000 |  |  |  | 15.99 to 16.01 | 0.0099 |
+| onard: testmode_f16 | 59.61 to 60.83 | 55.04 to 56.61 | 60.81 to 62.28 | 61.87 to 62.65 | 48 to 72 GHz | 7.04 |
+| onard: detector_delta | 350.56 | 318.19 | 311.79 | 365.69 | >= 100 mV | 211.79 |
+| onard: detector_delta_mismatch | 299.52 to 405.80 |  |  |  | >= 100 mV | 199.52 |
+| onard: vout_swing | 434.59 to 434.90 | 427.40 to 428.02 | 430.74 to 431.26 | 443.63 to 444.05 | >= 300 mV | 127.40 |
 | onard: power | 51.80 |  |  |  | <= 60 mW | 8.20 |
 | onard: bias_settle | 0.00 | 0.00 | 0.00 | 0.00 | <= 2 us | 2.00 |
-| onard: model_agreement | 1.195 |  |  |  | <= 1.5 GHz | 0.305 |
+| onard: bias_loop_margin | | | | | >= 45 deg | no value |
+| onard: model_agreement | 1.336 |  |  |  | <= 1.5 GHz | 0.164 |
 | onard: lock_54_66 | 15.9999 |  |  |  | 15.99 to 16.01 | 0.0099 |
 | onard: trim_code | 0.00 | 0.00 |  | 0.00 | = 0 | 0.00 |
 | onard: ring_loop_gain | 1.731 to 2.192 | 1.574 to 2.062 | 1.530 to 2.308 | 1.767 to 2.302 | >= 1.5 | 0.030 |
-| onard: hbt_vce_max | 1.339 to 1.345 | 1.394 to 1.404 | 1.390 to 1.400 | 1.435 to 1.436 | <= 1.5 V | 0.064 |
+| onard: hbt_vce_max | 1.339 to 1.345 | 1.394 to 1.404 | 1.390 to 1.400 | 1.435 to 1.437 | <= 1.5 V | 0.063 |
 | onard: hbt_vce_max_2v7_125c | 1.422 to 1.441 | 1.407 to 1.409 |  | 1.464 to 1.481 | <= 1.5 V | 0.019 |
 | onard: hbt_vce_max_mismatch | 1.315 to 1.391 |  |  |  | <= 1.5 V | 0.109 |
-| onard: source_vce_min | 0.495 to 0.496 | 0.427 to 0.429 | 0.339 to 0.342 | 0.485 to 0.486 | >= 0.3 V | 0.039 |
-| onard: testmode_chain_ratio | 7.9999 | 7.9999 | 7.9999 to 8.0000 | 7.9999 | 7.99 to 8.01 | 0.0099 |
-| ilfd1: stage1_div2 | 1.99995 to 1.99998 | 1.99997 to 2.00002 | 1.99994 to 2.00002 | 1.99999 to 2.00004 | 1.999 to 2.001 | 0.00094 |
+| onard: source_vce_min | 0.495 to 0.496 | 0.428 to 0.429 | 0.339 to 0.342 | 0.485 to 0.486 | >= 0.3 V | 0.039 |
+| onard: testmode_chain_ratio | 7.9999 | 7.9999 | 7.9999 | 7.9999 | 7.99 to 8.01 | 0.0099 |
+| ilfd1: stage1_div2 | 2.00000 | 1.99998 to 1.99999 | 1.99999 to 2.00000 | 2.00000 | 1.999 to 2.001 | 0.00098 |
 <!-- end of results table -->
 
 Rows in bold are not met and stand in signoff/pending with their reasons.
@@ -184,7 +185,11 @@ from a ring started from rest:
 | at tt, 250 mVpp | lower edge (GHz) | upper edge (GHz) |
 |---|---|---|
 | extracted first stage | 35.63 | 80.38 |
-| model | 35.79 | 81.60 |
+| model | 35.79 | 81.71 |
 
-edge_err is 1.227 GHz against 1.5 (runs/model/tt, model bench at tt). The model sits 1.2 GHz
-high at the top edge, where the cause of its excess is not found (design note 90).
+edge_err is 1.336 GHz against 1.5 (row model_agreement, run S, model bench at tt). The model
+sits 1.3 GHz high at the top edge, where the cause of its excess is not found (design note 90).
+runs/model/tt, from which the curves here are drawn, ran on the drawing before the ring
+collectors' Metal2 was narrowed (runs/README.md): the same stage edges, the model's at 35.79 and
+81.60 GHz and edge_err 1.227 GHz. The ring's free-running frequency f0 reads 30.483 GHz there
+and 30.507 GHz in run S.

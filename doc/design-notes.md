@@ -616,3 +616,26 @@ ideal wire capacitors) run while sizing the first stage; those decks were not ke
     places the lower edge at 35.63 GHz (runs/model/tt). At 1/(100 fin) the same point held its
     pad in the 2:1 lock and divided (runs/model/step), so the lower edge is known to one
     bisection step. The row is set by the upper edge.
+93. **Mn.e counts the parallel run over a whole line.** Metal2 beside a line wider than
+    0.39 um needs 0.24 um where the two run side by side over more than 1 um. The kit's KLayout
+    deck, and signoff's drc with it, measures the run edge pair by edge pair, so a collector line
+    whose pad and strap step by 15 nm passes it at 0.215 um over a 1.225 um run. Fix: the ring
+    collectors' Metal2 over pair B's and the output follower's emitter straps is 0.2 um high,
+    0.26 and 0.245 um clear of them (layout/ilfd1.py, COLLECTOR WIRING); lone via pads keep
+    0.29 um for the minimum area. The kit's deck (maximal, deep and flat) reads no error, and a
+    scratch check that takes the run over whole lines reads none on any metal.
+94. **Edges on straight lines between rows beat with the row grid.** On rows 1.5 ps apart the
+    pad count over each first-stage period at 60.5 GHz moves by up to 3.4e-4 in a sawtooth 26
+    output periods long (the beat of the 16.53 ps pad period with the rows), so the two
+    16-period halves of a settled count can read 2e-4 apart, the settle check's limit: in CI's
+    run on a clean clone of bce5cfa, ilfd1_alone at tt, 60.5 GHz, and the chain's mismatch sample
+    1 at tt, 60 GHz, read 2.1e-4 and gave no value. Fix: measure.py takes each edge from the
+    cubic through four rows; the same records read 2.2e-5 and 9.1e-5, and over all of that run's
+    stage1, chain and test-mode records of the rows (the planted faults' records slip, as
+    meant) the largest difference of the halves is 1.0e-4. In 16 more mismatch draws of the
+    chain at tt, 60 GHz and 150 mVpp (seed 2, scratch run on d78e401) every draw divides and
+    its halves read 6.0e-5 to 9.8e-5 apart, where the straight line read 6e-6 to 1.8e-4: a
+    steady difference in every draw, half the check's limit, whose cause was not looked for.
+    ilfd1_alone at 57, 60.5 and 64 GHz at the crossings (tt at 2.3 and 2.7 V by -40 and 125 C,
+    ss at 2.7 V hot and cold, ff at 2.3 V and 125 C; 21 scratch runs on d78e401) divides
+    everywhere with its halves at most 2.4e-5 apart, where the straight line read up to 2.1e-4.
