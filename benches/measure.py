@@ -198,16 +198,18 @@ def rising_edges(time, x, hysteresis):
 def crossing_times(time, x, before):
     """Times at which x crosses zero between rows `before` and `before + 1`: the root of the
     cubic through rows before - 1 to before + 2, found by Newton's method from the straight
-    line's root; the straight line's root where those rows do not exist or the cubic's root
-    leaves the interval."""
+    line's root; the straight line's root where those rows do not exist, two of them share a
+    time (no cubic passes through both), or the cubic's root leaves the interval."""
     x0, x1 = x[before], x[before + 1]
     t0, step = time[before], time[before + 1] - time[before]
     line = -x0 / (x1 - x0)                          # the root as a fraction of the step
     times = t0 + step * line
     inner = np.nonzero((before >= 1) & (before + 2 < x.size))[0]
+    rows = before[inner]
+    rising = np.all(np.diff(np.stack([time[rows + k] for k in (-1, 0, 1, 2)], axis=1)) > 0, axis=1)
+    inner, rows = inner[rising], rows[rising]
     if inner.size == 0:
         return times
-    rows = before[inner]
     nodes = np.stack([(time[rows + k] - time[rows]) / step[inner] for k in (-1, 0, 1, 2)], axis=1)
     values = np.stack([x[rows + k] for k in (-1, 0, 1, 2)], axis=1)
     c = np.linalg.solve(nodes[:, :, None] ** np.arange(4), values[:, :, None])[:, :, 0]

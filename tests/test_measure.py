@@ -459,6 +459,13 @@ def test_edge_at_the_record_start_is_linear():
     assert measure.rising_edges(time, x, 0.5) == pytest.approx([0.5])
 
 
+def test_edge_beside_a_repeated_time_is_linear():
+    # ngspice may write one time twice; no cubic passes through both rows, so the line is taken
+    time = np.array([0.0, 1.0, 1.0, 2.0, 3.0, 4.0])
+    x = np.array([-1.0, -0.5, -0.5, 0.5, 1.0, 1.0])
+    assert measure.rising_edges(time, x, 0.2) == pytest.approx([1.5])
+
+
 def test_sliding_max_matches_brute_force():
     rng = np.random.default_rng(3)
     x = rng.standard_normal(101)
