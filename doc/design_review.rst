@@ -294,13 +294,13 @@ Review of the drawn first stage
        the chain, 1 ps for test mode and trim, 2 ps for the detector), shorter test-mode and
        detector records, trim_code on three corners, and a bank of 62 wider fingers (design
        notes 73 and 75).
-     - runs/step_bound; CI on a clean clone, measured and stated in the README: 25.8 minutes and 169.5 CPU-minutes on 8 cores (clean clone of d78e401, run S), after b4274f1's 35.8 minutes and 182.6 CPU-minutes were cut (design note 83) and the model bench's lock runs set to 1/(35 fin) (design note 91).
+     - runs/step_bound; CI on a clean clone, measured and stated in the README: 25.2 minutes and 161.7 CPU-minutes on 8 cores (clean clone of 6977e57, run S), after b4274f1's 35.8 minutes and 182.6 CPU-minutes were cut (design note 83) and the model bench's lock runs set to 1/(35 fin) (design note 91).
    * - R27
      - `make demo` failed on a fresh clone, because the chain needs build/layout/ilfd1.gds.
      - minor
      - demo builds the layout first, and the README names the Python packages to install.
      - On a fresh clone of b5c73d6 with an empty HOME, the pip line and `make demo` passed;
-       `make test` is what CI runs (clean clone of d78e401, passed).
+       `make test` is what CI runs (clean clone of 6977e57, passed).
    * - R28
      - At ss, 2.7 V and 125 C (a point no corner visits) predrv's follower sinks reach 1.532 V
        while the chain divides 64 GHz.

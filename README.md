@@ -32,7 +32,7 @@ clean and LVS matched, and every whole-chip bench simulates its extracted netlis
 ## Results
 
 Every figure in the table is from ngspice, from the whole `signoff run` of each configuration
-in CI's run on a clean clone of d78e401 (run S). In signoff/onard.toml ilfd1 is extracted and the
+in CI's run on a clean clone of 6977e57 (run S). In signoff/onard.toml ilfd1 is extracted and the
 other blocks are schematics, and signoff/ilfd1.toml judges ilfd1 alone, extracted. Only
 model_agreement involves the model, which it compares with the extracted first stage. Every corner runs at its die's band code (tt 5, ss_hot and ss_cold 7, ff_cold 3).
 The margin is the least distance of any of the row's values to its limit. A miss is in bold,
@@ -126,15 +126,16 @@ schematic and layout alike (LVS still matches); the first ring then runs about 5
 trim_code reads -1 at tt, ss_hot and ff_cold (runs/fault_tail_re for the figures on the earlier
 ring 1).
 
-CI runs `make test`. On a clean clone of d78e401 with a copy of the shared documents beside it
-and an empty HOME, `.ci/run` passed (rc 0) in 25.8 minutes and 169.5 CPU-minutes (user time, with
+CI runs `make test`. On a clean clone of 6977e57 with a copy of the shared documents beside it
+and an empty HOME, `.ci/run` passed (rc 0) in 25.2 minutes and 161.7 CPU-minutes (user time, with
 0.6 more of system time) on this machine's 8 cores, inside the 30 minutes and 180 CPU-minutes that
-CI allows; on two cores the same CPU time needs at least 85 minutes, inside CI's 120. The commits
-after d78e401 change documents only. ilfd1 ends SIGNOFF PASS. onard
+CI allows; on two cores the same CPU time needs at least 81 minutes, inside CI's 120. (The run on
+d78e401 before it took 25.8 minutes and 169.5 CPU-minutes, with the same values.) The commits
+after 6977e57 change documents only. ilfd1 ends SIGNOFF PASS. onard
 ends SIGNOFF OPEN: every row that has a bench is met and every planted fault caught, and
 bias_loop_margin, whose bench is not built, is the one open row. signoff/pending also holds
 trim_reserve and trim_bench_loads, and the review's items that no run covers yet (R29 to R31,
-R33 to R36, D1 to D5). The model bench takes 8.5 minutes of the run's wall time, from about 14
+R33 to R36, D1 to D5). The model bench takes 8.6 minutes of the run's wall time, from about 13
 minutes in (design note 91: at 1/(50 fin) it made the run on 39cb5f2 28.8 minutes long).
 
 The behavioural model (`model/`, run by the `model` bench through `benches/model_bench.py`) and

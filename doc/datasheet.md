@@ -10,7 +10,7 @@ three-bit band code, set once per die at test, centres the rings' free-running f
 Every figure here is from ngspice. Each names its run and says whether it comes from the
 transistors with the first stage (ilfd1) drawn and extracted, from the schematic, or from the
 behavioural model. Run S is the whole `signoff run` of each configuration in CI's run on a clean
-clone of d78e401; the
+clone of 6977e57; the
 other runs are recorded under `runs/` with the commands that made them. Nothing here was
 measured on silicon.
 
